@@ -25,7 +25,9 @@ cosim: $(BUILD)/cosim/dsm3_cosim.so
 
 $(BUILD)/cosim/dsm3_cosim.so: model/dsm3_cosim.sv rtl/dsm3.sv
 	@mkdir -p $(@D)
-	cd $(@D) && ngspice vlnggen -- -Wno-fatal $(abspath rtl/dsm3.sv) $(abspath model/dsm3_cosim.sv) --top-module dsm3_cosim >vlnggen.log 2>&1
+	@# vlnggen names the library after the first file ending in .v
+	ln -sf $(abspath model/dsm3_cosim.sv) $(@D)/dsm3_cosim.v
+	cd $(@D) && ngspice vlnggen -- -Wno-fatal dsm3_cosim.v $(abspath rtl/dsm3.sv) --top-module dsm3_cosim >vlnggen.log 2>&1
 	@test -f $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
 
 # PYTHON

@@ -1,0 +1,71 @@
+"""Power of the synthesised logic from OpenSTA, with activity from a gate-level run.
+
+    build/venv/bin/python benches/logic_power.py FOLDER
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kakariki import power  # noqa: E402
+
+CELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+LIBERTY = CELLS / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+SOURCES = [ROOT / "rtl/dsm3.sv"]
+TOP = "dsm3"
+
+SYNTH = """read_slang {sources}
+synth -top {top} -flatten
+dfflibmap -liberty {liberty}
+abc -liberty {liberty}
+opt_clean
+stat -liberty {liberty}
+write_verilog -noattr {top}_synth.v
+"""
+
+STA = """read_liberty {liberty}
+read_verilog {top}_synth.v
+link_design {top}
+create_clock -name div -period 8 [get_ports div]
+read_vcd -scope dsm3_activity_tb/dut dsm3_activity.vcd
+report_activity_annotation
+report_power
+"""
+
+
+def run(command, folder, log):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=os.environ | {"TMPDIR": "/tmp"})
+    (folder / log).write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise RuntimeError(f"{command[0]} failed, see {folder / log}")
+    return done.stdout
+
+
+def logic_power(folder):
+    """Total power of the synthesised logic in W, at the typical Liberty corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = " ".join(str(path) for path in SOURCES)
+    (folder / "synth.ys").write_text(SYNTH.format(sources=sources, top=TOP, liberty=LIBERTY))
+    run(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys.log")
+
+    # Gate-level run at the loop's fraction, so every net carries its own activity.
+    run(["iverilog", "-g2012", "-o", "activity", str(CELLS / "verilog/sg13g2_udp.v"), str(CELLS / "verilog/sg13g2_stdcell.v"),
+         f"{TOP}_synth.v", str(ROOT / "tb/dsm3_activity_tb.sv")], folder, "iverilog.log")
+    run(["vvp", "-n", "activity"], folder, "vvp.log")
+
+    (folder / "power.tcl").write_text(STA.format(liberty=LIBERTY, top=TOP))
+    report = run(["sta", "-no_init", "-exit", "power.tcl"], folder, "sta.log")
+    unannotated = re.search(r"^unannotated\s+(\d+)", report, re.M)
+    if not unannotated or int(unannotated[1]):
+        raise RuntimeError(f"some nets of the logic carry no simulated activity, see {folder / 'sta.log'}")
+    return power.sta_total(report)
+
+
+if __name__ == "__main__":
+    print(f"logic_mw = {logic_power(sys.argv[1]) * 1e3:.4f}")

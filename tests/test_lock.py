@@ -1,0 +1,120 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kakariki import lock
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 8e-9
+
+
+def square(times, period, delay, high=1.2):
+    """A square wave sampled at the given times, rising at delay + k period."""
+    phase = ((times - delay) / period) % 1.0
+    return np.where(phase < 0.5, high, 0.0)
+
+
+# EDGES
+def test_rising_edges_of_a_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    edges = lock.rising_edges(time, np.sin(2 * np.pi * 1e9 * time - 0.3), 0.0)
+    assert np.allclose(np.diff(edges), 1e-9, atol=1e-15)
+    assert edges[0] == pytest.approx(0.3 / (2 * np.pi) * 1e-9, abs=1e-14)
+
+
+def test_rising_edges_ignore_falling_ones():
+    time = np.linspace(0, 4e-9, 4001)
+    voltage = square(time, 2e-9, 0.5e-9)
+    edges = lock.rising_edges(time, voltage, 0.6)
+    assert edges.size == 2
+    assert edges[0] == pytest.approx(0.5e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("time, voltage", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, np.nan, 2.0], [0.0, 1.0, 0.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0], [0.0]),
+])
+def test_rising_edges_refuse_a_garbled_waveform(time, voltage):
+    with pytest.raises(ValueError):
+        lock.rising_edges(time, voltage, 0.5)
+
+
+# TIME ERRORS
+def test_a_late_divider_gives_a_positive_error():
+    ref = np.arange(200) * PERIOD
+    times, errors = lock.time_errors(ref, ref + 30e-12, PERIOD)
+    assert np.allclose(errors, 30e-12)
+    times, errors = lock.time_errors(ref, ref - 30e-12, PERIOD)
+    assert np.allclose(errors, -30e-12)
+
+
+def test_a_missed_cycle_inside_the_record_fails():
+    ref = np.arange(200) * PERIOD
+    div = np.delete(ref + 10e-12, 100)
+    with pytest.raises(ValueError):
+        lock.time_errors(ref, div, PERIOD)
+
+
+def test_time_errors_refuse_empty_input():
+    with pytest.raises(ValueError):
+        lock.time_errors([], [1e-9, 2e-9], PERIOD)
+
+
+# CRITERION
+@pytest.mark.parametrize("offset, locked", [(40e-12, True), (-40e-12, True), (60e-12, False), (-60e-12, False)])
+def test_mean_limit(offset, locked):
+    assert lock.judge(np.full(128, offset)).locked is locked
+
+
+@pytest.mark.parametrize("first, second, locked", [
+    (0.0, 8e-12, True), (8e-12, 0.0, True), (0.0, 12e-12, False), (12e-12, 0.0, False),
+])
+def test_drift_between_the_halves(first, second, locked):
+    errors = np.concatenate([np.zeros(500), np.full(64, first), np.full(64, second)])
+    result = lock.judge(errors)
+    assert result.locked is locked
+    assert result.drift == pytest.approx(second - first)
+
+
+def test_only_the_last_window_counts():
+    errors = np.concatenate([np.full(300, 400e-12), np.zeros(128)])
+    assert lock.judge(errors).locked
+    assert not lock.judge(errors[:-3]).locked
+
+
+def test_criterion_needs_a_full_window():
+    with pytest.raises(ValueError):
+        lock.judge(np.zeros(127))
+    with pytest.raises(ValueError):
+        lock.judge(np.concatenate([np.zeros(127), [np.nan]]))
+
+
+def test_first_lock_time():
+    # 300 ps for 200 cycles, then none: the first window that passes starts at
+    # cycle 198, where its first half holds only two late cycles (9.4 ps).
+    times = np.arange(400) * PERIOD
+    errors = np.where(np.arange(400) < 200, 300e-12, 0.0)
+    assert lock.first_lock_time(times, errors) == times[325]
+    assert lock.first_lock_time(times, np.full(400, 100e-12)) is None
+
+
+# KNOWN-ANSWER PAIR FROM A MODEL RUN
+def model_run():
+    edges = np.loadtxt(CASES / "lock_model_run.csv", delimiter=",")
+    return lock.time_errors(edges[:, 0], edges[:, 1], PERIOD)
+
+
+def test_locked_model_run_is_locked():
+    times, errors = model_run()
+    assert lock.judge(errors).locked
+
+
+def test_same_run_with_a_frequency_ramp_is_not_locked():
+    # A ramp of 100 kHz/us at the output moves every divider edge by
+    # ramp t^2 / (2 fout), measured from the start of the run.
+    times, errors = model_run()
+    ramp, fout = 100e3 / 1e-6, 125e6 * (29 + 45056 / 2**17)
+    assert not lock.judge(errors + ramp * times**2 / (2 * fout)).locked
