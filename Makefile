@@ -39,20 +39,23 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # TESTS
-test: test-python test-rtl
+test: all test-python test-rtl
 
 test-python: venv
 	$(PYTHON) -m pytest -q tests
 
 test-rtl:
 	@mkdir -p $(BUILD)/tb
-	iverilog -g2012 -o $(BUILD)/tb/dsm3_tb rtl/dsm3.sv tb/dsm3_tb.sv
-	vvp -n $(BUILD)/tb/dsm3_tb | tee $(BUILD)/tb/dsm3_tb.log
-	@grep -q '^PASS' $(BUILD)/tb/dsm3_tb.log
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-fatal -O2 --top-module dsm3_tb \
+		-Mdir $(BUILD)/tb/dsm3 -o dsm3_tb rtl/dsm3.sv tb/dsm3_tb.sv >$(BUILD)/tb/dsm3_build.log 2>&1
+	$(BUILD)/tb/dsm3/dsm3_tb | tee $(BUILD)/tb/dsm3_tb.log
+	@tail -n 5 $(BUILD)/tb/dsm3_tb.log | grep -q '^PASS dsm3_tb' || { echo "dsm3_tb did not pass"; exit 1; }
 
 # SIGN-OFF
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all venv
-	signoff run signoff/kakariki.toml -j $$(nproc)
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

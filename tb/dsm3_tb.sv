@@ -35,7 +35,7 @@ module dsm3_tb;
     k = 17'(fraction);
     #1 rst_n = 1'b0;
     #1;
-    if (4 * p + s != ratio) fail("reset encoding");
+    if (4 * int'(p) + int'(s) != ratio) fail("reset encoding");
     #1 rst_n = 1'b1;
   endtask
 
@@ -45,23 +45,24 @@ module dsm3_tb;
   task automatic long_run(input int ratio, input int fraction);
     longint total = 0;
     longint expected, error;
-    int ratio_now;
+    int ratio_now, level;
     restart(ratio, fraction);
     seen_min = 99;
     seen_max = -99;
     repeat (STEPS) begin
       step();
-      total += y;
-      if (y < seen_min) seen_min = y;
-      if (y > seen_max) seen_max = y;
-      ratio_now = ratio + y;
-      if (y < -2 || y > 3) fail("output out of range");
-      if (4 * p + s != ratio_now) fail("P, S do not encode the ratio");
+      level = int'(y);
+      total += level;
+      if (level < seen_min) seen_min = level;
+      if (level > seen_max) seen_max = level;
+      ratio_now = ratio + level;
+      if (level < -2 || level > 3) fail("output out of range");
+      if (4 * int'(p) + int'(s) != ratio_now) fail("P, S do not encode the ratio");
       if (p < 6 || p > 8) fail("P out of range");
       if (ratio_now < 26 || ratio_now > 33) fail("ratio out of range");
     end
     expected = longint'(STEPS) * fraction;
-    error = total * (1 << 17) - expected;
+    error = total * longint'(1 << 17) - expected;
     if (error < 0) error = -error;
     $display("n=%0d k=%0d: mean error %0.3e of a ratio step, outputs %0d to %0d", ratio, fraction,
              real'(error) / real'(1 << 17) / STEPS, seen_min, seen_max);
@@ -86,8 +87,8 @@ module dsm3_tb;
       for (int level = -2; level <= 3; level++) begin
         force dut.y = 3'(level);
         #1;
-        if (4 * p + s != ratio + level) fail("encoding");
-        if (p != 4'((ratio + level) / 4) || s != 2'((ratio + level) % 4)) fail("P, S split");
+        if (4 * int'(p) + int'(s) != ratio + level) fail("encoding");
+        if (int'(p) != (ratio + level) / 4 || int'(s) != (ratio + level) % 4) fail("P, S split");
         release dut.y;
       end
     end
