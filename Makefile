@@ -1,5 +1,5 @@
 SHELL := /bin/bash
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 BUILD := build
 VENV := $(BUILD)/venv
@@ -21,7 +21,7 @@ $(BUILD)/cells/%.spice: cells/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # LOGIC FOR D_COSIM
-cosim: $(BUILD)/cosim/dsm3_cosim.so
+cosim: $(BUILD)/cosim/dsm3_cosim.so $(BUILD)/cosim/ratio_steps_cosim.so
 
 $(BUILD)/cosim/dsm3_cosim.so: model/dsm3_cosim.sv rtl/dsm3.sv
 	@mkdir -p $(@D)
@@ -29,6 +29,12 @@ $(BUILD)/cosim/dsm3_cosim.so: model/dsm3_cosim.sv rtl/dsm3.sv
 	ln -sf $(abspath model/dsm3_cosim.sv) $(@D)/dsm3_cosim.v
 	cd $(@D) && ngspice vlnggen -- -Wno-fatal dsm3_cosim.v $(abspath rtl/dsm3.sv) --top-module dsm3_cosim >vlnggen.log 2>&1
 	@test -f $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
+
+$(BUILD)/cosim/ratio_steps_cosim.so: model/ratio_steps_cosim.sv
+	@mkdir -p $(@D)
+	ln -sf $(abspath $<) $(@D)/ratio_steps_cosim.v
+	cd $(@D) && ngspice vlnggen -- -Wno-fatal ratio_steps_cosim.v --top-module ratio_steps_cosim >ratio_steps.log 2>&1
+	@test -f $@ || { tail -20 $(@D)/ratio_steps.log; exit 1; }
 
 # PYTHON
 venv: $(VENV)/.done

@@ -1,25 +1,27 @@
 """Closed loop at one corner, as the command of the loop bench.
 
-The whole transistor loop takes longer than 30 minutes a corner, so two runs
-stand in for it:
-  settling    the transistor detector, pump, bias, reference buffer and loop
-              filter with the oscillator and dividers as a phase-domain
-              stand-in fitted to the transistor oscillator at this corner,
-              started 300 ps out of phase; it gives lock and the lock time.
+The whole transistor loop takes longer than 30 minutes a corner to settle, so
+two runs stand in for it, as the specification allows:
+  settling    the transistor reference buffer, detector, pump, bias, preset
+              and loop filter around a phase-domain oscillator and divider
+              fitted to the transistor oscillator at this corner, with the
+              modulator through d_cosim, started 300 ps out of phase; it gives
+              lock and the lock time.
   transistor  every block as transistors and the modulator through d_cosim,
               started near lock; over ten reference cycles every divider period
-              must hold the ratio that the modulator asked for, and the pump
-              must move vcp the way the phase error says.
+              must hold the ratio that the modulator loaded, and the pump must
+              move vcp the way the measured phase error asks.
 locked is 1 only where the settling run locks and the transistor run counts
 right and corrects with the right sign. With --full the transistor deck runs
-alone from a 300 ps phase error until it has settled.
+from a 300 ps phase error until it has settled, and plots the lock transient.
 """
 
 import argparse
 import os
+import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -28,7 +30,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kakariki import lock, power, raw  # noqa: E402
+from kakariki import divider, lock, power, raw  # noqa: E402
 from logic_power import logic_power  # noqa: E402
 
 FREF = 125e6
@@ -37,8 +39,12 @@ TARGET = FREF * (N + K / 2**17)
 ICODE = 16
 PHASE_ERROR = 300e-12
 FIT_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
-PARTS = ["spice/coil.spice", "spice/serializer_input.spice", "spice/divider.spice",
-         "spice/monitor_div.spice", "spice/synth.spice", "model/logic.spice", "model/standins.spice"]
+ENABLE = 24e-9                      # oscillator and counters running by then
+AVERAGED = 6                        # divider periods that place the reference
+CHECKED = 10                        # reference cycles of the transistor run
+PARTS = ["spice/divider.spice", "spice/monitor_div.spice", "spice/synth.spice", "model/logic.spice",
+         "model/standins.spice"]
+PS_PINS = ("p3", "p2", "p1", "p0", "s1", "s0")
 
 
 def bits(value, count):
@@ -49,14 +55,21 @@ def tie(values):
     return " ".join("vdd" if value else "0" for value in values)
 
 
+def logic_drivers(supply):
+    """The modulator's outputs through kit buffers, as synthesised logic drives them."""
+    lines = [f"xlogic div q3 q2 q1 q0 r1 r0 {supply} 0 dsm3_logic n={N} k={K}"]
+    for pin, source in zip(PS_PINS, ("q3", "q2", "q1", "q0", "r1", "r0")):
+        lines.append(f"xdrive_{pin} {pin} {source} {supply} 0 sg13g2_buf_1")
+    return lines
+
+
 class Corner:
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
+    def __init__(self):
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.cpu = 0.0
+        self.cpu = {}
 
     def preamble(self, title):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
@@ -64,104 +77,184 @@ class Corner:
         lines += [f'.model dsm3_model d_cosim(simulation="{ROOT}/build/cosim/dsm3_cosim.so")', "vdd vdd 0 {vdd}"]
         return lines
 
-    def simulate(self, name, lines, vectors, stop, step, maximum):
-        lines += [".option method=trap", f".save {' '.join(vectors)}", ".control", "set num_threads=1",
-                  f"tran {step} {stop} 0 {maximum}", f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
+    def simulate(self, name, lines, vectors, control):
+        """Run a deck; control holds the analysis commands. Returns the vectors and the log."""
+        # ngspice cuts trtol to 1 wherever XSPICE devices are present, which
+        # doubles the time points. The bridges here only clock the modulator
+        # and latch its ratio, so the usual trtol serves.
+        lines = lines + [".option method=trap xtrtol=7", f".save {' '.join(vectors)}", ".control", "set num_threads=1",
+                         *control, f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
         (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-        started = time.process_time()
+        before = children_cpu()
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        self.cpu += time.process_time() - started + resource_children()
-        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        failed = [line for line in (done.stdout + done.stderr).splitlines()
+        self.cpu[name] = children_cpu() - before
+        text = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        failed = [line for line in text.splitlines()
                   if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
         if done.returncode or failed or not (self.folder / f"{name}.raw").exists():
             raise RuntimeError(f"ngspice failed in {name}: {failed[:2]}, see {self.folder / name}.log")
-        return raw.read(self.folder / f"{name}.raw")
+        return raw.read(self.folder / f"{name}.raw"), text
 
 
-_children = [0.0]
+def tran(stop, maximum):
+    return [f"tran {maximum} {stop:.6e} 0 {maximum}"]
 
 
-def resource_children():
-    """CPU time of child processes since the last call."""
-    import resource
+def logged(text, name):
+    """A value that the deck echoed as 'name = value'."""
+    found = re.findall(rf"^{name} = (\S+)", text, re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"the deck did not report {name} once")
+    return float(found[0])
+
+
+def children_cpu():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = used.ru_utime + used.ru_stime
-    spent, _children[0] = total - _children[0], total
-    return spent
+    return used.ru_utime + used.ru_stime
 
 
 # OSCILLATOR AT THIS CORNER
 def oscillator(corner, band, vtune):
-    """Frequency of the transistor oscillator with its buffers and loads."""
-    lines = corner.preamble("oscillator with its loads")
+    """Frequency of the transistor oscillator with its buffers, at a held vtune."""
+    lines = corner.preamble("oscillator with its buffers")
     lines += [
         f"vtune vtune 0 {vtune}",
+        "vserial vserial 0 {vdd}",
         "xbias vdd ib_vco ib_vcobuf ib_pre ib_c2c ib_div32 ib_out ib_cp vdd 0 bias",
         f"xvco lp ln vtune {tie(bits(band, 5))} ib_vco vdd 0 vco",
         "xcoil lp ln 0 coil",
         "xvcobuf lp ln ckp ckn ib_vcobuf vdd 0 vcobuf",
         "xoutbuf lp ln clk_p clk_n ib_out vdd 0 outbuf",
-        "xserial clk_p clk_n vdd 0 serializer_input",
-        "xdivider ckp ckn 0 vdd vdd vdd 0 vdd div ib_pre ib_c2c vdd 0 divider",
-        "xmonitor ckp ckn mon ib_div32 vdd 0 monitor_div",
-        "clp lp 0 16f", "cln ln 0 16f", "cckp ckp 0 30f", "cckn ckn 0 30f",
+        "xserial clk_p clk_n vserial 0 serializer_input",
+        # the prescaler's and div32's clock inputs, about 120 fF a side, and 30 fF of wire
+        "clp lp 0 16f", "cln ln 0 16f", "cckp ckp 0 150f", "cckn ckn 0 150f",
         ".ic v(lp)=0.8 v(ln)=0.4",
     ]
-    waves = corner.simulate(f"vco_b{band}_v{vtune:.2f}", lines, ["v(lp)", "v(ln)"], 24e-9, "5p", "5p")
-    return frequency(waves["time"], waves["v(lp)"] - waves["v(ln)"], 12e-9)
+    waves, _ = corner.simulate(f"vco_b{band}_v{vtune:.2f}", lines, ["v(lp)", "v(ln)"], tran(20e-9, "5p"))
+    return frequency(waves, 10e-9)
 
 
-def frequency(time, difference, start):
-    edges = lock.rising_edges(time, difference, 0.0)
-    edges = edges[edges > start]
+def frequency(waves, start, stop=None):
+    edges = lock.rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
+    edges = edges[(edges > start) & (edges < (stop if stop is not None else np.inf))]
     if edges.size < 20:
         raise RuntimeError("the oscillator gave too few cycles to measure")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def choose_band(corner):
-    """Band whose mid-window frequency is nearest the target, by successive approximation."""
+    """The band whose mid-window frequency is nearest the target, by successive approximation."""
     code, measured = 0, {}
     for bit in reversed(range(5)):
         trial = code | (1 << bit)
         measured[trial] = oscillator(corner, trial, 0.6)
         if measured[trial] <= TARGET:
             code = trial
-    for neighbour in (code, code + 1):
-        if neighbour <= 31 and neighbour not in measured:
-            measured[neighbour] = oscillator(corner, neighbour, 0.6)
-    candidates = [band for band in (code, code + 1) if band in measured]
-    return min(candidates, key=lambda band: abs(measured[band] - TARGET)), measured
+    for band in (code, code + 1):
+        if band <= 31 and band not in measured:
+            measured[band] = oscillator(corner, band, 0.6)
+    band = min((b for b in (code, code + 1) if b in measured), key=lambda b: abs(measured[b] - TARGET))
+    return band, measured[band]
 
 
 def fit_band(corner, band, at_mid):
-    points = {0.6: at_mid}
-    for vtune in FIT_POINTS:
-        if vtune not in points:
-            points[vtune] = oscillator(corner, band, vtune)
+    points = {vtune: at_mid if vtune == 0.6 else oscillator(corner, band, vtune) for vtune in FIT_POINTS}
     volts = np.array(sorted(points))
     hertz = np.array([points[v] for v in volts])
     if np.any(np.diff(hertz) <= 0):
         raise RuntimeError("the oscillator's frequency does not rise with vtune")
     kv2, kv, f0 = np.polyfit(volts - 0.6, hertz, 2)
-    roots = np.roots([kv2, kv, f0 - TARGET])
-    roots = [root.real + 0.6 for root in roots if abs(root.imag) < 1e-12 and 0.0 <= root.real + 0.6 <= corner.vdd]
-    if not roots:
+    return {"f0": f0, "kv": kv, "kv2": kv2}
+
+
+def solve(fit, frequency_wanted, vdd):
+    roots = np.roots([fit["kv2"], fit["kv"], fit["f0"] - frequency_wanted])
+    found = [r.real + 0.6 for r in roots if abs(r.imag) < 1e-9 and 0.0 <= r.real + 0.6 <= vdd]
+    if not found:
         raise RuntimeError("the chosen band cannot reach the target")
-    vlock = min(roots, key=lambda v: abs(v - 0.6))
-    return {"f0": f0, "kv": kv, "kv2": kv2, "vlock": vlock, "kvco": kv + 2 * kv2 * (vlock - 0.6),
-            "points": dict(zip(volts, hertz))}
+    return min(found, key=lambda v: abs(v - 0.6))
+
+
+# TRANSISTOR LOOP
+def transistor(corner, band, vlock, stop, name):
+    """Every block as transistors, with the pump off until the reference is placed.
+
+    The run stops once the divider has run AVERAGED periods after start-up,
+    moves the reference so that it leads the divider's mean phase over those
+    periods by the phase error, and enables the pump one clean period later.
+    """
+    vdd, half = corner.vdd, corner.vdd / 2
+    pause = ENABLE + AVERAGED / FREF + 1e-9
+    lines = corner.preamble("transistor loop")
+    lines += [
+        "vlogic vlogic 0 {vdd}",
+        "vserial vserial 0 {vdd}",
+        "vref refsrc 0 pulse(0 {vdd} 1n 200p 200p 3.8n 8n)",
+        "rref refsrc ref_in 50",
+        "ven en_command 0 pwl(0 0 1 0)",
+        "xen cp_en en_command vlogic 0 sg13g2_buf_1",
+        f"xsynth ref_in lp ln clk_p clk_n {tie(bits(band, 5))} {tie(bits(ICODE, 5))} vdd cp_en 0 0 0 "
+        f"{' '.join(PS_PINS)} ref div mon ref_late div_late vdd 0 synth",
+        "xcoil lp ln 0 coil",
+        "xserial clk_p clk_n vserial 0 serializer_input",
+        *logic_drivers("vlogic"),
+        f".ic v(lp)=0.8 v(ln)=0.4 v(xsynth.vcp)={vlock:.4f} v(xsynth.vtune)={vlock:.4f} v(xsynth.xlpf.n1)={vlock:.4f}",
+    ]
+    vectors = ["v(ref_in)", "v(ref)", "v(div)", "v(lp)", "v(ln)", *(f"v({pin})" for pin in PS_PINS),
+               "v(xsynth.vcp)", "v(xsynth.vtune)", "i(vdd)"]
+    control = [
+        f"stop when time > {pause:.6e}",
+        f"tran 5p {stop:.6e} 0 5p",
+        f"meas tran ref_in_edge when v(ref_in)={half} rise=2",
+        f"meas tran ref_edge when v(ref)={half} rise=2",
+        "let total = 0",
+        "let count = 1",
+        f"while count <= {AVERAGED}",
+        "  set rank = \"$&count\"",
+        f"  meas tran edge when v(div)={half} rise=$rank from={ENABLE:.6e}",
+        f"  let total = total + edge - (count - 1) * {1 / FREF:.6e}",
+        "  let count = count + 1",
+        "end",
+        f"let phase = total / {AVERAGED}",
+        # the pulse crosses mid-supply halfway up its 200 ps edge
+        f"let start = phase - {PHASE_ERROR:.6e} - (ref_edge - ref_in_edge) - 100p",
+        f"let start = start - floor(start / {1 / FREF:.6e}) * {1 / FREF:.6e}",
+        f"let enable = phase + (floor(({pause:.6e} - phase) / {1 / FREF:.6e}) + 3) * {1 / FREF:.6e} - 5n",
+        "set start_text = \"$&start\"",
+        "set enable_text = \"$&enable\"",
+        "let enable_end = enable + 50p",
+        "set enable_end_text = \"$&enable_end\"",
+        f"alter @vref[pulse] = [ 0 {vdd} $start_text 200p 200p 3.8n 8n ]",
+        f"alter @ven[pwl] = [ 0 0 $enable_text 0 $enable_end_text {vdd} ]",
+        "echo enable_time = $&enable",
+        "echo reference_start = $&start",
+        "resume",
+    ]
+    return corner.simulate(name, lines, vectors, control)
+
+
+def edges(waves, name, vdd):
+    return lock.rising_edges(waves["time"], waves[f"v({name})"], vdd / 2)
+
+
+def count_check(waves, start, vdd):
+    div = edges(waves, "div", vdd)
+    div = div[div > start]
+    clock = lock.rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
+    counted = divider.period_counts(div, clock)
+    wanted = divider.ratios_at(waves["time"], [waves[f"v({pin})"] for pin in PS_PINS], div[:-1], vdd)
+    return divider.miscounts(counted, wanted), counted.size
 
 
 # SETTLING RUN
-def settling(corner, fit, stop=2.5e-6, tref=None):
-    """Transistor detector, pump and filter around the phase-domain stand-in."""
+def settling(corner, fit, vlock, stop):
+    """Transistor detector, pump, bias and filter around the phase-domain stand-in."""
     first_div = 0.75 * N / TARGET
-    tref = first_div - PHASE_ERROR - 100e-12 if tref is None else tref
     lines = corner.preamble("settling run")
     lines += [
-        f"vref refsrc 0 pulse(0 {{vdd}} {tref:.6e} 200p 200p 3.8n 8n)",
+        "vlogic vlogic 0 {vdd}",
+        "vref refsrc 0 pulse(0 {vdd} {tref} 200p 200p 3.8n 8n)",
         "rref refsrc ref_in 50",
         "xbias vdd ib_vco ib_vcobuf ib_pre ib_c2c ib_div32 ib_out ib_cp vdd 0 bias",
         "xrefbuf ref_in ref vdd 0 refbuf",
@@ -169,149 +262,29 @@ def settling(corner, fit, stop=2.5e-6, tref=None):
         f"xcp up upb dn dnb {tie(bits(ICODE, 5))} vdd ib_cp vcp vdd 0 cp",
         "xvpreset 0 0 0 vcp vdd 0 vpreset",
         "xlpf vcp vtune 0 lpf",
-        f"xvco vtune p3 p2 p1 p0 s1 s0 divraw vdd 0 vcodiv_standin f0={fit['f0']:.9e} kv={fit['kv']:.6e} kv2={fit['kv2']:.6e}",
+        f"xvco vtune {' '.join(PS_PINS)} divraw vdd 0 vcodiv_standin f0={fit['f0']:.9e} kv={fit['kv']:.6e} "
+        f"kv2={fit['kv2']:.6e}",
         "xdivbuf div divraw vdd 0 sg13g2_buf_4",
         "cdiv div 0 40f",
         "cref ref 0 30f",
-        "xlogic div q3 q2 q1 q0 r1 r0 vdd 0 dsm3_logic n=29 k=45056",
-        *[f"xdrive{name} {name} q{name[1:]} vdd 0 sg13g2_buf_1".replace("qs", "r") for name in ("p3", "p2", "p1", "p0", "s1", "s0")],
-        f".ic v(xvco.x)=0 v(xvco.y)=1 v(vcp)={fit['vlock']:.4f} v(vtune)={fit['vlock']:.4f} v(xlpf.n1)={fit['vlock']:.4f}",
+        *logic_drivers("vlogic"),
+        f".ic v(xvco.x)=0 v(xvco.y)=1 v(vcp)={vlock:.4f} v(vtune)={vlock:.4f} v(xlpf.n1)={vlock:.4f}",
     ]
-    return corner.simulate("settling", lines, ["v(ref)", "v(div)", "v(vtune)", "v(vcp)"], stop, "10p", "20p"), tref
+    vectors = ["v(ref)", "v(div)", "v(vtune)", "v(vcp)"]
+
+    # A short run finds the buffers' delays, so that the first comparison
+    # sees the divider 300 ps late.
+    short, _ = corner.simulate("settling_start", [line.replace("{tref}", "2n") for line in lines], vectors,
+                               tran(12e-9, "10p"))
+    ref, div = edges(short, "ref", corner.vdd), edges(short, "div", corner.vdd)
+    tref = 2e-9 + (div[0] - PHASE_ERROR) - ref[0]
+    tref -= np.floor(tref * FREF) / FREF
+    waves, _ = corner.simulate("settling", [line.replace("{tref}", f"{tref:.6e}") for line in lines], vectors,
+                               tran(stop, "20p"))
+    return waves
 
 
-def phase_errors(waves, vdd):
-    ref = lock.rising_edges(waves["time"], waves["v(ref)"], vdd / 2)
-    div = lock.rising_edges(waves["time"], waves["v(div)"], vdd / 2)
-    return lock.time_errors(ref, div, 1 / FREF)
-
-
-# TRANSISTOR RUN
-def transistor(corner, fit, band, enable, stop, tref, name):
-    """Every block as transistors; the pump is enabled at the given time."""
-    lines = corner.preamble("transistor loop")
-    cp_en = f"pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})" if enable is not None else "0"
-    lines += [
-        "vlogic vlogic 0 {vdd}",
-        f"vref refsrc 0 pulse(0 {{vdd}} {tref:.6e} 200p 200p 3.8n 8n)",
-        "rref refsrc ref_in 50",
-        f"ven en_cmd 0 {cp_en}",
-        "xen cp_en en_cmd vlogic 0 sg13g2_buf_1",
-        f"xsynth ref_in lp ln clk_p clk_n {tie(bits(band, 5))} {tie(bits(ICODE, 5))} vdd cp_en 0 0 0 "
-        "p3 p2 p1 p0 s1 s0 ref div mon ref_late div_late vdd 0 synth",
-        "xcoil lp ln 0 coil",
-        "vserial vserial 0 {vdd}",
-        "xserial clk_p clk_n vserial 0 serializer_input",
-        "xlogic div q3 q2 q1 q0 r1 r0 vlogic 0 dsm3_logic n=29 k=45056",
-        *[f"xdrive{name} {name} q{name[1:]} vlogic 0 sg13g2_buf_1".replace("qs", "r") for name in ("p3", "p2", "p1", "p0", "s1", "s0")],
-        f".ic v(lp)=0.8 v(ln)=0.4 v(xsynth.vcp)={fit['vlock']:.4f} v(xsynth.vtune)={fit['vlock']:.4f} "
-        f"v(xsynth.xlpf.n1)={fit['vlock']:.4f}",
-    ]
-    vectors = ["v(ref)", "v(div)", "v(lp)", "v(ln)", "v(p3)", "v(p2)", "v(p1)", "v(p0)", "v(s1)", "v(s0)",
-               "v(xsynth.vcp)", "v(xsynth.vtune)", "i(vdd)"]
-    return corner.simulate(name, lines, vectors, stop, "5p", "5p")
-
-
-def ratios_at(waves, times, vdd):
-    """The ratio 4P + S presented to the counters just before each time."""
-    weights = {"v(p3)": 32, "v(p2)": 16, "v(p1)": 8, "v(p0)": 4, "v(s1)": 2, "v(s0)": 1}
-    result = np.zeros(times.size, dtype=int)
-    for name, weight in weights.items():
-        level = np.interp(times - 50e-12, waves["time"], waves[name])
-        result += weight * (level > vdd / 2)
-    return result
-
-
-def count_check(waves, start, vdd):
-    """Periods of div after start whose count of oscillator cycles is not the ratio loaded."""
-    div = lock.rising_edges(waves["time"], waves["v(div)"], vdd / 2)
-    div = div[div > start]
-    cycles = lock.rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
-    wanted = ratios_at(waves, div[:-1], vdd)
-    counted = np.array([np.count_nonzero((cycles >= a) & (cycles < b)) for a, b in zip(div[:-1], div[1:])])
-    return int(np.count_nonzero(counted != wanted)), counted.size, counted, wanted
-
-
-def reference_for(waves, enable, vdd):
-    """Reference delay that puts the divider 300 ps behind it, on average, after enable."""
-    div = lock.rising_edges(waves["time"], waves["v(div)"], vdd / 2)
-    div = div[div > enable + 1e-9][:10]
-    if div.size < 10:
-        raise RuntimeError("the open-loop run gave too few divider edges")
-    # The reference buffer's own delay is taken from the same run.
-    ref_source = lock.rising_edges(waves["time"], waves["v(ref)"], vdd / 2)
-    phase = np.mean(div - np.arange(div.size) / FREF) - PHASE_ERROR
-    return phase, ref_source
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--full", action="store_true", help="the whole transistor loop from a 300 ps phase error")
-    parser.add_argument("--stop", type=float, default=2.5e-6)
-    args = parser.parse_args()
-    corner = Corner(os.environ["SIGNOFF_DIR"])
-    vdd = corner.vdd
-
-    band, measured = choose_band(corner)
-    fit = fit_band(corner, band, measured[band])
-    print(f"band = {band}")
-    print(f"vlock_v = {fit['vlock']:.4f}")
-    print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
-
-    # Open loop first: the divider's phase after start-up places the reference.
-    enable = 24e-9
-    opened = transistor(corner, fit, band, None, enable + 12 * 8e-9, 1e-9, "open")
-    div = lock.rising_edges(opened["time"], opened["v(div)"], vdd / 2)
-    div = div[div > enable]
-    delay = measure_refbuf_delay(opened, vdd)
-    if args.full:
-        tref = first_edge_before(div[0] - PHASE_ERROR, delay)
-        waves = transistor(corner, fit, band, div[0] - 4e-9, args.stop, tref, "full")
-        report_lock(waves, vdd, "")
-        plot_lock(waves, vdd, corner.folder / "lock.png")
-    else:
-        # TRANSISTOR RUN
-        phase = np.mean(div[:10] - np.arange(10) / FREF)
-        tref = first_edge_before(phase - PHASE_ERROR, delay)
-        waves = transistor(corner, fit, band, div[0] - 4e-9, div[0] + 10.5 / FREF, tref, "transistor")
-        errors_bad, periods, counted, wanted = count_check(waves, div[0] - 1e-9, vdd)
-        times, errors = phase_errors(waves, vdd)
-        closed = times > div[0] - 1e-9
-        mean_error = float(errors[closed].mean())
-        vcp_at = np.interp([div[0] - 4e-9, times[closed][-1] - 1e-9], waves["time"], waves["v(xsynth.vcp)"])
-        moved = float(vcp_at[1] - vcp_at[0])
-        correction_ok = int(abs(mean_error) > 50e-12 and np.sign(moved) == np.sign(mean_error))
-        print(f"count_errors = {errors_bad}")
-        print(f"count_periods = {periods}")
-        print(f"transistor_error_ps = {mean_error * 1e12:.1f}")
-        print(f"vcp_move_mv = {moved * 1e3:.3f}")
-        print(f"correction_ok = {correction_ok}")
-        analog = power.supply_power(waves["time"], waves["i(vdd)"], vdd, div[0], waves["time"][-1])
-        logic = logic_power(corner.folder / "logic")
-        print(f"analog_mw = {analog * 1e3:.3f}")
-        print(f"logic_mw = {logic * 1e3:.3f}")
-        print(f"power_mw = {(analog + logic) * 1e3:.3f}")
-
-        # SETTLING RUN
-        settled, _ = settling(corner, fit, args.stop)
-        settle_locked = report_lock(settled, vdd, "settling_")
-        locked = int(settle_locked and errors_bad == 0 and periods >= 10 and correction_ok)
-        print(f"locked = {locked}")
-    print(f"cpu_s = {corner.cpu:.1f}")
-
-
-def measure_refbuf_delay(waves, vdd):
-    return 0.0
-
-
-def first_edge_before(edge, delay):
-    """Delay of the reference source whose edge reaches the detector at the given time, less whole periods."""
-    start = edge - delay - 100e-12
-    return start - np.floor(start * FREF) / FREF
-
-
-def report_lock(waves, vdd, prefix):
-    times, errors = phase_errors(waves, vdd)
+def report_lock(times, errors, prefix):
     result = lock.judge(errors)
     first = lock.first_lock_time(times, errors)
     print(f"{prefix}first_error_ps = {errors[0] * 1e12:.1f}")
@@ -321,19 +294,91 @@ def report_lock(waves, vdd, prefix):
     return result.locked
 
 
-def plot_lock(waves, vdd, path):
+def plot_lock(waves, times, errors, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    times, errors = phase_errors(waves, vdd)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-    top.plot(waves["time"] * 1e6, waves["v(xsynth.vtune)"])
+    top.plot(waves["time"] * 1e6, waves["v(xsynth.vtune)"], linewidth=0.8)
     top.set_ylabel("vtune (V)")
     bottom.plot(times * 1e6, errors * 1e12, ".", markersize=2)
+    window = lock.WINDOW
+    if errors.size >= window:
+        means = np.convolve(errors, np.ones(window) / window, mode="valid")
+        bottom.plot(times[window - 1:] * 1e6, means * 1e12, linewidth=1.5)
     bottom.set_ylabel("div - ref (ps)")
     bottom.set_xlabel("time (us)")
+    figure.suptitle("Whole transistor loop, tt, N = 29, fraction 0.34375 (schematic)")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--full", action="store_true", help="the whole transistor loop from a 300 ps phase error")
+    parser.add_argument("--stop", type=float, default=2.5e-6, help="end of the settling or full run, s")
+    parser.add_argument("--plot", help="where --full writes its lock-transient plot")
+    args = parser.parse_args()
+    corner = Corner()
+    vdd = corner.vdd
+
+    # PRESET BAND AND VTUNE
+    band, at_mid = choose_band(corner)
+    fit = fit_band(corner, band, at_mid)
+    vlock = solve(fit, TARGET, vdd)
+    print(f"band = {band}")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"kvco_mhz_per_v = {(fit['kv'] + 2 * fit['kv2'] * (vlock - 0.6)) / 1e6:.2f}")
+
+    if args.full:
+        waves, log = transistor(corner, band, vlock, args.stop, "full")
+        enable = logged(log, "enable_time")
+        ref, div = edges(waves, "ref", vdd), edges(waves, "div", vdd)
+        times, errors = lock.time_errors(ref[ref > enable], div[div > enable - 0.5 / FREF], 1 / FREF)
+        locked = report_lock(times, errors, "")
+        print(f"locked = {int(locked)}")
+        if args.plot:
+            plot_lock(waves, times, errors, args.plot)
+        print(f"cpu_s_per_us = {corner.cpu['full'] / (args.stop * 1e6):.1f}")
+        return
+
+    # TRANSISTOR RUN
+    stop = ENABLE + (AVERAGED + CHECKED + 4) / FREF
+    waves, log = transistor(corner, band, vlock, stop, "transistor")
+    enable = logged(log, "enable_time")
+    miscounted, periods = count_check(waves, enable, vdd)
+    ref, div = edges(waves, "ref", vdd), edges(waves, "div", vdd)
+    times, errors = lock.time_errors(ref[ref > enable], div[div > enable - 0.5 / FREF], 1 / FREF)
+    mean_error = float(errors.mean())
+    vcp = np.interp([enable, times[-1] - 1e-9], waves["time"], waves["v(xsynth.vcp)"])
+    moved = float(vcp[1] - vcp[0])
+    # a late divider (positive error) must raise vcp
+    correction_ok = int(abs(mean_error) > 50e-12 and np.sign(moved) == np.sign(mean_error))
+    print(f"count_errors = {miscounted}")
+    print(f"count_periods = {periods}")
+    print(f"transistor_error_ps = {mean_error * 1e12:.1f}")
+    print(f"vcp_move_mv = {moved * 1e3:.3f}")
+    print(f"correction_ok = {correction_ok}")
+
+    analog = power.supply_power(waves["time"], waves["i(vdd)"], vdd, enable, waves["time"][-1])
+    logic = logic_power(corner.folder / "logic")
+    print(f"analog_mw = {analog * 1e3:.3f}")
+    print(f"logic_mw = {logic * 1e3:.3f}")
+    print(f"power_mw = {(analog + logic) * 1e3:.3f}")
+    print(f"cpu_s_per_us = {corner.cpu['transistor'] / (stop * 1e6):.1f}")
+
+    # SETTLING RUN
+    # The stand-in takes the whole deck's own oscillator frequency at vlock,
+    # measured before the pump was enabled.
+    offset = frequency(waves, ENABLE, enable) - (fit["f0"] + fit["kv"] * (vlock - 0.6) + fit["kv2"] * (vlock - 0.6) ** 2)
+    print(f"fit_offset_mhz = {offset / 1e6:.3f}")
+    shifted = dict(fit, f0=fit["f0"] + offset)
+    settled = settling(corner, shifted, solve(shifted, TARGET, vdd), args.stop)
+    ref, div = edges(settled, "ref", vdd), edges(settled, "div", vdd)
+    settle_locked = report_lock(*lock.time_errors(ref, div, 1 / FREF), "")
+    locked = settle_locked and miscounted == 0 and periods >= CHECKED and correction_ok == 1
+    print(f"settling_locked = {int(settle_locked)}")
+    print(f"locked = {int(locked)}")
 
 
 if __name__ == "__main__":

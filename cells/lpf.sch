@@ -24,7 +24,7 @@ C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R3 w=1e-6 l=66e-6 model=rppd spicepref
 T {17 kohm: third pole with C3 and the varactor} 420 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l7 lab=vcp}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l8 lab=vtune}
-C {sg13g2_pr/cap_cmim.sym} 600 -40 0 0 {name=C3 model=cap_cmim w=28.0e-6 l=28.0e-6 m=1 spiceprefix=X}
-T {1.2 pF: with the varactor's share at vtune makes the third pole's 1.45 pF} 620 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -40 0 0 {name=C3 model=cap_cmim w=25.1e-6 l=25.1e-6 m=1 spiceprefix=X}
+T {0.95 pF: with the 0.5 pF the varactors put on vtune makes 1.45 pF} 620 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l9 lab=vtune}
 C {devices/lab_pin.sym} 600 -10 0 0 {name=l10 lab=vss}

@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from kakariki.waves import crossings
+
 # The modulator moves every divider edge by up to 2.5 oscillator periods, so
 # lock is judged on means of the detector's time error over many cycles.
 WINDOW = 128          # reference cycles
@@ -11,20 +13,7 @@ DRIFT_LIMIT = 10e-12  # s, between the means of the window's halves
 
 def rising_edges(time, voltage, threshold):
     """Times at which the voltage rises through the threshold, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
-        raise ValueError("time and voltage must be equal one-dimensional arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise ValueError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time must not run backwards")
-    below = voltage[:-1] < threshold
-    above = voltage[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    v0, v1 = voltage[index], voltage[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return crossings(time, voltage, threshold, repeated_times=True)
 
 
 def time_errors(ref_edges, div_edges, period):

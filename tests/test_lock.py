@@ -16,19 +16,18 @@ def square(times, period, delay, high=1.2):
 
 
 # EDGES
-def test_rising_edges_of_a_sine():
-    time = np.linspace(0, 10e-9, 20001)
-    edges = lock.rising_edges(time, np.sin(2 * np.pi * 1e9 * time - 0.3), 0.0)
-    assert np.allclose(np.diff(edges), 1e-9, atol=1e-15)
-    assert edges[0] == pytest.approx(0.3 / (2 * np.pi) * 1e-9, abs=1e-14)
-
-
 def test_rising_edges_ignore_falling_ones():
     time = np.linspace(0, 4e-9, 4001)
     voltage = square(time, 2e-9, 0.5e-9)
     edges = lock.rising_edges(time, voltage, 0.6)
     assert edges.size == 2
     assert edges[0] == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_rising_edges_accept_repeated_time_points():
+    time = np.array([0.0, 1e-9, 1e-9, 2e-9, 3e-9])
+    voltage = np.array([0.0, 0.0, 1.2, 1.2, 0.0])
+    assert lock.rising_edges(time, voltage, 0.6).tolist() == [1e-9]
 
 
 @pytest.mark.parametrize("time, voltage", [

@@ -1,0 +1,235 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kakariki.frequency import band_set, frequency, nearest_band, peak_amplitude  # noqa: E402
+from kakariki.waves import crossings, read_wrdata, window_mean  # noqa: E402
+
+BANDS = 32
+LOW, HIGH = 0.3, 0.9
+KVCO_LOW, KVCO_HIGH = 0.55, 0.65
+TARGET = 3.668e9
+STEP = 5e-12            # 50 points a cycle at 4 GHz, where trap reads about 0.1 % low
+SETTLE = 5e-9           # start-up left out of every figure
+CYCLES = 22
+STOP = 13e-9            # 23 periods after SETTLE down to 3.0 GHz
+RAMP = 0.2              # vtune ramp of the capacitance run, V
+KICK = 0.01             # half the differential .ic step, V
+COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(vtune_pin)", "i(vsense)")
+
+DECK = """\
+oscillator bench: {title}
+.include {header}
+.include {netlist}
+.include {coil}
+.include {serializer}
+
+.param band=0 vt=0.6 ramp=0
+xdut outp outn vtune_pin band4 band3 band2 band1 band0 ib vdd 0 vco
+xcoil outp outn 0 coil
+
+* SUPPLIES
+vdd vdd 0 {{vdd}}
+vref vref 0 {{vdd}}
+iref vref ib 10u
+
+* LOOP FILTER STAND-IN
+* 1 kOhm source and 1 pF of the filter's third capacitor; vsense reads the
+* current into the oscillator's own vtune pin.
+vtune vtune_src 0 pwl(0 {{vt}} {settle} {{vt}} {stop} {{vt+ramp}})
+rtune vtune_src vtune 1k
+ctune vtune 0 1p
+vsense vtune vtune_pin 0
+
+* BAND CODE
+* Static logic levels through 1 kOhm, about a small standard-cell output.
+vband4 code4 0 {{vdd*(floor(band/16)-2*floor(band/32))}}
+vband3 code3 0 {{vdd*(floor(band/8)-2*floor(band/16))}}
+vband2 code2 0 {{vdd*(floor(band/4)-2*floor(band/8))}}
+vband1 code1 0 {{vdd*(floor(band/2)-2*floor(band/4))}}
+vband0 code0 0 {{vdd*(band-2*floor(band/2))}}
+rband4 code4 band4 1k
+rband3 code3 band3 1k
+rband2 code2 band2 1k
+rband1 code1 band1 1k
+rband0 code0 band0 1k
+
+* BUFFERS AND THEIR LOADS
+* The real vcobuf and outbuf load the tank. vcobuf drives the prescaler's and
+* div32's input pairs (two 4u gates) and 20 fF of wire on each side; outbuf
+* drives the serializer's clock input.
+vbuf vbuf 0 {{vdd}}
+ibuf vbuf ibv 10u
+iout vbuf ibo 10u
+xvcobuf outp outn ckp ckn ibv vbuf 0 vcobuf
+xoutbuf outp outn clk_p clk_n ibo vbuf 0 outbuf
+xserial clk_p clk_n vbuf 0 serializer_input
+.subckt dividerload in vss
+xprescaler vss in vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xdiv32 vss in vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+cwire in vss 20f
+.ends dividerload
+xloadp ckp 0 dividerload
+xloadn ckn 0 dividerload
+* tank to the buffers, about 80 um
+cwirep outp 0 16f
+cwiren outn 0 16f
+
+{initial}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+{runs}
+quit
+.endc
+.end
+"""
+
+
+def spice_number(value):
+    return f"{value:.6g}"
+
+
+def deck(title, initial, runs):
+    return DECK.format(
+        title=title,
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"],
+        coil=ROOT / "spice" / "coil.spice",
+        serializer=ROOT / "spice" / "serializer_input.spice",
+        settle=spice_number(SETTLE),
+        stop=spice_number(STOP),
+        initial=initial,
+        runs="\n".join(runs),
+    )
+
+
+def ngspice(work, name, text):
+    path = work / f"{name}.sp"
+    path.write_text(text)
+    log = work / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=output,
+                                stderr=subprocess.STDOUT)
+    content = log.read_text()
+    trouble = [line for line in content.splitlines()
+               if re.search(r"\berror\b|timestep too small|singular matrix|no such vector"
+                            r"|not found|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or trouble:
+        sys.exit(f"{name}: ngspice failed (exit {result.returncode}), see {log}\n"
+                 + "\n".join(trouble[:10]))
+    return content
+
+
+def common_mode(work):
+    text = deck("operating point", "", ["alterparam band=16", "reset", "op",
+                                        "echo cm = $&v(outp) $&v(outn)"])
+    log = ngspice(work, "op", text)
+    match = re.search(r"^cm = (\S+) (\S+)", log, re.MULTILINE)
+    if not match:
+        sys.exit(f"operating point not printed, see {work / 'op.log'}")
+    plus, minus = float(match.group(1)), float(match.group(2))
+    return (plus + minus) / 2
+
+
+def sweep(work, name, cases, cm):
+    initial = (f".ic v(outp)={spice_number(cm + KICK)} v(outn)={spice_number(cm - KICK)}")
+    runs = []
+    for index, (band, vt, ramp) in enumerate(cases):
+        runs += [f"alterparam band={band}", f"alterparam vt={spice_number(vt)}",
+                 f"alterparam ramp={spice_number(ramp)}", "reset",
+                 f"tran {spice_number(STEP)} {spice_number(STOP)} 0 {spice_number(STEP)}",
+                 f"wrdata {name}_{index:03d}.txt {' '.join(COLUMNS[1:])}",
+                 "destroy all"]
+    ngspice(work, name, deck(name, initial, runs))
+    waves = []
+    for index in range(len(cases)):
+        data = read_wrdata(work / f"{name}_{index:03d}.txt", COLUMNS)
+        time, plus, minus, supply, vtune, sense = (data[column] for column in COLUMNS)
+        waves.append(dict(time=time, diff=plus - minus, cm=(plus + minus) / 2, supply=-supply,
+                          vtune=vtune, sense=sense))
+    return waves
+
+
+def measure(wave):
+    return frequency(wave["time"], wave["diff"], SETTLE, CYCLES)
+
+
+def whole_cycles(wave):
+    crossing = crossings(wave["time"], wave["diff"], start=SETTLE)
+    if crossing.size < CYCLES + 1:
+        raise ValueError("too few cycles for the operating point")
+    return crossing[0], crossing[CYCLES]
+
+
+def operating_point(wave):
+    start, stop = whole_cycles(wave)
+    return (peak_amplitude(wave["time"], wave["diff"], start, stop),
+            window_mean(wave["time"], wave["supply"], start, stop),
+            window_mean(wave["time"], wave["cm"], start, stop))
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # BAND SET
+    cm = common_mode(work)
+    cases = [(band, vt, 0.0) for band in range(BANDS) for vt in (LOW, HIGH)]
+    cases.append((BANDS - 1, vdd, 0.0))
+    waves = sweep(work, "bands", cases, cm)
+    freq = np.array([measure(wave) for wave in waves])
+    low = freq[0:2 * BANDS:2]
+    high = freq[1:2 * BANDS:2]
+    top = freq[-1]
+    bands = band_set(low, high)
+    chosen = nearest_band(bands.centre, TARGET)
+
+    # GAIN AND OPERATING POINT
+    middle = (KVCO_LOW + KVCO_HIGH) / 2
+    cases = [(chosen, KVCO_LOW, 0.0), (chosen, KVCO_HIGH, 0.0), (chosen, middle - RAMP / 2, RAMP)]
+    waves = sweep(work, "gain", cases, cm)
+    f_low, f_high = measure(waves[0]), measure(waves[1])
+    kvco = (f_high - f_low) / (KVCO_HIGH - KVCO_LOW)
+    amplitude, current, tank_cm = np.mean([operating_point(wave) for wave in waves[:2]], axis=0)
+
+    # The ramp holds vtune's slope; charge over the swing gives the large-signal capacitance.
+    ramp = waves[2]
+    start, stop = whole_cycles(ramp)
+    charge = window_mean(ramp["time"], ramp["sense"], start, stop) * (stop - start)
+    swing = np.diff(np.interp([start, stop], ramp["time"], ramp["vtune"]))[0]
+    if swing < RAMP / 4:
+        raise ValueError(f"vtune moved only {swing:g} V in the capacitance run")
+    c_vtune = charge / swing
+
+    with open(work / "bands.csv", "w") as table:
+        table.write("band,f_low_ghz,f_high_ghz,centre_ghz\n")
+        for band in range(BANDS):
+            table.write(f"{band},{low[band] / 1e9:.5f},{high[band] / 1e9:.5f},"
+                        f"{bands.centre[band] / 1e9:.5f}\n")
+
+    print(f"f_min_ghz = {low[0] / 1e9:.4f}")
+    print(f"f_max_ghz = {high[-1] / 1e9:.4f}")
+    print(f"overlap_pct = {bands.least_overlap_pct:.1f}")
+    print(f"kvco = {kvco / 1e6:.1f}")
+    print(f"kvco_band = {chosen}")
+    print(f"overlap_band = {bands.worst_pair}")
+    print(f"step_min_mhz = {bands.step.min() / 1e6:.2f}")
+    print(f"step_max_mhz = {bands.step.max() / 1e6:.2f}")
+    print(f"f_top_ghz = {top / 1e9:.4f}")
+    print(f"amp_v = {amplitude:.3f}")
+    print(f"vcm_v = {tank_cm:.3f}")
+    print(f"i_ma = {current * 1e3:.3f}")
+    print(f"c_vtune_ff = {c_vtune * 1e15:.1f}")
+
+
+if __name__ == "__main__":
+    main()

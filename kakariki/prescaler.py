@@ -1,0 +1,98 @@
+import numpy as np
+
+
+# EDGE LISTS
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError(f"no {name} edges")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} edges are not in order")
+    return edges
+
+
+# RATIOS
+def cycle_ratios(input_edges, output_edges):
+    """Input edges counted in each output cycle (edge k, edge k+1]."""
+    input_edges = _edges(input_edges, "input")
+    output_edges = _edges(output_edges, "output")
+    if output_edges.size < 2:
+        raise ValueError("fewer than two output edges")
+    counts = np.searchsorted(input_edges, output_edges, side="right")
+    return np.diff(counts).astype(int)
+
+
+def ratio_errors(ratios, expected):
+    ratios = np.asarray(ratios)
+    if ratios.size == 0:
+        raise ValueError("no ratios")
+    return int(np.count_nonzero(ratios != expected))
+
+
+# TIMING
+def preceding_delays(reference_edges, later_edges):
+    """Delay from the latest reference edge at or before each later edge."""
+    reference_edges = _edges(reference_edges, "reference")
+    later_edges = _edges(later_edges, "later")
+    index = np.searchsorted(reference_edges, later_edges, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("a later edge has no reference edge before it")
+    return later_edges - reference_edges[index]
+
+
+def duty_cycle(rising_edges, falling_edges):
+    """Mean fraction of each full period (rise to rise) spent high."""
+    rising_edges = _edges(rising_edges, "rising")
+    falling_edges = _edges(falling_edges, "falling")
+    fractions = []
+    for start, stop in zip(rising_edges[:-1], rising_edges[1:]):
+        inside = falling_edges[(falling_edges > start) & (falling_edges < stop)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges in the period from {start:.4g} s")
+        fractions.append((inside[0] - start) / (stop - start))
+    if not fractions:
+        raise ValueError("fewer than two rising edges")
+    return float(np.mean(fractions))
+
+
+# MODULUS WINDOW
+def window_outcome(ratios, first, old, new, hold=2):
+    """Classify the response to one mc change made near output edge 'first'.
+
+    'early' when a cycle that ended before that edge changed, 'in' when the
+    cycle starting at it already takes the new modulus, 'late' when only the
+    cycle after it does. The hold cycles after the switch must keep the new
+    modulus; any other pattern raises.
+    """
+    ratios = np.asarray(ratios)
+    if first < 1 or ratios.size < first + hold + 2:
+        raise ValueError("too few cycles around the reference edge")
+    before = ratios[:first]
+    if np.any((before != old) & (before != new)):
+        raise ValueError(f"ratio outside {old} and {new} before the switch: {before.tolist()}")
+    if np.any(before != old):
+        return "early"
+    start = first if ratios[first] == new else first + 1
+    if start == first + 1 and ratios[first] != old:
+        raise ValueError(f"ratio {ratios[first]} at the reference edge")
+    after = ratios[start:start + hold + 1]
+    if np.any(after != new):
+        raise ValueError(f"new modulus not held: {ratios[first:first + hold + 2].tolist()}")
+    return "in" if start == first else "late"
+
+
+def find_boundary(outcome, inside, outside, target, runs):
+    """Bisect between an offset that gives 'target' and one that does not.
+
+    Returns (last offset giving target, first offset not giving it) after
+    exactly 'runs' evaluations of outcome(offset).
+    """
+    if runs < 1:
+        raise ValueError("at least one run")
+    for _ in range(runs):
+        middle = 0.5 * (inside + outside)
+        if outcome(middle) == target:
+            inside = middle
+        else:
+            outside = middle
+    return inside, outside

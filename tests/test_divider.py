@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from kakariki import divider
+
+VDD = 1.2
+
+
+def bit_waves(time, changes):
+    """Bit waveforms of p3..s0 holding each ratio from its time on."""
+    waves = np.zeros((6, time.size))
+    for start, ratio in changes:
+        for index, weight in enumerate(divider.WEIGHTS):
+            waves[index, time >= start] = VDD if ratio & weight else 0.0
+    return list(waves)
+
+
+def test_ratio_read_before_each_edge():
+    time = np.linspace(0, 40e-9, 4001)
+    bits = bit_waves(time, [(0.0, 29), (10e-9, 33), (20e-9, 26)])
+    assert list(divider.ratios_at(time, bits, [9e-9, 12e-9, 30e-9], VDD)) == [29, 33, 26]
+    # an edge exactly at a change still reads the ratio held before it
+    assert divider.ratios_at(time, bits, [10e-9], VDD)[0] == 29
+
+
+def test_ratio_needs_six_clean_bits():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        divider.ratios_at(time, [np.zeros(11)] * 5, [0.5e-9], VDD)
+    bad = [np.zeros(11)] * 6
+    bad[2] = np.full(11, np.nan)
+    with pytest.raises(ValueError):
+        divider.ratios_at(time, bad, [0.5e-9], VDD)
+    with pytest.raises(ValueError):
+        divider.ratios_at(time, [np.zeros(11)] * 6, [2e-9], VDD)
+
+
+def test_counts_of_a_known_divider():
+    clock = np.arange(400) * 0.25e-9 + 0.1e-9
+    ratios = [29, 30, 26, 33, 28]
+    div = [clock[1] - 0.05e-9]
+    position = 1
+    for ratio in ratios:
+        position += ratio
+        div.append(clock[position] - 0.05e-9)
+    counted = divider.period_counts(div, clock)
+    assert list(counted) == ratios
+    assert divider.miscounts(counted, ratios) == 0
+    # a divider counting one more or one less is seen in both directions
+    assert divider.miscounts(counted, [30, 30, 26, 33, 28]) == 1
+    assert divider.miscounts(counted, [29, 30, 26, 32, 28]) == 1
+
+
+def test_counts_refuse_garbled_records():
+    with pytest.raises(ValueError):
+        divider.period_counts([1e-9], np.arange(10) * 1e-10)
+    with pytest.raises(ValueError):
+        divider.period_counts([1e-9, 0.5e-9], np.arange(10) * 1e-10)
+    with pytest.raises(ValueError):
+        divider.period_counts([0.1e-9, 2e-9], np.arange(10) * 1e-10)
+    with pytest.raises(ValueError):
+        divider.miscounts([29, 30], [29])
+
+
+def test_counts_hold_when_the_divider_edge_sits_between_oscillator_edges():
+    # edges half a period after their oscillator edge, jittering by 2 % of it
+    period = 0.25e-9
+    clock = np.arange(400) * period
+    ratios = [29, 30, 26, 33, 28, 31]
+    positions = np.cumsum([1] + ratios)
+    jitter = np.array([0.02, -0.02, 0.02, -0.02, 0.02, -0.02, 0.02]) * period
+    div = clock[positions] + 0.5 * period + jitter
+    assert list(divider.period_counts(div, clock)) == ratios
