@@ -47,12 +47,16 @@ x2 in_op in_on clk_p clk_n ib_o vdd_o 0 outbuf
 x3 clk_p clk_n vdd_s 0 serializer_input
 
 * VCOBUF LOAD
-* Clock pair gates of the prescaler and of div32 on each side, with source and
-* drain grounded so that the channel is always on: the largest load they can be.
-xload_p 0 pre_p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
-xload_n 0 pre_n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
-cwire_p pre_p 0 20f
-cwire_n pre_n 0 20f
+* The prescaler with its converter and div32 load vcobuf as they do in the
+* synthesizer, with about 150 um of wire to each.
+ib_p vdd_b ib_p 10u
+ib_c vdd_b ib_c 10u
+ib_d vdd_b ib_d 10u
+x4 pre_p pre_n 0 pq_p pq_n ib_p vdd_b 0 prescaler
+x5 pq_p pq_n pclk ib_c vdd_b 0 cml2cmos
+x6 pre_p pre_n mon ib_d vdd_b 0 div32
+cwire_p pre_p 0 30f
+cwire_n pre_n 0 30f
 """
 
 CONTROL = """

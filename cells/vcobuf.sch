@@ -12,8 +12,8 @@ C {devices/ipin.sym} -1000 -220 0 0 {name=p5 lab=ib}
 C {devices/iopin.sym} -1000 -160 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -1000 -120 0 0 {name=p7 lab=vss}
 T {INPUT COUPLING AND GATE BIAS} -760 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -850 150 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-T {97 fF, 3x the gate, so the pair sees 3/4 of the tank swing} -930 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -850 150 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {150 fF, 3x the gate, so the pair sees 3/4 of the tank swing} -930 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -850 120 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} -850 180 0 0 {name=l2 lab=gp}
 C {sg13g2_pr/rppd.sym} -400 -150 0 0 {name=R1 w=0.5e-6 l=38.5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
@@ -24,7 +24,7 @@ C {sg13g2_pr/rppd.sym} -400 150 0 0 {name=R3 w=0.5e-6 l=115e-6 model=rppd spicep
 T {60k to vss, 15k Thevenin keeps the tank loss small} -480 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -400 120 0 0 {name=l5 lab=gp}
 C {devices/lab_pin.sym} -400 180 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 150 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 150 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 T {matches C1} 1440 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 120 0 0 {name=l7 lab=inn}
 C {devices/lab_pin.sym} 1500 180 0 0 {name=l8 lab=gn}
@@ -37,21 +37,21 @@ T {matches R3} 1040 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 120 0 0 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 1100 180 0 0 {name=l12 lab=vss}
 T {LOADS AND PAIR} 60 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=R5 w=3e-6 l=3.1e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-T {290 ohm, 0.45 V p-p at 1.5 mA, 3u wide for 0.5 mA/um peak} 40 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=R5 w=6e-6 l=3.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {180 ohm: its pole with the dividers' 150 fF stays near 6 GHz; 6u wide for 0.5 mA/um peak} 40 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -180 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 120 -120 0 0 {name=l14 lab=outn}
-C {sg13g2_pr/rppd.sym} 620 -150 0 0 {name=R6 w=3e-6 l=3.1e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 620 -150 0 0 {name=R6 w=6e-6 l=3.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 T {matches R5} 560 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l16 lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=M1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 16u keeps the tail above 0.2 V at the crossing, L min for speed} 40 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 32u switches 3 mA on a 0.3 V tank swing, L min for speed} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 120 0 0 {name=l17 lab=outn}
 C {devices/lab_pin.sym} 80 150 0 0 {name=l18 lab=gp}
 C {devices/lab_pin.sym} 120 180 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 120 150 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches M1} 560 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l22 lab=gn}
@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} 120 420 0 0 {name=l25 lab=ib}
 C {devices/lab_pin.sym} 80 450 0 0 {name=l26 lab=ib}
 C {devices/lab_pin.sym} 120 480 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=160 model=sg13_lv_nmos spiceprefix=X}
-T {160 units for 1.5 mA, a small drain keeps the tail node light} 540 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=300 model=sg13_lv_nmos spiceprefix=X}
+T {300 units for 3 mA, a small drain keeps the tail node light} 540 500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l30 lab=ib}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l31 lab=vss}
