@@ -63,5 +63,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all venv
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || status=1; done; exit $$status
 
+# PLOTS
+# The oscillator's tuning curves at tt, from a fresh run of the vco bench.
+plots: all venv
+	signoff sim signoff/kakariki.toml vco --corner tt --out $(BUILD)/plots
+	$(PYTHON) benches/plot_tuning.py $(BUILD)/plots/spec/vco/tt/bands.csv doc/plots/tuning_tt.png
+
+# WHOLE TRANSISTOR LOOP
+# Hours of CPU time: the lock transient at tt, plotted in doc/plots.
+loop-full: all venv
+	signoff sim benches/loop_full.toml loop_full --corner tt --out $(BUILD)/loop_full
+
 clean:
 	rm -rf $(BUILD)

@@ -229,6 +229,7 @@ def transistor(corner, band, vlock, stop, name):
         f"alter @ven[pwl] = [ 0 0 $enable_text 0 $enable_end_text {vdd} ]",
         "echo enable_time = $&enable",
         "echo reference_start = $&start",
+        "delete all",
         "resume",
     ]
     return corner.simulate(name, lines, vectors, control)
@@ -316,7 +317,7 @@ def plot_lock(waves, times, errors, path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--full", action="store_true", help="the whole transistor loop from a 300 ps phase error")
-    parser.add_argument("--stop", type=float, default=2.5e-6, help="end of the settling or full run, s")
+    parser.add_argument("--stop", type=float, default=2.0e-6, help="end of the settling or full run, s")
     parser.add_argument("--plot", help="where --full writes its lock-transient plot")
     args = parser.parse_args()
     corner = Corner()

@@ -47,7 +47,7 @@ xlogic div p3 p2 p1 p0 s1 s0 vdd 0 dsm3_logic n={n} k={k}
 
 * START IN FREQUENCY LOCK WITH THE DIVIDER LATE BY THE PHASE ERROR
 .ic v(xvco.x)=0 v(xvco.y)=1 v(vcp)=0.6 v(vtune)=0.6 v(xlpf.n1)=0.6
-.option method=trap
+.option method=trap xtrtol=7
 .save v(ref) v(div) v(vtune) v(vcp)
 .tran 10p {stop} 0 10p
 .control
