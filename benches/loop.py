@@ -81,8 +81,10 @@ class Corner:
         """Run a deck; control holds the analysis commands. Returns the vectors and the log."""
         # ngspice cuts trtol to 1 wherever XSPICE devices are present, which
         # doubles the time points. The bridges here only clock the modulator
-        # and latch its ratio, so the usual trtol serves.
-        lines = lines + [".option method=trap xtrtol=7", f".save {' '.join(vectors)}", ".control", "set num_threads=1",
+        # and latch its ratio, so the usual trtol serves. With the pump off,
+        # vcp and vtune have no DC path, and at ff the operating point fails
+        # without the 1 Tohm shunts (a 90 s time constant on the filter).
+        lines = lines + [".option method=trap xtrtol=7 rshunt=1e12", f".save {' '.join(vectors)}", ".control", "set num_threads=1",
                          *control, f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
         (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
         before = children_cpu()

@@ -39,9 +39,12 @@ def period_counts(div_edges, clock_edges):
     # The divider's edges follow oscillator edges by a fixed delay. Each
     # window is moved to fall half an oscillator period from any edge, so
     # jitter cannot carry an edge across a window's end.
+    # The phase is averaged on the circle, because edges that jitter across an
+    # oscillator edge read near 0 and near 1 at once.
     period = np.median(np.diff(clock_edges))
     before = clock_edges[np.searchsorted(clock_edges, div_edges) - 1]
-    phase = np.median((div_edges - before) / period) % 1.0
+    angle = 2 * np.pi * (div_edges - before) / period
+    phase = (np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * np.pi)) % 1.0
     windows = div_edges - (phase - 0.5) * period
     return np.diff(np.searchsorted(clock_edges, windows))
 

@@ -71,3 +71,15 @@ def test_counts_hold_when_the_divider_edge_sits_between_oscillator_edges():
     jitter = np.array([0.02, -0.02, 0.02, -0.02, 0.02, -0.02, 0.02]) * period
     div = clock[positions] + 0.5 * period + jitter
     assert list(divider.period_counts(div, clock)) == ratios
+
+
+def test_counts_hold_when_the_divider_edge_jitters_across_an_oscillator_edge():
+    # an even number of edges, half just before and half just after their
+    # oscillator edge, as seen at ff
+    period = 0.25e-9
+    clock = np.arange(400) * period
+    ratios = [30, 31, 32, 33, 26, 27, 28, 29, 30]
+    positions = np.cumsum([2] + ratios)
+    jitter = np.array([0.01, -0.01, -0.02, 0.01, 0.01, -0.01, -0.02, 0.01, 0.01, -0.01]) * period
+    div = clock[positions] + jitter
+    assert list(divider.period_counts(div, clock)) == ratios
