@@ -183,8 +183,9 @@ def transistor(corner, band, vlock, stop, name):
     """Every block as transistors, with the pump off until the reference is placed.
 
     The run stops once the divider has run AVERAGED periods after start-up,
-    moves the reference so that it leads the divider's mean phase over those
-    periods by the phase error, and enables the pump one clean period later.
+    moves the reference so that it leads the divider's mean phase over the
+    checked periods by the phase error, and enables the pump one clean period
+    later.
     """
     vdd, half = corner.vdd, corner.vdd / 2
     pause = ENABLE + AVERAGED / FREF + 1e-9
@@ -219,8 +220,14 @@ def transistor(corner, band, vlock, stop, name):
         "  let count = count + 1",
         "end",
         f"let phase = total / {AVERAGED}",
+        # The oscillator's own frequency error moves the divider by drift
+        # between the averaged periods and the middle of the checked ones, so
+        # the reference leads by that much more.
+        f"meas tran cycle_first when v(lp)=v(ln) rise=20 from={ENABLE:.6e}",
+        f"meas tran cycle_last when v(lp)=v(ln) rise=120 from={ENABLE:.6e}",
+        f"let drift = {8 + CHECKED / 2 - (AVERAGED - 1) / 2:.1f} / {FREF:.6e} * (100 / (cycle_last - cycle_first) / {TARGET:.9e} - 1)",
         # the pulse crosses mid-supply halfway up its 200 ps edge
-        f"let start = phase - {PHASE_ERROR:.6e} - (ref_edge - ref_in_edge) - 100p",
+        f"let start = phase - {PHASE_ERROR:.6e} - drift - (ref_edge - ref_in_edge) - 100p",
         f"let start = start - floor(start / {1 / FREF:.6e}) * {1 / FREF:.6e}",
         f"let enable = phase + (floor(({pause:.6e} - phase) / {1 / FREF:.6e}) + 3) * {1 / FREF:.6e} - 5n",
         "set start_text = \"$&start\"",
