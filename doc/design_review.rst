@@ -94,9 +94,10 @@ and the item stands in ``signoff/pending`` until then.
      - medium
      - Overlap budgeted from the Liberty, pump mismatch held within 5 % over
        vcp 0.3 to 0.9 V, dummy branch held at vcp by an amplifier.
-     - Built: the ``pfd`` bench prints the overlap and the ``cp`` bench the
-       mismatch at tt. Later: the ``pfdcp`` bench with mismatch samples at
-       every corner.
+     - Built: the ``pfd`` bench prints the overlap (349 ps at tt, 491 ps at
+       ss) and the ``cp`` bench the mismatch over vcp 0.3 to 0.9 V, held at
+       5 % by the row ``cp_mismatch`` at every corner. Later: the ``pfdcp``
+       bench with mismatch samples at every corner.
    * - R1
      - A ratio step of 0.25 in lock moves vtune out of the tuning window when
        calibration left it high, so the pump's mismatch and the trim's
@@ -104,7 +105,9 @@ and the item stands in ``signoff/pending`` until then.
      - high
      - The sequencer stores the calibrated ratio and the measured Kvco,
        predicts vtune on every accepted write and recalibrates when the
-       prediction leaves 0.3 to 0.9 V.
+       prediction leaves 0.3 to 0.9 V. The case holds for the design: in the
+       ``vco`` bench at tt, band 15 reaches 3.692 GHz at vtune 0.9 V, short of
+       the 3.705 GHz or so that a 0.25 step from vtune 0.7 V asks.
      - Later: the logic bench with writes that push vtune out of the window,
        and bandwidth, peaking and static phase error at both window ends.
    * - R2
@@ -120,9 +123,9 @@ and the item stands in ``signoff/pending`` until then.
      - high
      - The detector gives div_late, the divider delayed by an identical
        1.2 ns chain, and lock_detect samples dn with it.
-     - Built: ``div_late`` in the pfd cell, with its delay in the ``pfd``
-       bench. Later: lock_detect tested with real detector pulses for both
-       signs of phase error.
+     - Built: ``div_late`` in the pfd cell, an identical delay line, 1.23 ns
+       at tt in the ``pfd`` bench. Later: lock_detect tested with real
+       detector pulses for both signs of phase error.
    * - R4
      - In the two-run method the lock rows read only the settling run, so a
        transistor divider that miscounts or a reversed tuning polarity still
@@ -132,4 +135,5 @@ and the item stands in ``signoff/pending`` until then.
        transistor run shows every expected count and a correction of the
        right sign; a missing result gives 0.
      - Built: the ``loop`` bench prints ``count_errors`` and
-       ``correction_ok``, held by the project's own rows.
+       ``correction_ok``, held at every corner by the project's own rows
+       ``loop_counts`` and ``loop_correction``, and ``locked`` requires both.

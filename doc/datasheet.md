@@ -99,9 +99,9 @@ which the review of the plan added:
   restarts the band search from its first bit.
 - The sequencer stores the calibrated ratio and the measured Kvco, predicts
   vtune on every accepted write, and recalibrates when the prediction leaves
-  0.3 to 0.9 V. At tt a step of 0.25 from vtune 0.7 V in band 15 needs more
-  than the 3.70 GHz that the band reaches at 0.9 V (`vco` bench), so without
-  this rule the loop locks outside its window.
+  0.3 to 0.9 V. At tt a step of 0.25 from vtune 0.7 V in band 15 needs about
+  3.705 GHz, more than the 3.692 GHz that the band reaches at 0.9 V (`vco`
+  bench), so without this rule the loop locks outside its window.
 - lock_detect samples up at ref_late and dn at div_late, so it sees long pulses
   for either sign of phase error.
 - div32 oscillates by itself at 190 to 360 MHz when its input stops
