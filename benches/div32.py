@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kakariki import div32, raw  # noqa: E402
-from kakariki.waves import crossings, window_mean  # noqa: E402
+from kakariki.waves import crossings, duty_cycles, window_mean  # noqa: E402
 
 TOP = {"tt": 4.5e9, "ff": 4.5e9, "ss": 4.2e9}   # highest input the oscillator reaches, with margin
 BOTTOM = 3.0e9
@@ -98,7 +98,7 @@ def measure(data, frequency, vdd, amplitude):
     cycles = div32.cycles_per_period(input_edges, rises)
     errors = div32.ratio_errors(cycles, CHECKED)
     # duty only means something once every period counted right
-    duties = div32.duty_cycles(rises, falls) if errors == 0 else np.array([])
+    duties = duty_cycles(rises, falls) if errors == 0 else np.array([])
     rise_times = div32.transition_times(time[after], mon[after], 0.1 * vdd, 0.9 * vdd)
     fall_times = div32.transition_times(time[after], mon[after], 0.1 * vdd, 0.9 * vdd, rising=False)
 

@@ -30,19 +30,6 @@ def ratio_errors(cycles, expected_periods, ratio=RATIO, tolerance=TOLERANCE):
     return wrong + max(0, expected_periods - cycles.size)
 
 
-def duty_cycles(rises, falls):
-    """High time over period for every whole period that starts on a rising edge."""
-    rises = np.asarray(rises, dtype=float)
-    falls = np.asarray(falls, dtype=float)
-    duties = []
-    for start, stop in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < stop)]
-        if inside.size != 1:
-            raise ValueError(f"{inside.size} falling edges in the period from {start:g} s")
-        duties.append((inside[0] - start) / (stop - start))
-    return np.array(duties)
-
-
 def transition_times(time, value, low, high, rising=True):
     """Time from the low to the high level on each rising edge (high to low on each falling one)."""
     if not low < high:

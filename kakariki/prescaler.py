@@ -1,5 +1,7 @@
 import numpy as np
 
+from kakariki.waves import duty_cycles
+
 
 # EDGE LISTS
 def _edges(edges, name):
@@ -42,15 +44,8 @@ def preceding_delays(reference_edges, later_edges):
 
 def duty_cycle(rising_edges, falling_edges):
     """Mean fraction of each full period (rise to rise) spent high."""
-    rising_edges = _edges(rising_edges, "rising")
-    falling_edges = _edges(falling_edges, "falling")
-    fractions = []
-    for start, stop in zip(rising_edges[:-1], rising_edges[1:]):
-        inside = falling_edges[(falling_edges > start) & (falling_edges < stop)]
-        if inside.size != 1:
-            raise ValueError(f"{inside.size} falling edges in the period from {start:.4g} s")
-        fractions.append((inside[0] - start) / (stop - start))
-    if not fractions:
+    fractions = duty_cycles(_edges(rising_edges, "rising"), _edges(falling_edges, "falling"))
+    if not fractions.size:
         raise ValueError("fewer than two rising edges")
     return float(np.mean(fractions))
 

@@ -138,3 +138,16 @@ def window_mean(time, value, start, stop):
     """Time average of value from start to stop, by the trapezoid rule."""
     time, value = window(time, start, stop, value)
     return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2) / (stop - start))
+
+
+def duty_cycles(rises, falls):
+    """High time over period for every whole period that starts on a rising edge."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    duties = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges in the period from {start:g} s")
+        duties.append((inside[0] - start) / (stop - start))
+    return np.array(duties)

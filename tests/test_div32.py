@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kakariki import div32
-from kakariki.waves import crossings
+from kakariki.waves import crossings, duty_cycles
 
 
 def square(period, stop, step, duty=0.5, high=1.2, delay=0.0):
@@ -65,13 +65,13 @@ def test_ratio_checks_reject_nonsense():
 
 def test_duty_cycle_of_a_known_wave():
     time, value = square(2e-9, 12e-9, 1e-12, duty=0.3, delay=0.2e-9)
-    duties = div32.duty_cycles(crossings(time, value, 0.6), crossings(time, value, 0.6, rising=False))
+    duties = duty_cycles(crossings(time, value, 0.6), crossings(time, value, 0.6, rising=False))
     assert duties == pytest.approx(0.3, abs=0.002)
 
 
 def test_duty_needs_one_fall_in_each_period():
     with pytest.raises(ValueError):
-        div32.duty_cycles(np.array([0.0, 1.0, 2.0]), np.array([0.5]))
+        duty_cycles(np.array([0.0, 1.0, 2.0]), np.array([0.5]))
 
 
 def test_rise_and_fall_times_are_not_swapped():

@@ -3,7 +3,8 @@
 ## What failed
 
 outbuf gave 0.363 V of differential peak swing into the serializer's clock input
-at ss (`buffers` bench, schematic), against the 0.4 V that the plan sets, while tt
+at ss (`buffers` bench, schematic), against its 0.4 V design target ("kakariki-synth
+architecture", Analog blocks), while tt
 gave 0.404 V.
 
 ## Cause
