@@ -39,9 +39,7 @@ TARGET = FREF * (N + K / 2**17)
 ICODE = 16
 PHASE_ERROR = 300e-12
 FIT_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
-RAMP = 2e-9                         # supply ramp of the transistor deck
-KICK = 15e-9                        # bias settled, oscillator kicked
-ENABLE = 40e-9                      # bias, oscillator and counters running by then
+ENABLE = 24e-9                      # oscillator and counters running by then
 AVERAGED = 6                        # divider periods that place the reference
 CHECKED = 10                        # reference cycles of the transistor run
 PARTS = ["spice/divider.spice", "spice/monitor_div.spice", "spice/synth.spice", "model/logic.spice",
@@ -73,10 +71,10 @@ class Corner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.cpu = {}
 
-    def preamble(self, title, supply="{vdd}"):
+    def preamble(self, title):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / part}" for part in PARTS]
-        lines += [f'.model dsm3_model d_cosim(simulation="{ROOT}/build/cosim/dsm3_cosim.so")', f"vdd vdd 0 {supply}"]
+        lines += [f'.model dsm3_model d_cosim(simulation="{ROOT}/build/cosim/dsm3_cosim.so")', "vdd vdd 0 {vdd}"]
         return lines
 
     def simulate(self, name, lines, vectors, control):
@@ -84,9 +82,10 @@ class Corner:
         # ngspice cuts trtol to 1 wherever XSPICE devices are present, which
         # doubles the time points. The bridges here only clock the modulator
         # and latch its ratio, so the usual trtol serves. With the pump off,
-        # vcp and vtune have no DC path, and at ff the operating point fails
-        # without the 1 Tohm shunts (a 90 s time constant on the filter).
-        lines = lines + [".option method=trap xtrtol=7 rshunt=1e12", f".save {' '.join(vectors)}", ".control", "set num_threads=1",
+        # vcp and vtune have no DC path; 10 Gohm shunts on every node (0.9 s
+        # on the filter, 60 pA at vtune) let the operating point solve at
+        # every corner.
+        lines = lines + [".option method=trap xtrtol=7 rshunt=1e10", f".save {' '.join(vectors)}", ".control", "set num_threads=1",
                          *control, f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
         (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
         before = children_cpu()
@@ -191,13 +190,10 @@ def transistor(corner, band, vlock, stop, name):
     """
     vdd, half = corner.vdd, corner.vdd / 2
     pause = ENABLE + AVERAGED / FREF + 1e-9
-    # The supplies ramp up from zero, so the operating point is the trivial
-    # one: the whole deck's own solved at some corners only.
-    ramp = f"pwl(0 0 {RAMP:.6e} {{vdd}})"
-    lines = corner.preamble("transistor loop", ramp)
+    lines = corner.preamble("transistor loop")
     lines += [
-        f"vlogic vlogic 0 {ramp}",
-        f"vserial vserial 0 {ramp}",
+        "vlogic vlogic 0 {vdd}",
+        "vserial vserial 0 {vdd}",
         "vref refsrc 0 pulse(0 {vdd} 1n 200p 200p 3.8n 8n)",
         "rref refsrc ref_in 50",
         "ven en_command 0 pwl(0 0 1 0)",
@@ -205,12 +201,9 @@ def transistor(corner, band, vlock, stop, name):
         f"xsynth ref_in lp ln clk_p clk_n {tie(bits(band, 5))} {tie(bits(ICODE, 5))} vdd cp_en 0 0 0 "
         f"{' '.join(PS_PINS)} ref div mon ref_late div_late vdd 0 synth",
         "xcoil lp ln 0 coil",
-        # A noiseless simulation has nothing to start the oscillator once the
-        # bias is up, so a 0.1 pC kick across the tank stands in for noise.
-        f"ikick ln lp pulse(0 1m {KICK:.6e} 10p 10p 100p 1)",
         "xserial clk_p clk_n vserial 0 serializer_input",
         *logic_drivers("vlogic"),
-        f".ic v(xsynth.vcp)={vlock:.4f} v(xsynth.vtune)={vlock:.4f} v(xsynth.xlpf.n1)={vlock:.4f}",
+        f".ic v(lp)=0.8 v(ln)=0.4 v(xsynth.vcp)={vlock:.4f} v(xsynth.vtune)={vlock:.4f} v(xsynth.xlpf.n1)={vlock:.4f}",
     ]
     vectors = ["v(ref_in)", "v(ref)", "v(div)", "v(lp)", "v(ln)", *(f"v({pin})" for pin in PS_PINS),
                "v(xsynth.vcp)", "v(xsynth.vtune)", "i(vdd)"]
