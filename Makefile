@@ -70,9 +70,18 @@ plots: all venv
 	$(PYTHON) benches/plot_tuning.py $(BUILD)/plots/spec/vco/tt/bands.csv doc/plots/tuning_tt.png
 
 # WHOLE TRANSISTOR LOOP
-# Hours of CPU time: the lock transient at tt, plotted in doc/plots.
+# Hours of CPU time a corner (make loop-full CORNER=ss). The lock transient is
+# copied to doc/plots whatever the result, and the target fails unless the
+# run reports locked = 1.
+LOOP_FULL := $(BUILD)/loop_full/$(CORNER)
+
 loop-full: all venv
-	signoff sim benches/loop_full.toml loop_full --corner tt --out $(BUILD)/loop_full
+	signoff sim benches/loop_full.toml loop_full --corner $(CORNER) --out $(LOOP_FULL)
+	@log=$(LOOP_FULL)/spec/loop_full/$(CORNER)/command.log; \
+	  test -f $$log || { echo "no log of the whole transistor loop"; exit 1; }; \
+	  grep -E '^(full_|locked|band|vlock|kvco)' $$log; \
+	  cp $(LOOP_FULL)/spec/loop_full/$(CORNER)/lock_transient.png doc/plots/lock_transient_$(CORNER).png; \
+	  grep -q '^locked = 1$$' $$log || { echo "the whole transistor loop did not lock at $(CORNER)"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)
