@@ -1,4 +1,4 @@
-"""Power of the synthesised logic from OpenSTA, with activity from a gate-level run.
+"""Power of the whole synthesised logic from OpenSTA, with activity from a gate-level run in lock.
 
     build/venv/bin/python benches/logic_power.py FOLDER
 """
@@ -16,8 +16,10 @@ from kakariki import power  # noqa: E402
 
 CELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = CELLS / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-SOURCES = [ROOT / "rtl/dsm3.sv"]
-TOP = "dsm3"
+SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in
+           ("dsm3", "regs", "monitor", "band_search", "icp_trim", "lock_detect", "sequencer", "synth_logic")]
+TOP = "synth_logic"
+TABLES = ROOT / "tests/cases"
 
 SYNTH = """read_slang {sources}
 synth -top {top} -flatten
@@ -31,8 +33,13 @@ write_verilog -noattr {top}_synth.v
 STA = """read_liberty {liberty}
 read_verilog {top}_synth.v
 link_design {top}
+create_clock -name ref -period 8 [get_ports ref_clk]
+create_clock -name ref_late -period 8 [get_ports ref_late]
 create_clock -name div -period 8 [get_ports div]
-read_vcd -scope dsm3_activity_tb/dut dsm3_activity.vcd
+create_clock -name div_late -period 8 [get_ports div_late]
+create_clock -name mon -period 8.8 [get_ports mon]
+set_clock_groups -asynchronous -group {{ref ref_late}} -group {{div div_late}} -group {{mon}}
+read_vcd -scope logic_activity_tb/dut logic_activity.vcd
 report_activity_annotation
 report_power
 """
@@ -54,10 +61,11 @@ def logic_power(folder):
     (folder / "synth.ys").write_text(SYNTH.format(sources=sources, top=TOP, liberty=LIBERTY))
     run(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys.log")
 
-    # Gate-level run at the loop's fraction, so every net carries its own activity.
+    # Gate-level run through calibration into lock at the loop's fraction, so
+    # every net carries its own activity.
     run(["iverilog", "-g2012", "-o", "activity", str(CELLS / "verilog/sg13g2_udp.v"), str(CELLS / "verilog/sg13g2_stdcell.v"),
-         f"{TOP}_synth.v", str(ROOT / "tb/dsm3_activity_tb.sv")], folder, "iverilog.log")
-    run(["vvp", "-n", "activity"], folder, "vvp.log")
+         f"{TOP}_synth.v", str(ROOT / "tb/logic_plant.sv"), str(ROOT / "tb/logic_activity_tb.sv")], folder, "iverilog.log")
+    run(["vvp", "-n", "activity", f"+tables={TABLES}"], folder, "vvp.log")
 
     (folder / "power.tcl").write_text(STA.format(liberty=LIBERTY, top=TOP))
     report = run(["sta", "-no_init", "-exit", "power.tcl"], folder, "sta.log")

@@ -89,21 +89,105 @@ edge of div, so P and S are stable when the counters load them.
 
 ## Calibration and sequencing
 
-Only the modulator is built so far. The logic to come must keep these rules,
-which the review of the plan added:
+The logic runs on three clocks: the reference (ref_clk), the divider output
+(div) and the monitor divider (mon). N, K and the dither enable cross into the
+div domain by a toggle handshake, and the monitor's counter crosses into the
+reference domain as Gray code. Each domain's reset is asserted with rst_n and
+released on two edges of its own clock. After reset the sequencer calibrates
+by itself, in the steps below.
 
-- Every accepted write of N or K restarts the monitor window, and lock_detect
-  ignores the monitor for that window.
-- The band search compares each window with the target less half a band step.
-- An accepted N or K write during the band search, the trim or first lock
-  restarts the band search from its first bit.
-- The sequencer stores the calibrated ratio and the measured Kvco, predicts
-  vtune on every accepted write, and recalibrates when the prediction leaves
-  0.3 to 0.9 V. At tt a step of 0.25 from vtune 0.7 V in band 15 needs about
-  3.705 GHz, more than the 3.692 GHz that the band reaches at 0.9 V (`vco`
-  bench), so without this rule the loop locks outside its window.
-- lock_detect samples up at ref_late and dn at div_late, so it sees long pulses
-  for either sign of phase error.
-- div32 oscillates by itself at 190 to 360 MHz when its input stops
-  (exploratory runs of the div32 schematic at tt with no input), so a watchdog
-  on mon alone cannot see a dead oscillator; the monitor's count must flag it.
+| Step | State | Loop | Action | Length |
+|---|---|---|---|---|
+| 1 | 0 bias | open, force, sel 1 | bias_en rises | 256 cycles, 2 us |
+| 2 | 1 preset | open, force, sel 1 | vcp settles at 0.5 VDD | 2560 cycles, 20.5 us |
+| 3 | 2 search | open, force, sel 1 | successive approximation over band[4:0], then the neighbour across the target | six windows, 99 us |
+| 4 | 3 trim | open, force, sel 0 then 2 | 20.5 us and eight windows at 0.4 VDD, the same at 0.6 VDD, then the code search | 303 us |
+| 5 | 4 check | open | vtune predicted for the kept band, fault if outside 1/4 to 3/4 of VDD | 3 cycles |
+| 6 | 5 locking | closed, cp_en | lock_detect qualifies lock | at most 200 us |
+| 7 | 6 locked | closed | lock high | |
+
+A band change settles for 16 cycles (128 ns) before its window. A trial band is
+kept when its window count is at most the target plus 5 counts (half a band
+step, 9.8 MHz). The band that the last bit leaves is then compared with its
+neighbour on the far side of the target, and the one nearer the target is kept.
+The trim sums eight windows at each tap and keeps the code whose product with
+the difference lies nearest 0.8477 (64 N + K/2^11), which gives code 16 at
+100 MHz/V, VDD 1.2 V and N 29.
+
+Lock is declared after 512 consecutive reference cycles with short detector
+pulses (up low at ref_late, dn low at div_late) and a clean monitor window.
+Four consecutive long pulses, or a flagged window, drop it, and the sequencer
+relocks (state 7) with the loop closed. Only a relock that fails within 200 us
+recalibrates. The monitor flags a window when its count departs from
+64 (N + K/2^17) by more than 0.2487 % of the target.
+
+Every accepted write of RATIO restarts the monitor window. lock_detect then
+ignores that window and ignores pulse length for 1024 cycles (8.2 us). The
+sequencer predicts vtune as 0.5 + 0.2 (T - c) / (d/8) of VDD, from the kept
+band's count c, the trim's difference d and the new target T in counts. In lock
+it recalibrates only when the prediction leaves 1/4 to 3/4 of VDD, and a
+recalibration that returns the same band and code is not repeated for the same
+target. A write during the search, the trim or first lock restarts the band
+search from its first bit, after a new 20.5 us preset wait where the tap moved.
+
+Two watchdogs guard the clocks. In the mon domain, 16 mon cycles with no
+reference edge raise "reference lost", which clears lock and cp_en at the
+outputs directly, because the reference domain is then frozen. In the reference
+domain, 32 cycles with no change of the monitor's count raise "monitor lost".
+The sequencer holds (state 8) with the pump and the preset off, so vtune
+holds, and relocks once both clocks run.
+
+## Register map
+
+Registers are written on the rising edge of ref_clk while write is high. rdata
+is the read data of addr, combinational.
+
+| addr | Name | Access | Bits |
+|---|---|---|---|
+| 0 | STATUS | read | [0] lock, [1] fault, [5:2] fault_code, [6] mon_flag, [11:8] sequencer state |
+| 1 | RATIO | read, write | [21:17] N, reset 29; [16:0] K, reset 0 |
+| 2 | CONTROL | read, write | [0] dither enable, reset 1 |
+| 3 | MONITOR | read | [11:0] count of the last window, [12] mon_flag |
+| 4 | CALIBRATION | read | [4:0] band, [9:5] icode, [23:12] trim difference d (signed, eight windows) |
+| 5 | KEPT | read | [11:0] window count c of the kept band at 0.5 VDD |
+
+Register 5 is added beyond the specification's four, so that the vtune
+prediction can be read back. A write of N outside 28 to 30 is refused, the old
+ratio is kept and fault code 1 is set.
+
+## Fault codes
+
+| Code | Cause | Loop afterwards | Cleared by |
+|---|---|---|---|
+| 0 | none | | |
+| 1 | N outside 28 to 30 refused | unchanged | the next accepted write of RATIO |
+| 2 | target outside every band (predicted vtune outside 1/4 to 3/4 of VDD) | open, nearest band, sel 1 | an accepted write, which recalibrates |
+| 3 | trim code out of range (ideal code below 0.5 or above 31.5, or no gain) | open, nearest code, sel 1 | an accepted write, which recalibrates |
+| 4 | no lock within 200 us of closing the loop | open, sel 1 | an accepted write, which recalibrates |
+| 5 | reference lost | pump and preset off, vtune held | relock |
+| 6 | monitor clock (div32) lost | pump and preset off, vtune held | relock |
+
+## Logic in the model
+
+For ngspice's d_cosim the logic is wrapped as `logic_cosim` (model/logic_cosim.sv,
+built by `make cosim` into build/cosim/logic_cosim.so) with one input vector
+din[49:0] and one output vector dout[59:0]. A d_cosim instance takes each node
+list MSB first, so its first node carries din[49] and dout[59]. Note that `ref`
+and `force` are keywords of SystemVerilog, so the logic names them `ref_clk`
+and `force_en`.
+
+| din bits | Signal | dout bits | Signal |
+|---|---|---|---|
+| 49 | ref_clk | 59:55 | band[4:0] |
+| 48 | div | 54:50 | icode[4:0] |
+| 47 | mon | 49 | bias_en |
+| 46 | ref_late | 48 | cp_en |
+| 45 | div_late | 47 | force_en |
+| 44 | up | 46:45 | sel[1:0] |
+| 43 | dn | 44:41 | p[3:0] |
+| 42 | rst_n | 40:39 | s[1:0] |
+| 41 | write | 38 | lock |
+| 40:37 | addr[3:0] | 37 | fault |
+| 36:5 | wdata[31:0] | 36:33 | fault_code[3:0] |
+| 4:0 | spare, tied low | 32 | mon_flag |
+| | | 31:0 | rdata[31:0] |
