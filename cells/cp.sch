@@ -37,12 +37,6 @@ C {devices/lab_pin.sym} 300 -400 0 0 {name=l10 lab=ib}
 C {devices/lab_pin.sym} 340 -370 3 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 340 -400 0 1 {name=l12 lab=vss}
 T {10 uA diode, 2.5 uA/sq, L 1u for matching} 330 -355 0 1 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=MB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 -230 1 0 {name=l13 lab=ib}
-C {devices/lab_pin.sym} 300 -200 0 0 {name=l14 lab=enb}
-C {devices/lab_pin.sym} 340 -170 3 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 340 -200 0 1 {name=l16 lab=vss}
-T {shorts the ib diode when disabled} 330 -155 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -400 0 0 {name=MB3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 -430 1 0 {name=l17 lab=pt}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l18 lab=ib}
@@ -55,21 +49,9 @@ C {devices/lab_pin.sym} 620 -200 0 0 {name=l22 lab=pt}
 C {devices/lab_pin.sym} 660 -230 1 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l24 lab=vdd}
 T {PMOS tail diode, 10 uA} 650 -155 0 1 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -400 0 0 {name=MB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 -370 3 0 {name=l25 lab=pt}
-C {devices/lab_pin.sym} 940 -400 0 0 {name=l26 lab=en}
-C {devices/lab_pin.sym} 980 -430 1 0 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 980 -400 0 1 {name=l28 lab=vdd}
-T {holds the PMOS tails off when disabled} 970 -355 0 1 0.16 0.16 {}
 T {UNIT CURRENT AND TRIM: 0.2 VDD ACROSS CODE PARALLEL RUNITS} -40 380 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MDV l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 530 3 0 {name=l29 lab=dtop}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l30 lab=enb}
-C {devices/lab_pin.sym} 20 470 1 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 20 500 0 1 {name=l32 lab=vdd}
-T {divider switch, 1 mV at 10 uA} 10 545 0 1 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 320 500 0 0 {name=RD1 w=0.5e-6 l=186.42e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {devices/lab_pin.sym} 320 470 1 0 {name=l33 lab=dtop}
+C {devices/lab_pin.sym} 320 470 1 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 320 530 3 0 {name=l34 lab=tap}
 T {RUNIT 96k, same unit everywhere} 330 545 0 1 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 640 500 0 0 {name=RD2 w=0.5e-6 l=186.42e-6 model=rppd spiceprefix=X b=0 m=4 body=vss}
@@ -106,12 +88,6 @@ C {devices/lab_pin.sym} 620 900 0 0 {name=l54 lab=a1}
 C {devices/lab_pin.sym} 660 930 3 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 660 900 0 1 {name=l56 lab=vss}
 T {mirror load} 650 945 0 1 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 1 0 {name=l57 lab=ngr}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l58 lab=enb}
-C {devices/lab_pin.sym} 20 930 3 0 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l60 lab=vss}
-T {holds MR off when disabled} 10 945 0 1 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 960 700 0 0 {name=CA model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 670 1 0 {name=l61 lab=ngr}
 C {devices/lab_pin.sym} 960 730 3 0 {name=l62 lab=vss}
@@ -178,12 +154,6 @@ C {devices/lab_pin.sym} 1260 500 0 0 {name=l98 lab=pbias}
 C {devices/lab_pin.sym} 1300 470 1 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 1300 500 0 1 {name=l100 lab=vdd}
 T {UP reference, 1/4 of MUP} 1290 545 0 1 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=MK4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 530 3 0 {name=l101 lab=pbias}
-C {devices/lab_pin.sym} 1580 500 0 0 {name=l102 lab=en}
-C {devices/lab_pin.sym} 1620 470 1 0 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 1620 500 0 1 {name=l104 lab=vdd}
-T {holds UP off when disabled} 1610 545 0 1 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 500 0 0 {name=CPB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 470 1 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1920 530 3 0 {name=l106 lab=pbias}
@@ -197,40 +167,34 @@ C {devices/lab_pin.sym} 20 1400 0 1 {name=l110 lab=vdd}
 T {UP source 160 uA, 5u fingers, Vsg 0.5 V} 10 1445 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MSU l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 3 0 {name=l111 lab=vcp}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l112 lab=upb}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l112 lab=ug}
 C {devices/lab_pin.sym} 20 1570 1 0 {name=l113 lab=pu}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l114 lab=vdd}
 T {UP switch, 30 mV at 0.9 V} 10 1645 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1600 0 0 {name=MSUD l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1630 3 0 {name=l115 lab=dum}
-C {devices/lab_pin.sym} 300 1600 0 0 {name=l116 lab=up}
+C {devices/lab_pin.sym} 300 1600 0 0 {name=l116 lab=udg}
 C {devices/lab_pin.sym} 340 1570 1 0 {name=l117 lab=pu}
 C {devices/lab_pin.sym} 340 1600 0 1 {name=l118 lab=vdd}
 T {dummy UP switch, same as MSU} 330 1645 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MSD l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 1 0 {name=l119 lab=vcp}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l120 lab=dn}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l120 lab=dg}
 C {devices/lab_pin.sym} 20 1830 3 0 {name=l121 lab=pd}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l122 lab=vss}
 T {DN switch, 40 mV at 160 uA and 0.6 V} 10 1845 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1800 0 0 {name=MSDD l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1770 1 0 {name=l123 lab=dum}
-C {devices/lab_pin.sym} 300 1800 0 0 {name=l124 lab=dnb}
+C {devices/lab_pin.sym} 300 1800 0 0 {name=l124 lab=ddg}
 C {devices/lab_pin.sym} 340 1830 3 0 {name=l125 lab=pd}
 C {devices/lab_pin.sym} 340 1800 0 1 {name=l126 lab=vss}
 T {dummy DN switch, same as MSD} 330 1845 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MDN l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 1 0 {name=l127 lab=pd}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l128 lab=nbias}
-C {devices/lab_pin.sym} 20 2030 3 0 {name=l129 lab=ps}
+C {devices/lab_pin.sym} 20 2030 3 0 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l130 lab=vss}
 T {DN sink 160 uA, L 4u against DIBL} 10 2045 0 1 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MED l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2170 1 0 {name=l131 lab=ps}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l132 lab=en}
-C {devices/lab_pin.sym} 20 2230 3 0 {name=l133 lab=vss}
-C {devices/lab_pin.sym} 20 2200 0 1 {name=l134 lab=vss}
-T {stacks off MDN when disabled, 5 mV} 10 2245 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1400 0 0 {name=MUPR l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1430 3 0 {name=l135 lab=pur}
 C {devices/lab_pin.sym} 940 1400 0 0 {name=l136 lab=pbias}
@@ -252,21 +216,9 @@ T {replica switch, always on, 1/4} 970 1845 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2000 0 0 {name=MDNR l=4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1970 1 0 {name=l147 lab=pdr}
 C {devices/lab_pin.sym} 940 2000 0 0 {name=l148 lab=nbf}
-C {devices/lab_pin.sym} 980 2030 3 0 {name=l149 lab=psr}
+C {devices/lab_pin.sym} 980 2030 3 0 {name=l149 lab=vss}
 C {devices/lab_pin.sym} 980 2000 0 1 {name=l150 lab=vss}
 T {replica DN, 1/4 of MDN} 970 2045 0 1 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2200 0 0 {name=MEDR l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 2170 1 0 {name=l151 lab=psr}
-C {devices/lab_pin.sym} 940 2200 0 0 {name=l152 lab=en}
-C {devices/lab_pin.sym} 980 2230 3 0 {name=l153 lab=vss}
-C {devices/lab_pin.sym} 980 2200 0 1 {name=l154 lab=vss}
-T {as MED, 1/4} 970 2245 0 1 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2200 0 0 {name=MK5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2170 1 0 {name=l155 lab=nbf}
-C {devices/lab_pin.sym} 1260 2200 0 0 {name=l156 lab=enb}
-C {devices/lab_pin.sym} 1300 2230 3 0 {name=l157 lab=vss}
-C {devices/lab_pin.sym} 1300 2200 0 1 {name=l158 lab=vss}
-T {holds DN off when disabled} 1290 2245 0 1 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RF w=0.5e-6 l=97e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 1600 1970 1 0 {name=l159 lab=nbf}
 C {devices/lab_pin.sym} 1600 2030 3 0 {name=l160 lab=nbias}
@@ -433,3 +385,100 @@ C {devices/lab_pin.sym} 4340 1100 0 0 {name=l262 lab=mgb}
 C {devices/lab_pin.sym} 4380 1130 3 0 {name=l263 lab=vss}
 C {devices/lab_pin.sym} 4380 1100 0 1 {name=l264 lab=vss}
 T {NMOS mirror load} 4370 1145 0 1 0.16 0.16 {}
+T {SWITCH DRIVERS: EN GATES THE SWITCHES, NOT THE CURRENTS} -40 2480 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MNU1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 1 0 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l301 lab=up}
+C {devices/lab_pin.sym} 20 2630 3 0 {name=l302 lab=ug}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l303 lab=vdd}
+T {NAND: ug = !(up & en), drives MSU} 10 2645 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2600 0 0 {name=MNU2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 2570 1 0 {name=l304 lab=vdd}
+C {devices/lab_pin.sym} 300 2600 0 0 {name=l305 lab=en}
+C {devices/lab_pin.sym} 340 2630 3 0 {name=l306 lab=ug}
+C {devices/lab_pin.sym} 340 2600 0 1 {name=l307 lab=vdd}
+T {NAND pull-up} 330 2645 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=MNU3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 2570 1 0 {name=l308 lab=ug}
+C {devices/lab_pin.sym} 620 2600 0 0 {name=l309 lab=up}
+C {devices/lab_pin.sym} 660 2630 3 0 {name=l310 lab=nus}
+C {devices/lab_pin.sym} 660 2600 0 1 {name=l311 lab=vss}
+T {2u stacked, as fast as the detector's 1u} 650 2645 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2600 0 0 {name=MNU4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 2570 1 0 {name=l312 lab=nus}
+C {devices/lab_pin.sym} 940 2600 0 0 {name=l313 lab=en}
+C {devices/lab_pin.sym} 980 2630 3 0 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 980 2600 0 1 {name=l315 lab=vss}
+T {NAND stack, en at the rail} 970 2645 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MOU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 1 0 {name=l316 lab=vdd}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l317 lab=enb}
+C {devices/lab_pin.sym} 20 2830 3 0 {name=l318 lab=ous}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l319 lab=vdd}
+T {NOR stack, enb at the rail} 10 2845 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2800 0 0 {name=MOU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 2770 1 0 {name=l320 lab=ous}
+C {devices/lab_pin.sym} 300 2800 0 0 {name=l321 lab=upb}
+C {devices/lab_pin.sym} 340 2830 3 0 {name=l322 lab=udg}
+C {devices/lab_pin.sym} 340 2800 0 1 {name=l323 lab=vdd}
+T {4u stacked, as fast as the detector's 2u} 330 2845 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2800 0 0 {name=MOU3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 2770 1 0 {name=l324 lab=udg}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=l325 lab=upb}
+C {devices/lab_pin.sym} 660 2830 3 0 {name=l326 lab=vss}
+C {devices/lab_pin.sym} 660 2800 0 1 {name=l327 lab=vss}
+T {NOR: udg = !(upb | enb), drives MSUD} 650 2845 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2800 0 0 {name=MOU4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 2770 1 0 {name=l328 lab=udg}
+C {devices/lab_pin.sym} 940 2800 0 0 {name=l329 lab=enb}
+C {devices/lab_pin.sym} 980 2830 3 0 {name=l330 lab=vss}
+C {devices/lab_pin.sym} 980 2800 0 1 {name=l331 lab=vss}
+T {NOR pull-down} 970 2845 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MOD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 1 0 {name=l332 lab=vdd}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l333 lab=enb}
+C {devices/lab_pin.sym} 20 3030 3 0 {name=l334 lab=ods}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l335 lab=vdd}
+T {NOR stack, enb at the rail} 10 3045 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 3000 0 0 {name=MOD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 2970 1 0 {name=l336 lab=ods}
+C {devices/lab_pin.sym} 300 3000 0 0 {name=l337 lab=dnb}
+C {devices/lab_pin.sym} 340 3030 3 0 {name=l338 lab=dg}
+C {devices/lab_pin.sym} 340 3000 0 1 {name=l339 lab=vdd}
+T {4u stacked, as fast as the detector's 2u} 330 3045 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3000 0 0 {name=MOD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 2970 1 0 {name=l340 lab=dg}
+C {devices/lab_pin.sym} 620 3000 0 0 {name=l341 lab=dnb}
+C {devices/lab_pin.sym} 660 3030 3 0 {name=l342 lab=vss}
+C {devices/lab_pin.sym} 660 3000 0 1 {name=l343 lab=vss}
+T {NOR: dg = !(dnb | enb), drives MSD} 650 3045 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3000 0 0 {name=MOD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 2970 1 0 {name=l344 lab=dg}
+C {devices/lab_pin.sym} 940 3000 0 0 {name=l345 lab=enb}
+C {devices/lab_pin.sym} 980 3030 3 0 {name=l346 lab=vss}
+C {devices/lab_pin.sym} 980 3000 0 1 {name=l347 lab=vss}
+T {NOR pull-down} 970 3045 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MND1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 1 0 {name=l348 lab=vdd}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l349 lab=dn}
+C {devices/lab_pin.sym} 20 3230 3 0 {name=l350 lab=ddg}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l351 lab=vdd}
+T {NAND: ddg = !(dn & en), drives MSDD} 10 3245 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 3200 0 0 {name=MND2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 3170 1 0 {name=l352 lab=vdd}
+C {devices/lab_pin.sym} 300 3200 0 0 {name=l353 lab=en}
+C {devices/lab_pin.sym} 340 3230 3 0 {name=l354 lab=ddg}
+C {devices/lab_pin.sym} 340 3200 0 1 {name=l355 lab=vdd}
+T {NAND pull-up} 330 3245 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3200 0 0 {name=MND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 3170 1 0 {name=l356 lab=ddg}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l357 lab=dn}
+C {devices/lab_pin.sym} 660 3230 3 0 {name=l358 lab=nds}
+C {devices/lab_pin.sym} 660 3200 0 1 {name=l359 lab=vss}
+T {2u stacked, as fast as the detector's 1u} 650 3245 0 1 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3200 0 0 {name=MND4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 3170 1 0 {name=l360 lab=nds}
+C {devices/lab_pin.sym} 940 3200 0 0 {name=l361 lab=en}
+C {devices/lab_pin.sym} 980 3230 3 0 {name=l362 lab=vss}
+C {devices/lab_pin.sym} 980 3200 0 1 {name=l363 lab=vss}
+T {NAND stack, en at the rail} 970 3245 0 1 0.16 0.16 {}

@@ -46,13 +46,26 @@ C {devices/lab_pin.sym} -680 870 0 1 {name=l17 lab=nbias}
 C {devices/lab_pin.sym} -720 900 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} -680 930 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} -680 900 0 1 {name=l20 lab=vss}
-T {200 uA diode settles the tail gate within a few ns} -580 890 0 0 0.2 0.2 {}
+T {200 uA diode, 1/gm far below R16} -580 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 900 0 0 {name=M6 l=0.5u w=4u ng=1 m=260 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 870 0 1 {name=l21 lab=tail}
-C {devices/lab_pin.sym} -1120 900 0 0 {name=l22 lab=nbias}
+C {devices/lab_pin.sym} -1120 900 0 0 {name=l22 lab=tailgate}
 C {devices/lab_pin.sym} -1080 930 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} -1080 900 0 1 {name=l24 lab=vss}
 T {13 units of M5, 2.6 mA, L 0.5u saturates at 0.18 V} -980 890 0 0 0.2 0.2 {}
+T {TAIL GATE FILTER} -1100 1050 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} -1100 1200 0 0 {name=R16 w=0.5e-6 l=480e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {devices/lab_pin.sym} -1100 1170 0 1 {name=l207 lab=nbias}
+C {devices/lab_pin.sym} -1100 1230 0 1 {name=l208 lab=tailgate}
+T {250 kOhm, 225 kOhm at res_bcs} -980 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -700 1200 0 0 {name=C15 model=cap_cmim w=30u l=30u m=15 spiceprefix=X}
+C {devices/lab_pin.sym} -700 1170 0 1 {name=l209 lab=tailgate}
+C {devices/lab_pin.sym} -700 1230 0 1 {name=l210 lab=vss}
+T {20 pF. R16's own noise sets the tail noise near 1 MHz and falls as R16 and C15 grow, so both are large. About 6 us with the tail gate} -580 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=C16 model=cap_cmim w=30u l=30u m=2 spiceprefix=X}
+C {devices/lab_pin.sym} -300 470 0 1 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} -300 530 0 1 {name=l212 lab=pbias}
+T {2.7 pF to vdd, so M4 holds its Vsg when vdd moves} -180 490 0 0 0.2 0.2 {}
 T {CROSS-COUPLED CORE} -200 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M7 l=0.13u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -330 0 1 {name=l25 lab=vdd}
