@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import characterise  # noqa: E402
+from characterise import c_vtune, frequency, kvco  # noqa: E402
+from loop import frequency as oscillator_frequency  # noqa: E402
+
+
+def table():
+    # band b: 3.4 GHz + 20 MHz b at 0.6 V, 100 MHz/V, falling 40 MHz/V^2
+    bands = np.arange(32)
+    return {
+        "band_f0_hz": (3.4e9 + 20e6 * bands).tolist(),
+        "band_kv_hz_per_v": [100e6] * 32,
+        "band_kv2_hz_per_v2": [-40e6] * 32,
+        "band_kv3_hz_per_v3": [0.0] * 32,
+        "c_vtune_v": [0.2, 0.6, 1.0],
+        "c_vtune_f": [0.6e-12, 0.4e-12, 0.26e-12],
+    }
+
+
+def test_band_table_lookup():
+    params = table()
+    assert frequency(params, 5, 0.6) == pytest.approx(3.5e9)
+    assert frequency(params, 5, 0.8) == pytest.approx(3.5e9 + 20e6 - 1.6e6)
+    assert kvco(params, 5, 0.8) == pytest.approx(100e6 - 16e6)
+    assert kvco(params, 5, 0.4) == pytest.approx(100e6 + 16e6)
+
+
+@pytest.mark.parametrize("band", [-1, 32])
+def test_band_outside_the_table_fails(band):
+    with pytest.raises(ValueError):
+        frequency(table(), band, 0.6)
+
+
+def test_capacitance_on_vtune():
+    params = table()
+    assert c_vtune(params, 0.4) == pytest.approx(0.5e-12)
+    assert c_vtune(params, 0.8) == pytest.approx(0.33e-12)
+    with pytest.raises(ValueError):
+        c_vtune(params, 1.1)
+
+
+def test_plan_constants_hold_together():
+    assert characterise.CHECK_BAND not in characterise.FIT_BANDS
+    assert set(characterise.CHECK_VTUNE) <= set(characterise.FIT_VTUNE)
+    assert characterise.LOW == min(characterise.FIT_VTUNE) and characterise.HIGH == max(characterise.FIT_VTUNE)
+
+
+# OSCILLATOR FREQUENCY FROM A TRANSIENT
+def tank_waves(hertz, stop=20e-9, step=5e-12, phase=0.4):
+    time = np.arange(0.0, stop, step)
+    swing = 0.3 * np.sin(2 * np.pi * hertz * time + phase)
+    return {"time": time, "v(lp)": 0.7 + swing, "v(ln)": 0.7 - swing}
+
+
+def test_oscillator_frequency_known_answer():
+    measured = oscillator_frequency(tank_waves(3.68e9), 10e-9)
+    assert measured == pytest.approx(3.68e9, rel=2e-4)
+
+
+def test_oscillator_frequency_swapped_sides_keep_the_frequency():
+    waves = tank_waves(3.41e9)
+    waves["v(lp)"], waves["v(ln)"] = waves["v(ln)"], waves["v(lp)"]
+    assert oscillator_frequency(waves, 10e-9) == pytest.approx(3.41e9, rel=2e-4)
+
+
+def test_oscillator_frequency_needs_cycles():
+    with pytest.raises(RuntimeError):
+        oscillator_frequency(tank_waves(3.68e9, stop=12e-9), 10e-9)
+    flat = tank_waves(3.68e9)
+    flat["v(lp)"] = flat["v(ln)"]
+    with pytest.raises(RuntimeError):
+        oscillator_frequency(flat, 10e-9)
