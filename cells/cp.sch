@@ -391,94 +391,94 @@ C {devices/lab_pin.sym} 20 2570 1 0 {name=l300 lab=vdd}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l301 lab=up}
 C {devices/lab_pin.sym} 20 2630 3 0 {name=l302 lab=ug}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l303 lab=vdd}
-T {NAND: ug = !(up & en), drives MSU} 10 2645 0 1 0.16 0.16 {}
+T {ug = !(up & en) for MSU, 2u as the detector's pull-up} 10 2645 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 2600 0 0 {name=MNU2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 2570 1 0 {name=l304 lab=vdd}
 C {devices/lab_pin.sym} 300 2600 0 0 {name=l305 lab=en}
 C {devices/lab_pin.sym} 340 2630 3 0 {name=l306 lab=ug}
 C {devices/lab_pin.sym} 340 2600 0 1 {name=l307 lab=vdd}
-T {NAND pull-up} 330 2645 0 1 0.16 0.16 {}
+T {2u, holds MSU off while disabled} 330 2645 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=MNU3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 2570 1 0 {name=l308 lab=ug}
 C {devices/lab_pin.sym} 620 2600 0 0 {name=l309 lab=up}
 C {devices/lab_pin.sym} 660 2630 3 0 {name=l310 lab=nus}
 C {devices/lab_pin.sym} 660 2600 0 1 {name=l311 lab=vss}
-T {2u stacked, as fast as the detector's 1u} 650 2645 0 1 0.16 0.16 {}
+T {2u stacked, pulls as hard as the detector's 1u} 650 2645 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2600 0 0 {name=MNU4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 2570 1 0 {name=l312 lab=nus}
 C {devices/lab_pin.sym} 940 2600 0 0 {name=l313 lab=en}
 C {devices/lab_pin.sym} 980 2630 3 0 {name=l314 lab=vss}
 C {devices/lab_pin.sym} 980 2600 0 1 {name=l315 lab=vss}
-T {NAND stack, en at the rail} 970 2645 0 1 0.16 0.16 {}
+T {2u stacked, en at the rail} 970 2645 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MOU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2770 1 0 {name=l316 lab=vdd}
 C {devices/lab_pin.sym} -20 2800 0 0 {name=l317 lab=enb}
 C {devices/lab_pin.sym} 20 2830 3 0 {name=l318 lab=ous}
 C {devices/lab_pin.sym} 20 2800 0 1 {name=l319 lab=vdd}
-T {NOR stack, enb at the rail} 10 2845 0 1 0.16 0.16 {}
+T {4u stacked, enb at the rail} 10 2845 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 2800 0 0 {name=MOU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 2770 1 0 {name=l320 lab=ous}
 C {devices/lab_pin.sym} 300 2800 0 0 {name=l321 lab=upb}
 C {devices/lab_pin.sym} 340 2830 3 0 {name=l322 lab=udg}
 C {devices/lab_pin.sym} 340 2800 0 1 {name=l323 lab=vdd}
-T {4u stacked, as fast as the detector's 2u} 330 2845 0 1 0.16 0.16 {}
+T {4u stacked, pulls as hard as the detector's 2u} 330 2845 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2800 0 0 {name=MOU3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 2770 1 0 {name=l324 lab=udg}
 C {devices/lab_pin.sym} 620 2800 0 0 {name=l325 lab=upb}
 C {devices/lab_pin.sym} 660 2830 3 0 {name=l326 lab=vss}
 C {devices/lab_pin.sym} 660 2800 0 1 {name=l327 lab=vss}
-T {NOR: udg = !(upb | enb), drives MSUD} 650 2845 0 1 0.16 0.16 {}
+T {udg = !(upb | enb) for MSUD, 1u as the detector's} 650 2845 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2800 0 0 {name=MOU4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 2770 1 0 {name=l328 lab=udg}
 C {devices/lab_pin.sym} 940 2800 0 0 {name=l329 lab=enb}
 C {devices/lab_pin.sym} 980 2830 3 0 {name=l330 lab=vss}
 C {devices/lab_pin.sym} 980 2800 0 1 {name=l331 lab=vss}
-T {NOR pull-down} 970 2845 0 1 0.16 0.16 {}
+T {1u, holds MSUD on while disabled} 970 2845 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MOD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 1 0 {name=l332 lab=vdd}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l333 lab=enb}
 C {devices/lab_pin.sym} 20 3030 3 0 {name=l334 lab=ods}
 C {devices/lab_pin.sym} 20 3000 0 1 {name=l335 lab=vdd}
-T {NOR stack, enb at the rail} 10 3045 0 1 0.16 0.16 {}
+T {4u stacked, enb at the rail} 10 3045 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 3000 0 0 {name=MOD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 2970 1 0 {name=l336 lab=ods}
 C {devices/lab_pin.sym} 300 3000 0 0 {name=l337 lab=dnb}
 C {devices/lab_pin.sym} 340 3030 3 0 {name=l338 lab=dg}
 C {devices/lab_pin.sym} 340 3000 0 1 {name=l339 lab=vdd}
-T {4u stacked, as fast as the detector's 2u} 330 3045 0 1 0.16 0.16 {}
+T {4u stacked, pulls as hard as the detector's 2u} 330 3045 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 3000 0 0 {name=MOD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 2970 1 0 {name=l340 lab=dg}
 C {devices/lab_pin.sym} 620 3000 0 0 {name=l341 lab=dnb}
 C {devices/lab_pin.sym} 660 3030 3 0 {name=l342 lab=vss}
 C {devices/lab_pin.sym} 660 3000 0 1 {name=l343 lab=vss}
-T {NOR: dg = !(dnb | enb), drives MSD} 650 3045 0 1 0.16 0.16 {}
+T {dg = !(dnb | enb) for MSD, 1u as the detector's} 650 3045 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 3000 0 0 {name=MOD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 2970 1 0 {name=l344 lab=dg}
 C {devices/lab_pin.sym} 940 3000 0 0 {name=l345 lab=enb}
 C {devices/lab_pin.sym} 980 3030 3 0 {name=l346 lab=vss}
 C {devices/lab_pin.sym} 980 3000 0 1 {name=l347 lab=vss}
-T {NOR pull-down} 970 3045 0 1 0.16 0.16 {}
+T {1u, holds MSD off while disabled} 970 3045 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MND1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3170 1 0 {name=l348 lab=vdd}
 C {devices/lab_pin.sym} -20 3200 0 0 {name=l349 lab=dn}
 C {devices/lab_pin.sym} 20 3230 3 0 {name=l350 lab=ddg}
 C {devices/lab_pin.sym} 20 3200 0 1 {name=l351 lab=vdd}
-T {NAND: ddg = !(dn & en), drives MSDD} 10 3245 0 1 0.16 0.16 {}
+T {ddg = !(dn & en) for MSDD, 2u as the detector's pull-up} 10 3245 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 3200 0 0 {name=MND2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 3170 1 0 {name=l352 lab=vdd}
 C {devices/lab_pin.sym} 300 3200 0 0 {name=l353 lab=en}
 C {devices/lab_pin.sym} 340 3230 3 0 {name=l354 lab=ddg}
 C {devices/lab_pin.sym} 340 3200 0 1 {name=l355 lab=vdd}
-T {NAND pull-up} 330 3245 0 1 0.16 0.16 {}
+T {2u, holds MSDD on while disabled} 330 3245 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 3200 0 0 {name=MND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 3170 1 0 {name=l356 lab=ddg}
 C {devices/lab_pin.sym} 620 3200 0 0 {name=l357 lab=dn}
 C {devices/lab_pin.sym} 660 3230 3 0 {name=l358 lab=nds}
 C {devices/lab_pin.sym} 660 3200 0 1 {name=l359 lab=vss}
-T {2u stacked, as fast as the detector's 1u} 650 3245 0 1 0.16 0.16 {}
+T {2u stacked, pulls as hard as the detector's 1u} 650 3245 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 3200 0 0 {name=MND4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 3170 1 0 {name=l360 lab=nds}
 C {devices/lab_pin.sym} 940 3200 0 0 {name=l361 lab=en}
 C {devices/lab_pin.sym} 980 3230 3 0 {name=l362 lab=vss}
 C {devices/lab_pin.sym} 980 3200 0 1 {name=l363 lab=vss}
-T {NAND stack, en at the rail} 970 3245 0 1 0.16 0.16 {}
+T {2u stacked, en at the rail} 970 3245 0 1 0.16 0.16 {}

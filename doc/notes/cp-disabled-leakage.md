@@ -18,3 +18,8 @@ The main and replica sinks sit on NMOS switches driven by en (24u and 6u, L 0.13
 160 uA). Disabled, the two off devices in series leak far less. The cp bench on the schematic
 gives leak_na 0.39 at tt, 0.54 at ff and 27 at ss (125 C), where the 160u UP source alone
 leaks about 10 nA.
+
+The series switches were later removed, when the enable moved from the bias to the switch
+drives (see the note on the enable transient). A disabled pump now idles into the dummy branch,
+which holds its current sources at vcp, so its output switches see almost no voltage. The cp
+bench on the schematic gives leak_na 0.021 at tt, 1.3 at ss and 0.044 at ff.
