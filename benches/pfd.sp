@@ -23,13 +23,13 @@ cdiv div 0 10f
 * DETECTOR
 x2 ref div up upb dn dnb ref_late div_late vdd_pfd 0 pfd
 
-* PUMP SWITCH STAND-INS
-* The up switches are taken as PMOS (upb drives the main one, up the dummy), because an NMOS
-* switch could not pass vcp up to 0.9 V from a 1.2 V gate. dn and dnb drive NMOS switches.
-xsw_up vdd up vdd vdd sg13_lv_pmos w=2u l=0.13u
-xsw_upb vdd upb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xsw_dn 0 dn 0 0 sg13_lv_nmos w=2u l=0.13u
-xsw_dnb 0 dnb 0 0 sg13_lv_nmos w=2u l=0.13u
+* PUMP
+* The real pump, with its bias, at code 16 and enabled, loads the four outputs. It
+* drives the loop filter, which starts at mid-window.
+xbias vdd ib_vco ib_vcobuf ib_pre ib_c2c ib_div32 ib_out ib_cp vdd 0 bias
+xcp up upb dn dnb vdd 0 0 0 0 vdd ib_cp vcp vdd 0 cp
+xlpf vcp vtune 0 lpf
+.ic v(vcp)=0.6 v(xlpf.n1)=0.6 v(vtune)=0.6
 cup up 0 10f
 cupb upb 0 10f
 cdn dn 0 10f

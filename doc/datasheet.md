@@ -33,7 +33,7 @@ the schematics at tt unless a corner is named, and each names its bench.
 | cp | unit from 0.2 VDD across rppd by an amplifier, 5-bit resistor trim, PMOS up source, replica-servoed DN sink, dummy switches into a node held at vcp | 0.32 mA idle | 73 |
 | vpreset | 60 kohm rppd ladder, transmission-gate tree | 20 uA | 30 |
 | lpf | R1 16 kohm and R3 17 kohm rppd, C1 87 pF, C2 0.85 pF, C3 0.95 pF cap_cmim | | 5 |
-| vco | complementary cross-coupled core, 2.6 mA tail, 5-bit cap_cmim bank with 17 fF differential step, AC-coupled sg13_lv_nmos varactors | 3.1 mA | 66 |
+| vco | complementary cross-coupled core, 2.6 mA tail whose gate is filtered by 250 kohm and 20 pF, 5-bit cap_cmim bank with 17 fF differential step, AC-coupled sg13_lv_nmos varactors | 3.2 mA | 69 |
 | vcobuf | AC-coupled CML pair, 290 ohm rppd loads | 1.54 mA | 12 |
 | outbuf | CML predriver and 4 mA driver, 105 ohm loads | 5.26 mA | 17 |
 | prescaler | three CML master-slave flip-flops, NOR and AND gates merged into the master latches, clock AC-coupled onto the tails | 3.26 mA | 61 |
@@ -48,9 +48,14 @@ lock is 17.95 mW, from the `loop` bench's transistor run at tt.
 
 ## Oscillator
 
-The bank spans 3.39 to 4.05 GHz over the tuning window vtune 0.3 to 0.9 V at
+The bank spans 3.38 to 4.03 GHz over the tuning window vtune 0.3 to 0.9 V at
 tt, with band steps of 15 to 24 MHz and each band covering about 50 to 70 MHz,
-so adjacent bands overlap by 160 % of a step or more (`vco` bench). The
+so adjacent bands overlap by 157 % of a step or more (`vco` bench at tt,
+schematic, with the bias cell and the real divider inputs on vcobuf). The
+oscillator's pushing is −82 kHz/uA of tail current at band 15, vtune 0.6 V
+(same run). An RC filter on the tail gate cuts the tail's noise at 1 MHz from
+0.38 to 0.075 nA/√Hz (exploratory .noise of the tail mirror at tt, schematic).
+The
 varactor is an sg13_lv_nmos with rfmode=1, source and drain on vtune, gate
 AC-coupled to the tank through 1.35 pF and biased at 0.875 vdd, which centres
 its C-V step on the window; it puts about 0.5 pF on vtune, which the filter's
@@ -66,6 +71,40 @@ halts transients above 50 °C, so it is not used.
 | Filter | zero 0.11 MHz, poles near 6.5 and 12 MHz |
 | Closed-loop bandwidth, peaking (plan) | 2.1 MHz, 0.6 dB |
 | Lock criterion | mean time error of the last 128 cycles within 50 ps, halves' means less than 10 ps apart |
+
+## Detector and pump
+
+The `pfdcp` bench runs refbuf, pfd, cp with its bias (code 16, enabled) and lpf
+on transistors. The reference comes through 50 ohm with 200 ps edges, and div
+from a kit sg13g2_inv_4 with 40 fF of wire, as the swallow counter's output
+inverter drives it. The filter's own C1 holds vcp at 0.3, 0.6 or 0.9 V, and a
+capacitor equal to the varactor's capacitance, measured at the same corner,
+loads vtune.
+
+At each vcp a secant search of three runs finds the offset at the detector's
+inputs at which the pump's net charge over one reference cycle is zero. That
+offset is the loop's static phase error before trim, positive when div lags
+ref. The reference spur is the vtune ripple at 125 MHz at that offset at vcp
+0.6 V, taken as narrowband FM on the Kvco that the bench measures in the band
+nearest 3.75 GHz, where Kvco is largest.
+
+| Corner | Up / dn width at zero offset | Charge asymmetry at 0.3 / 0.6 / 0.9 V | Static phase at 0.3 / 0.6 / 0.9 V | Kvco | Reference spur |
+|---|---|---|---|---|---|
+| tt | 356 / 353 ps | 0.3 / -0.4 / -3.2 % | -0.8 / 2.2 / 11.9 ps | 105 MHz/V | -101.2 dBc |
+| ss | 501 / 498 ps | -0.4 / -0.5 / -5.5 % | 1.6 / 2.2 / 27.0 ps | 101 MHz/V | -101.0 dBc |
+| ff | 258 / 256 ps | 0.6 / -0.5 / -3.1 % | -1.5 / 1.9 / 8.3 ps | 102 MHz/V | -101.0 dBc |
+
+These figures are from `signoff sim` of the `pfdcp` bench on the schematic,
+without mismatch. The asymmetry is the net charge at zero offset over the charge
+of one pulse. It grows at vcp 0.9 V, where the up source loses headroom, most of
+all at ss.
+
+Under mismatch the detector's two paths part as well. In four ss samples
+(`signoff sim --samples 4`, run before the pump's enable was moved past the
+first edge pair) the up and dn widths at zero offset differed by up to 29 ps,
+which moves the zero-charge offset by about as much at every vcp. The ten samples a corner that
+the static phase row asks for have not been run in full with the final bench,
+so the row stays on the pending list.
 
 ## Divider
 
