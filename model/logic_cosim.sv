@@ -1,7 +1,9 @@
 // Synthesizer logic wrapped with one input and one output vector for ngspice's d_cosim.
 //
 // The node lists of a d_cosim instance are taken MSB first, so the first node
-// of each list below carries bit 49 of din and bit 59 of dout.
+// of each list below carries bit 49 of din and bit 59 of dout. d_cosim garbles
+// ports wider than 32 bits, so each vector is split into two ports, high half
+// first; the node lists are the same as for one 50-bit and one 60-bit vector.
 //
 // | din bits | Signal        |  | dout bits | Signal          |
 // |----------|---------------|--|-----------|-----------------|
@@ -21,9 +23,17 @@
 `timescale 1ns / 1ps
 
 module logic_cosim (
-    input  logic [49:0] din,
-    output logic [59:0] dout
+    input  logic [24:0] din_hi,
+    input  logic [24:0] din_lo,
+    output logic [29:0] dout_hi,
+    output logic [29:0] dout_lo
 );
+
+  logic [49:0] din;
+  logic [59:0] dout;
+
+  assign din = {din_hi, din_lo};
+  assign {dout_hi, dout_lo} = dout;
 
   logic [31:0] rdata;
   logic [4:0] band, icode;
