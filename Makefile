@@ -10,7 +10,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim venv test test-python test-rtl signoff loop-full plots clean
 
-all: netlists cosim
+all: netlists cosim osdi
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -20,8 +20,19 @@ $(BUILD)/cells/%.spice: cells/%.sch xschemrc
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+# VERILOG-A FOR THE MODEL
+VERILOG_A := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VERILOG_A))
+
+.PHONY: osdi
+osdi: $(OSDI)
+
+$(BUILD)/osdi/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+
 # LOGIC FOR D_COSIM
-cosim: $(BUILD)/cosim/dsm3_cosim.so $(BUILD)/cosim/ratio_steps_cosim.so
+cosim: $(BUILD)/cosim/dsm3_cosim.so $(BUILD)/cosim/ratio_steps_cosim.so $(BUILD)/cosim/logic_cosim.so
 
 $(BUILD)/cosim/dsm3_cosim.so: model/dsm3_cosim.sv rtl/dsm3.sv
 	@mkdir -p $(@D)
@@ -35,6 +46,15 @@ $(BUILD)/cosim/ratio_steps_cosim.so: model/ratio_steps_cosim.sv
 	ln -sf $(abspath $<) $(@D)/ratio_steps_cosim.v
 	cd $(@D) && ngspice vlnggen -- -Wno-fatal ratio_steps_cosim.v --top-module ratio_steps_cosim >ratio_steps.log 2>&1
 	@test -f $@ || { tail -20 $(@D)/ratio_steps.log; exit 1; }
+
+RTL := rtl/dsm3.sv rtl/regs.sv rtl/monitor.sv rtl/band_search.sv rtl/icp_trim.sv rtl/lock_detect.sv \
+	rtl/sequencer.sv rtl/synth_logic.sv
+
+$(BUILD)/cosim/logic_cosim.so: model/logic_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	ln -sf $(abspath $<) $(@D)/logic_cosim.v
+	cd $(@D) && ngspice vlnggen -- -Wno-fatal logic_cosim.v $(abspath $(RTL)) --top-module logic_cosim >logic_cosim.log 2>&1
+	@test -f $@ || { tail -20 $(@D)/logic_cosim.log; exit 1; }
 
 # PYTHON
 venv: $(VENV)/.done
@@ -50,12 +70,17 @@ test: all test-python test-rtl
 test-python: venv
 	$(PYTHON) -m pytest -q tests
 
-test-rtl:
+test-rtl: venv
 	@mkdir -p $(BUILD)/tb
 	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-fatal -O2 --top-module dsm3_tb \
 		-Mdir $(BUILD)/tb/dsm3 -o dsm3_tb rtl/dsm3.sv tb/dsm3_tb.sv >$(BUILD)/tb/dsm3_build.log 2>&1
 	$(BUILD)/tb/dsm3/dsm3_tb | tee $(BUILD)/tb/dsm3_tb.log
 	@tail -n 5 $(BUILD)/tb/dsm3_tb.log | grep -q '^PASS dsm3_tb' || { echo "dsm3_tb did not pass"; exit 1; }
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module synth_logic $(RTL) >$(BUILD)/tb/lint.log 2>&1 \
+		|| { cat $(BUILD)/tb/lint.log; exit 1; }
+	$(PYTHON) benches/logic.py $(BUILD)/tb/logic >$(BUILD)/tb/logic.log || { cat $(BUILD)/tb/logic.log; exit 1; }
+	@cat $(BUILD)/tb/logic.log
+	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tb/logic.log || { echo "reset test found unknown outputs"; exit 1; }
 
 # SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -70,10 +95,12 @@ plots: all venv
 	$(PYTHON) benches/plot_tuning.py $(BUILD)/plots/spec/vco/tt/bands.csv doc/plots/tuning_tt.png
 
 # WHOLE TRANSISTOR LOOP
-# Hours of CPU time a corner (make loop-full CORNER=ss). The lock transient is
+# Hours of CPU time a corner (make loop-full CORNER=ss LOOP_STOP=1.6e-6). The lock transient is
 # copied to doc/plots whatever the result, and the target fails unless the
 # run reports locked = 1.
 LOOP_FULL := $(BUILD)/loop_full/$(CORNER)
+LOOP_STOP ?= 2e-6
+export LOOP_STOP
 
 loop-full: all venv
 	signoff sim benches/loop_full.toml loop_full --corner $(CORNER) --out $(LOOP_FULL)
@@ -82,6 +109,27 @@ loop-full: all venv
 	  grep -E '^(full_|locked|band|vlock|kvco)' $$log; \
 	  cp $(LOOP_FULL)/spec/loop_full/$(CORNER)/lock_transient.png doc/plots/lock_transient_$(CORNER).png; \
 	  grep -q '^locked = 1$$' $$log || { echo "the whole transistor loop did not lock at $(CORNER)"; exit 1; }
+
+# CROSSINGS
+# Each block bench once at every crossing of benches/crossings.toml, one run at
+# a time and outside CI. The oscillator bench goes last because it is the
+# longest. signoff sim empties its --out folder, so every run gets its own, and
+# what it printed stays beside it in BENCH.txt. The commit and the state of
+# cells/ go into state.txt first, because the cells may be edited meanwhile.
+CROSSINGS := slow_cold fast_hot ss_passive ff_passive
+CROSSING_BENCHES := bias cp vpreset pfd buffers prescaler swallow div32 vco
+
+.PHONY: crossings
+crossings: all venv
+	@mkdir -p $(BUILD)/crossings
+	@{ git rev-parse HEAD; git diff --stat cells/; sha1sum cells/*.sch $(BUILD)/cells/*.spice; } >$(BUILD)/crossings/state.txt
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  out=$(BUILD)/crossings/$$corner/$$bench; mkdir -p $$out; \
+	  echo "$$(date -u +%H:%M:%S) $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --out $$out -j 1 >$$out.txt 2>&1 \
+	    || { echo "  $$bench at $$corner did not pass (exit $$?), see $$out.txt"; status=1; }; \
+	  grep -E '^row |^$$bench ' $$out.txt | sed 's/^/  /'; \
+	done; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from model import runs
+
+# The plan's nominal blocks: 1.2 nH, band 16 at 3.668 GHz and 0.6 V, 20 MHz a
+# band, 87 MHz/V, 10 uA a pump code, the filter of the plan.
+INDUCTANCE = 1.2e-9
+
+
+def capacitance(frequency):
+    return 1 / ((2 * np.pi * frequency) ** 2 * INDUCTANCE)
+
+
+def nominal(**changes):
+    unit = capacitance(3.668e9) - capacitance(3.688e9)
+    params = {
+        "vdd_v": 1.2, "tank_l_h": INDUCTANCE, "tank_c_fixed_f": capacitance(3.668e9) + 16 * unit,
+        "tank_c_unit_f": unit, "tank_c_droop_f_per_band2": 0.0,
+        "tank_c_vtune1_f_per_v": -2 * capacitance(3.668e9) / 3.668e9 * 87e6,
+        "tank_c_vtune2_f_per_v2": 0.0, "tank_c_vtune3_f_per_v3": 0.0,
+        "icp_vcp_v": [0.3, 0.6, 0.9],
+        "icp_up_a": [[10.5e-6 * code] * 3 for code in range(32)],
+        "icp_dn_a": [[9.5e-6 * code] * 3 for code in range(32)],
+        "lpf_r1_ohm": 16.1e3, "lpf_c1_f": 86.4e-12, "lpf_c2_f": 0.85e-12, "lpf_r3_ohm": 17.2e3,
+        "lpf_c3_f": 0.95e-12, "c_vtune_v": [0.2, 0.6, 1.0], "c_vtune_f": [0.4e-12, 0.5e-12, 0.6e-12],
+        "vpreset_tap_v": [0.48, 0.6, 0.72, 0.84], "vpreset_r_ohm": [6e3] * 4,
+    }
+    params.update(changes)
+    return params
+
+
+# BLOCK PARAMETERS
+def test_tank_gives_band_and_gain():
+    model = runs.blocks(nominal())
+    assert runs.frequency(model, 16, 0.6) == pytest.approx(3.668e9, rel=1e-9)
+    assert runs.frequency(model, 17, 0.6) - runs.frequency(model, 16, 0.6) == pytest.approx(20e6, rel=0.02)
+    assert runs.kvco(model, 16, 0.6) == pytest.approx(87e6, rel=0.02)
+
+
+def test_vtune_for_a_target_rises_with_the_target():
+    model = runs.blocks(nominal())
+    low, high = runs.vtune_for(model, 16, 3.66e9), runs.vtune_for(model, 16, 3.68e9)
+    assert low < 0.6 < high
+    assert runs.frequency(model, 16, high) == pytest.approx(3.68e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        runs.vtune_for(model, 16, 4.5e9)
+
+
+def test_pump_line_and_its_asymmetry_sign():
+    model = runs.blocks(nominal())
+    assert model["pump"]["icpunit"] == pytest.approx(10e-6)
+    assert model["pump"]["icp0"] == pytest.approx(0, abs=1e-9)
+    assert model["pump"]["updown"] == pytest.approx(0.1)
+    swapped = runs.blocks(nominal(icp_up_a=nominal()["icp_dn_a"], icp_dn_a=nominal()["icp_up_a"]))
+    assert swapped["pump"]["updown"] == pytest.approx(-0.1)
+
+
+def test_varactor_interpolated_and_bounded():
+    model = runs.blocks(nominal())
+    assert runs.c_vtune(model, 0.4) == pytest.approx(0.45e-12)
+    with pytest.raises(ValueError):
+        runs.c_vtune(model, 1.1)
+
+
+@pytest.mark.parametrize("key", ["tank_l_h", "icp_up_a", "lpf_c1_f", "vpreset_tap_v"])
+def test_a_missing_block_figure_fails(key):
+    params = nominal()
+    del params[key]
+    with pytest.raises(ValueError):
+        runs.blocks(params)
+
+
+def test_a_pump_that_does_not_rise_fails():
+    flat = [[10e-6] * 3 for _ in range(32)]
+    with pytest.raises(ValueError):
+        runs.blocks(nominal(icp_up_a=flat, icp_dn_a=flat))
+
+
+# DECK
+def test_deck_carries_the_corner_and_the_writes():
+    model = runs.blocks(nominal())
+    case = runs.Case("probe", 10e-6, writes=[(1e-6, 1, (29 << 17) | 45056)], library=__file__)
+    text = runs.deck(model, case)
+    assert "bcentre centre 0 v = 29.343750000" in text
+    assert "r1=1.610000000e+04" in text
+    assert "vw17 w17 0 pwl(" in text and "vw16 w16 0 pwl(" in text
+    assert text.count("pre_osdi") == len(runs.OSDI)
+
+
+def test_deck_without_the_logic_library_fails(tmp_path):
+    case = runs.Case("probe", 10e-6, library=tmp_path / "missing.so")
+    with pytest.raises(FileNotFoundError):
+        runs.deck(runs.blocks(nominal()), case)
+
+
+def test_register_bits_follow_the_word():
+    lines = runs.logic_lines(runs.Case("probe", 1e-6, writes=[(1e-6, 1, 0b101)], library=__file__), 1.2)
+    # bits 0 and 2 rise 4 ns before the write's reference edge at 1 us, bit 1 stays low
+    assert "9.9605000000e-07 1.2" in next(line for line in lines if line.startswith("vw0 "))
+    assert "1.2" not in next(line for line in lines if line.startswith("vw1 "))
+    assert "9.9605000000e-07 1.2" in next(line for line in lines if line.startswith("vw2 "))
+
+
+# MEASUREMENTS ON RUNS
+def test_edge_errors_sign():
+    time = np.linspace(0, 1e-6, 2001)
+    waves = {"time": time, "v(phr)": time * runs.FREF, "v(err)": np.full(time.size, 0.0125)}
+    at, errors = runs.edge_errors(waves)
+    assert at[1] - at[0] == pytest.approx(8e-9)
+    assert np.allclose(errors, 100e-12)
+    waves["v(err)"] = -waves["v(err)"]
+    assert np.allclose(runs.edge_errors(waves)[1], -100e-12)
+
+
+def test_cycle_counts_of_a_known_ratio_pattern():
+    # the divider alternates 29 and 30 oscillator periods; P and S say so
+    cycles = 400
+    pattern = np.where(np.arange(cycles) % 2 == 0, 29, 30)
+    turns_at_edges = np.concatenate([[0], np.cumsum(pattern)])
+    phase = np.linspace(0, cycles, 40 * cycles + 1)
+    turns = np.interp(phase, np.arange(cycles + 1), turns_at_edges)
+    ratio = pattern[np.minimum(np.floor(phase).astype(int), cycles - 1)]
+    waves = {"time": phase * 8e-9, "v(phd)": phase, "v(phv)": turns}
+    for name, weight in zip(("p3", "p2", "p1", "p0", "s1", "s0"), (32, 16, 8, 4, 2, 1)):
+        waves[f"v({name})"] = 1.2 * ((ratio // weight) % 2)
+    counted, loaded = runs.cycle_counts(waves, 1.2, skip=4)
+    assert np.allclose(counted, loaded)
+    assert counted.mean() == pytest.approx(29.5, abs=0.01)
+
+
+def test_edge_offset_pairs_edges_in_order():
+    time = np.linspace(0, 2e-6, 20001)
+    waves = {"time": time, "v(phr)": time * runs.FREF, "v(phd)": (time - 30e-12) * runs.FREF}
+    assert runs.edge_offset(waves, 0.1e-6) == pytest.approx(30e-12, abs=0.1e-12)
+    waves["v(phd)"] = (time + 30e-12) * runs.FREF
+    assert runs.edge_offset(waves, 0.1e-6) == pytest.approx(-30e-12, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        runs.edge_offset(waves, 2e-6)

@@ -210,8 +210,10 @@ ratio is kept and fault code 1 is set.
 
 For ngspice's d_cosim the logic is wrapped as `logic_cosim` (model/logic_cosim.sv,
 built by `make cosim` into build/cosim/logic_cosim.so) with one input vector
-din[49:0] and one output vector dout[59:0]. A d_cosim instance takes each node
-list MSB first, so its first node carries din[49] and dout[59]. Note that `ref`
+din[49:0] and one output vector dout[59:0]. d_cosim garbles ports wider than
+32 bits, so each vector enters as two ports, high half first (din_hi, din_lo,
+dout_hi, dout_lo). A d_cosim instance takes each node list MSB first, so its
+first node carries din[49] and dout[59]. Note that `ref`
 and `force` are keywords of SystemVerilog, so the logic names them `ref_clk`
 and `force_en`.
 
@@ -230,3 +232,48 @@ and `force_en`.
 | 36:5 | wdata[31:0] | 36:33 | fault_code[3:0] |
 | 4:0 | spare, tied low | 32 | mon_flag |
 | | | 31:0 | rdata[31:0] |
+
+## Loop model
+
+The loop model (model/) is an ngspice loop averaged in the phase domain, run by
+the `model` bench at each corner after the blocks have been characterised at
+that corner. Three Verilog-A modules are compiled by OpenVAF into build/osdi/
+(`make osdi`).
+
+| Module | Contents |
+|---|---|
+| phase_vco | tank L C(band, vtune) from the corner's fit, oscillator phase by idt(), and a divider phase solved so that every cycle counts exactly 4P + S periods |
+| phase_pump | reference phase, detector error held within one cycle by slipping, average pump current Icp(icode) times the error, fading within 0.15 V of either rail |
+| loop_filter | R1, C1, C2, R3 and C3 of the lpf cell, and the varactor's capacitance on vtune |
+
+vpreset enters as its Thevenin source at the four measured taps while force is
+high. The logic runs through d_cosim. ref, div, mon, ref_late, div_late, up
+and dn reach it as waveforms of the phases through adc_bridge, so no divider
+edge passes through a bridge on its way to the detector. The model's div is
+high for the first 0.70 of its cycle, and P and S act through a window of the
+divider cycle that is zero where they change.
+
+Bandwidth and peaking come from a linear .ac of the same modules about the
+lock point, with Kvco taken at the lock vtune. The jitter budget is computed
+by model/budget.py from the corner's device noise through the model's loop.
+
+Figures at tt come from development runs of the model on blocks
+characterised at tt from the schematics: open-loop runs with the modulator
+alone, and one long run with the logic. The model changed after that long run
+only in how the mean ratio moves at a write and in a clamp on the loaded
+ratio, which those cases do not reach.
+
+| Figure | Value |
+|---|---|
+| Detector readback of a set offset, against the edges' mean offset | 39.53 ps against 39.08 ps |
+| Mean ratio over 24,934 cycles, less N + K/2^17 (N = 29, K = 45056) | 1.1e-5 |
+| Cold start to lock | 441.9 us, band 16, icode 17, vtune 0.563 V |
+| Lock lost after the reference stops for 5 us | after 0.17 us, relocked 29 us after it returns |
+| Monitor flags for +0.5 % and -0.5 % with the pump held | 2 of 2 |
+| Monitor flags while locked at N = 29 and N = 28 | 0 |
+| Bandwidth, peaking at that lock point (.ac) | 2.12 MHz, 0.74 dB |
+
+The logic ran from a copy of logic_cosim split into ports of 32 bits or fewer,
+because d_cosim garbles wider ports. The long run stopped with a time step too
+small at the write of N = 30 (1.299 ms), so the settling, step and N = 30 cases
+and the jitter budget have no figure yet.
