@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kakariki.frequency import band_set, frequency, nearest_band, peak_amplitude  # noqa: E402
+from kakariki.frequency import band_set, frequency, nearest_band, peak_amplitude, pushing  # noqa: E402
 from kakariki.waves import crossings, read_wrdata, window_mean  # noqa: E402
 
 BANDS = 32
@@ -18,11 +18,15 @@ KVCO_LOW, KVCO_HIGH = 0.55, 0.65
 TARGET = 3.668e9
 STEP = 5e-12            # 50 points a cycle at 4 GHz, where trap reads about 0.1 % low
 SETTLE = 5e-9           # start-up left out of every figure
-CYCLES = 22
-STOP = 13e-9            # 23 periods after SETTLE down to 3.0 GHz
+CYCLES = 12             # within 0.6 MHz of a 22-cycle reading at tt
+STOP = 9.5e-9           # 13 periods after SETTLE down to 3.0 GHz
 RAMP = 0.2              # vtune ramp of the capacitance run, V
+PUSH_BAND = 15
+PUSH_VTUNE = 0.6
+PUSH = 0.5e-6           # test current into ib_vco, about 5 % of the bias output
 KICK = 0.01             # half the differential .ic step, V
 COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(vtune_pin)", "i(vsense)")
+TAIL_CURRENT = "@n.xdut.xm6.nsg13_lv_nmos[ids]"
 
 DECK = """\
 oscillator bench: {title}
@@ -30,15 +34,22 @@ oscillator bench: {title}
 .include {netlist}
 .include {coil}
 .include {serializer}
+.include {monitor}
 
-.param band=0 vt=0.6 ramp=0
-xdut outp outn vtune_pin band4 band3 band2 band1 band0 ib vdd 0 vco
+.param band=0 vt=0.6 ramp=0 push=0
+xdut outp outn vtune_pin band4 band3 band2 band1 band0 ib_vco vdd 0 vco
 xcoil outp outn 0 coil
 
 * SUPPLIES
+* vdd feeds the oscillator alone, so i(vdd) is its own current.
 vdd vdd 0 {{vdd}}
-vref vref 0 {{vdd}}
-iref vref ib 10u
+vbuf vbuf 0 {{vdd}}
+vbias vbias 0 {{vdd}}
+
+* BIAS
+xbias vbias ib_vco ib_vcobuf ib_pre ib_c2c ib_div32 ib_out ib_cp vbias 0 bias
+* Test current for the pushing run only, zero everywhere else.
+ipush vbias ib_vco {{push}}
 
 * LOOP FILTER STAND-IN
 * 1 kOhm source and 1 pF of the filter's third capacitor; vsense reads the
@@ -62,25 +73,26 @@ rband1 code1 band1 1k
 rband0 code0 band0 1k
 
 * BUFFERS AND THEIR LOADS
-* The real vcobuf and outbuf load the tank. vcobuf drives the prescaler's and
-* div32's input pairs (two 4u gates) and 20 fF of wire on each side; outbuf
-* drives the serializer's clock input.
-vbuf vbuf 0 {{vdd}}
-ibuf vbuf ibv 10u
-iout vbuf ibo 10u
-xvcobuf outp outn ckp ckn ibv vbuf 0 vcobuf
-xoutbuf outp outn clk_p clk_n ibo vbuf 0 outbuf
+* vcobuf drives the prescaler with its converter and the monitor divider, as
+* in the synthesizer; outbuf drives the serializer's clock input. The
+* prescaler divides by a fixed modulus because the swallow counter adds no
+* load on vcobuf.
+xvcobuf outp outn ckp ckn ib_vcobuf vbuf 0 vcobuf
+xoutbuf outp outn clk_p clk_n ib_out vbuf 0 outbuf
 xserial clk_p clk_n vbuf 0 serializer_input
-.subckt dividerload in vss
-xprescaler vss in vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xdiv32 vss in vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-cwire in vss 20f
-.ends dividerload
-xloadp ckp 0 dividerload
-xloadn ckn 0 dividerload
-* tank to the buffers, about 80 um
+xprescaler ckp ckn 0 pre_p pre_n ib_pre vbuf 0 prescaler
+xconvert pre_p pre_n pre_clk ib_c2c vbuf 0 cml2cmos
+xmonitor ckp ckn mon ib_div32 vbuf 0 monitor_div
+
+* WIRE ESTIMATES
+* 0.2 fF/um: tank to the buffers 80 um, vcobuf to both dividers 150 um
 cwirep outp 0 16f
 cwiren outn 0 16f
+cckp ckp 0 30f
+cckn ckn 0 30f
+cpre_p pre_p 0 4f
+cpre_n pre_n 0 4f
+cpre_clk pre_clk 0 6f
 
 {initial}
 .options method=trap
@@ -105,6 +117,7 @@ def deck(title, initial, runs):
         netlist=os.environ["SIGNOFF_NETLIST"],
         coil=ROOT / "spice" / "coil.spice",
         serializer=ROOT / "spice" / "serializer_input.spice",
+        monitor=ROOT / "spice" / "monitor_div.spice",
         settle=spice_number(SETTLE),
         stop=spice_number(STOP),
         initial=initial,
@@ -140,23 +153,35 @@ def common_mode(work):
     return (plus + minus) / 2
 
 
-def sweep(work, name, cases, cm):
+def sweep(work, name, cases, cm, tail=False):
     initial = (f".ic v(outp)={spice_number(cm + KICK)} v(outn)={spice_number(cm - KICK)}")
     runs = []
-    for index, (band, vt, ramp) in enumerate(cases):
+    for index, (band, vt, ramp, push) in enumerate(cases):
         runs += [f"alterparam band={band}", f"alterparam vt={spice_number(vt)}",
-                 f"alterparam ramp={spice_number(ramp)}", "reset",
-                 f"tran {spice_number(STEP)} {spice_number(STOP)} 0 {spice_number(STEP)}",
+                 f"alterparam ramp={spice_number(ramp)}", f"alterparam push={spice_number(push)}",
+                 "reset"]
+        # The kit's device current is read at the operating point only, because
+        # a saved copy stays at its first value through the transient.
+        if tail:
+            runs += ["op", f"let itail = {TAIL_CURRENT}", f"echo tail {index} = $&itail", "destroy all"]
+        runs += [f"tran {spice_number(STEP)} {spice_number(STOP)} 0 {spice_number(STEP)}",
                  f"wrdata {name}_{index:03d}.txt {' '.join(COLUMNS[1:])}",
                  "destroy all"]
-    ngspice(work, name, deck(name, initial, runs))
+    log = ngspice(work, name, deck(name, initial, runs))
     waves = []
     for index in range(len(cases)):
         data = read_wrdata(work / f"{name}_{index:03d}.txt", COLUMNS)
         time, plus, minus, supply, vtune, sense = (data[column] for column in COLUMNS)
         waves.append(dict(time=time, diff=plus - minus, cm=(plus + minus) / 2, supply=-supply,
                           vtune=vtune, sense=sense))
-    return waves
+    if not tail:
+        return waves
+    currents = {}
+    for match in re.finditer(r"^tail (\d+) = (\S+)\s*$", log, re.MULTILINE):
+        currents[int(match.group(1))] = float(match.group(2))
+    if sorted(currents) != list(range(len(cases))):
+        sys.exit(f"{name}: tail current not printed for every case, see {work / (name + '.log')}")
+    return waves, [currents[index] for index in range(len(cases))]
 
 
 def measure(wave):
@@ -183,8 +208,8 @@ def main():
 
     # BAND SET
     cm = common_mode(work)
-    cases = [(band, vt, 0.0) for band in range(BANDS) for vt in (LOW, HIGH)]
-    cases.append((BANDS - 1, vdd, 0.0))
+    cases = [(band, vt, 0.0, 0.0) for band in range(BANDS) for vt in (LOW, HIGH)]
+    cases.append((BANDS - 1, vdd, 0.0, 0.0))
     waves = sweep(work, "bands", cases, cm)
     freq = np.array([measure(wave) for wave in waves])
     low = freq[0:2 * BANDS:2]
@@ -195,7 +220,8 @@ def main():
 
     # GAIN AND OPERATING POINT
     middle = (KVCO_LOW + KVCO_HIGH) / 2
-    cases = [(chosen, KVCO_LOW, 0.0), (chosen, KVCO_HIGH, 0.0), (chosen, middle - RAMP / 2, RAMP)]
+    cases = [(chosen, KVCO_LOW, 0.0, 0.0), (chosen, KVCO_HIGH, 0.0, 0.0),
+             (chosen, middle - RAMP / 2, RAMP, 0.0)]
     waves = sweep(work, "gain", cases, cm)
     f_low, f_high = measure(waves[0]), measure(waves[1])
     kvco = (f_high - f_low) / (KVCO_HIGH - KVCO_LOW)
@@ -209,6 +235,13 @@ def main():
     if swing < RAMP / 4:
         raise ValueError(f"vtune moved only {swing:g} V in the capacitance run")
     c_vtune = charge / swing
+
+    # PUSHING
+    # Each run starts from its own operating point, so the filtered tail gate
+    # has settled to the stepped current.
+    cases = [(PUSH_BAND, PUSH_VTUNE, 0.0, 0.0), (PUSH_BAND, PUSH_VTUNE, 0.0, PUSH)]
+    waves, tail = sweep(work, "pushing", cases, cm, tail=True)
+    push = pushing(measure(waves[0]), measure(waves[1]), tail[0], tail[1])
 
     with open(work / "bands.csv", "w") as table:
         table.write("band,f_low_ghz,f_high_ghz,centre_ghz\n")
@@ -229,6 +262,9 @@ def main():
     print(f"vcm_v = {tank_cm:.3f}")
     print(f"i_ma = {current * 1e3:.3f}")
     print(f"c_vtune_ff = {c_vtune * 1e15:.1f}")
+    print(f"pushing_khz_per_ua = {push * 1e-9:.2f}")
+    print(f"tail_ma = {tail[0] * 1e3:.3f}")
+    print(f"tail_step_ua = {(tail[1] - tail[0]) * 1e6:.1f}")
 
 
 if __name__ == "__main__":

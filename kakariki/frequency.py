@@ -62,3 +62,15 @@ def peak_amplitude(time, value, start, stop):
     """Half the peak-to-peak excursion of value from start to stop."""
     _, value = window(time, start, stop, value)
     return float((value.max() - value.min()) / 2)
+
+
+def pushing(f_base, f_pushed, i_base, i_pushed):
+    """Frequency change per ampere of tail current between two runs that differ only in that current."""
+    values = np.array([f_base, f_pushed, i_base, i_pushed], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a frequency or current is not finite")
+    if f_base <= 0 or f_pushed <= 0 or i_base <= 0:
+        raise ValueError("frequencies and the base current must be positive")
+    if i_pushed <= i_base:
+        raise ValueError(f"the tail current did not rise ({i_base:g} A to {i_pushed:g} A)")
+    return (f_pushed - f_base) / (i_pushed - i_base)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kakariki.frequency import band_set, frequency, nearest_band, peak_amplitude
+from kakariki.frequency import band_set, frequency, nearest_band, peak_amplitude, pushing
 
 
 def sampled_sine(freq, stop, step, phase=0.0, offset=0.0):
@@ -127,3 +127,30 @@ def test_window_outside_the_waveform_raises(window):
     time, value = sampled_sine(1e9, 10e-9, 5e-12)
     with pytest.raises(ValueError):
         peak_amplitude(time, value, *window)
+
+
+# PUSHING
+
+def test_pushing_known_answer():
+    # 7.1 MHz down for a 130 uA step
+    slope = pushing(3.6671e9, 3.6600e9, 2.600e-3, 2.730e-3)
+    assert slope * 1e-9 == pytest.approx(-54.6, abs=0.1)
+
+
+def test_pushing_sign_follows_the_frequency():
+    assert pushing(3.60e9, 3.61e9, 2.6e-3, 2.7e-3) > 0
+    assert pushing(3.61e9, 3.60e9, 2.6e-3, 2.7e-3) < 0
+
+
+def test_pushing_needs_a_rising_current():
+    with pytest.raises(ValueError):
+        pushing(3.60e9, 3.61e9, 2.7e-3, 2.6e-3)
+    with pytest.raises(ValueError):
+        pushing(3.60e9, 3.61e9, 2.6e-3, 2.6e-3)
+
+
+def test_pushing_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        pushing(float("nan"), 3.61e9, 2.6e-3, 2.7e-3)
+    with pytest.raises(ValueError):
+        pushing(3.60e9, 3.61e9, 0.0, 2.7e-3)

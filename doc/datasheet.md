@@ -52,10 +52,12 @@ The bank spans 3.38 to 4.03 GHz over the tuning window vtune 0.3 to 0.9 V at
 tt, with band steps of 15 to 24 MHz and each band covering about 50 to 70 MHz,
 so adjacent bands overlap by 157 % of a step or more (`vco` bench at tt,
 schematic, with the bias cell and the real divider inputs on vcobuf). The
-oscillator's pushing is −82 kHz/uA of tail current at band 15, vtune 0.6 V
-(same run). An RC filter on the tail gate cuts the tail's noise at 1 MHz from
-0.38 to 0.075 nA/√Hz (exploratory .noise of the tail mirror at tt, schematic).
-The
+bench starts each run from an operating point, and once the tank oscillates
+the filtered tail gate rises 3.5 mV and settles back over microseconds, so its
+frequencies lie about 10 MHz below the settled ones. The oscillator's pushing is −82 kHz/uA of tail current at
+band 15, vtune 0.6 V (same run). An RC filter on the tail gate (5.8 us) cuts
+the tail's noise at 1 MHz from 0.38 to 0.075 nA/√Hz (exploratory .noise of the
+tail mirror at tt, schematic). The
 varactor is an sg13_lv_nmos with rfmode=1, source and drain on vtune, gate
 AC-coupled to the tank through 1.35 pF and biased at 0.875 vdd, which centres
 its C-V step on the window; it puts about 0.5 pF on vtune, which the filter's
