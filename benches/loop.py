@@ -1,27 +1,10 @@
-"""Closed loop at one corner, as the command of the loop bench.
-
-The whole transistor loop takes longer than 30 minutes a corner to settle, so
-two runs stand in for it, as the specification allows:
-  settling    the transistor reference buffer, detector, pump, bias, preset
-              and loop filter around a phase-domain oscillator and divider
-              fitted to the transistor oscillator at this corner, with the
-              modulator through d_cosim, started 300 ps out of phase; it gives
-              lock and the lock time.
-  transistor  every block as transistors and the modulator through d_cosim,
-              started near lock; over ten reference cycles every divider period
-              must hold the ratio that the modulator loaded, and the pump must
-              move vcp the way the measured phase error asks.
-locked is 1 only where the settling run locks and the transistor run counts
-right and corrects with the right sign. With --full the transistor deck runs
-from a 300 ps phase error until it has settled, and plots the lock transient.
-"""
-
 import argparse
 import os
 import re
 import resource
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -30,21 +13,29 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kakariki import divider, lock, power, raw  # noqa: E402
+from kakariki import correction, divider, lock, power, raw, step  # noqa: E402
+from kakariki.waves import window_mean  # noqa: E402
 from logic_power import logic_power  # noqa: E402
 
 FREF = 125e6
+PERIOD = 1 / FREF
 N, K = 29, 45056
-TARGET = FREF * (N + K / 2**17)
+RATIO = N + K / 2**17
+TARGET = FREF * RATIO
 ICODE = 16
-PHASE_ERROR = 300e-12
+ICP = 10e-6 * ICODE                 # design value, so a weak pump shows as a short charge
+PHASE_ERROR = lock.STEP
 FIT_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
+RAMP = 0.1                          # vtune ramp of the varactor run, V
 ENABLE = 24e-9                      # oscillator and counters running by then
 AVERAGED = 6                        # divider periods that place the reference
 CHECKED = 10                        # reference cycles of the transistor run
+HALF = CHECKED // 2
+HOLD = 30e-9                        # detector idle in the settling run while bias and pump settle
 PARTS = ["spice/divider.spice", "spice/monitor_div.spice", "spice/synth.spice", "model/logic.spice",
          "model/standins.spice"]
 PS_PINS = ("p3", "p2", "p1", "p0", "s1", "s0")
+FILTER_NODES = {"vcp": "v(xsynth.vcp)", "n1": "v(xsynth.xlpf.n1)", "vtune": "v(xsynth.vtune)"}
 
 
 def bits(value, count):
@@ -65,11 +56,12 @@ def logic_drivers(supply):
 
 class Corner:
     def __init__(self):
+        self.name = os.environ["SIGNOFF_CORNER"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.cpu = {}
+        self.cpu, self.wall = {}, {}
 
     def preamble(self, title):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
@@ -77,27 +69,29 @@ class Corner:
         lines += [f'.model dsm3_model d_cosim(simulation="{ROOT}/build/cosim/dsm3_cosim.so")', "vdd vdd 0 {vdd}"]
         return lines
 
-    def simulate(self, name, lines, vectors, control):
-        """Run a deck; control holds the analysis commands. Returns the vectors and the log."""
+    def simulate(self, name, lines, vectors, control, run="oscillator", waves=True):
+        """Run a deck; control holds the analysis commands. Returns the vectors (if waves) and the log."""
         # ngspice cuts trtol to 1 wherever XSPICE devices are present, which
         # doubles the time points. The bridges here only clock the modulator
         # and latch its ratio, so the usual trtol serves. With the pump off,
         # vcp and vtune have no DC path; 10 Gohm shunts on every node (0.9 s
         # on the filter, 60 pA at vtune) let the operating point solve at
         # every corner.
-        lines = lines + [".option method=trap xtrtol=7 rshunt=1e10", f".save {' '.join(vectors)}", ".control", "set num_threads=1",
-                         *control, f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
+        lines = lines + [".option method=trap xtrtol=7 rshunt=1e10", f".save {' '.join(vectors)}", ".control",
+                         "set num_threads=1", *control, *([f"write {name}.raw {' '.join(vectors)}"] if waves else []),
+                         ".endc", ".end"]
         (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-        before = children_cpu()
+        before, started = children_cpu(), clock.monotonic()
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        self.cpu[name] = children_cpu() - before
+        self.cpu[run] = self.cpu.get(run, 0.0) + children_cpu() - before
+        self.wall[run] = self.wall.get(run, 0.0) + clock.monotonic() - started
         text = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(text)
         failed = [line for line in text.splitlines()
                   if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-        if done.returncode or failed or not (self.folder / f"{name}.raw").exists():
+        if done.returncode or failed or (waves and not (self.folder / f"{name}.raw").exists()):
             raise RuntimeError(f"ngspice failed in {name}: {failed[:2]}, see {self.folder / name}.log")
-        return raw.read(self.folder / f"{name}.raw"), text
+        return (raw.read(self.folder / f"{name}.raw") if waves else None), text
 
 
 def tran(stop, maximum):
@@ -118,11 +112,10 @@ def children_cpu():
 
 
 # OSCILLATOR AT THIS CORNER
-def oscillator(corner, band, vtune):
-    """Frequency of the transistor oscillator with its buffers, at a held vtune."""
-    lines = corner.preamble("oscillator with its buffers")
+def oscillator_deck(corner, title, band, vtune_source):
+    lines = corner.preamble(title)
     lines += [
-        f"vtune vtune 0 {vtune}",
+        vtune_source,
         "vserial vserial 0 {vdd}",
         "xbias vdd ib_vco ib_vcobuf ib_pre ib_c2c ib_div32 ib_out ib_cp vdd 0 bias",
         f"xvco lp ln vtune {tie(bits(band, 5))} ib_vco vdd 0 vco",
@@ -134,8 +127,69 @@ def oscillator(corner, band, vtune):
         "clp lp 0 16f", "cln ln 0 16f", "cckp ckp 0 150f", "cckn ckn 0 150f",
         ".ic v(lp)=0.8 v(ln)=0.4",
     ]
+    return lines
+
+
+def oscillator(corner, band, vtune):
+    """Frequency of the transistor oscillator with its buffers, at a held vtune."""
+    lines = oscillator_deck(corner, "oscillator with its buffers", band, f"vtune vtune 0 {vtune}")
     waves, _ = corner.simulate(f"vco_b{band}_v{vtune:.2f}", lines, ["v(lp)", "v(ln)"], tran(20e-9, "5p"))
     return frequency(waves, 10e-9)
+
+
+def varactor(corner, band, vtune):
+    """Capacitance on vtune of the running oscillator, as charge over swing of a slow ramp."""
+    low, high = vtune - RAMP / 2, vtune + RAMP / 2
+    source = f"vtune vtune 0 pwl(0 {low:.4f} 10n {low:.4f} 24n {high:.4f})"
+    lines = oscillator_deck(corner, "varactor capacitance on vtune", band, source)
+    waves, _ = corner.simulate("varactor", lines, ["v(lp)", "v(ln)", "v(vtune)", "i(vtune)"], tran(24e-9, "5p"))
+    # whole oscillator cycles inside the ramp, so the ripple at twice the
+    # oscillator's frequency averages out
+    cycles = lock.rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
+    cycles = cycles[(cycles > 11e-9) & (cycles < 23.5e-9)]
+    if cycles.size < 20:
+        raise RuntimeError("the varactor run gave too few oscillator cycles")
+    start, stop = cycles[0], cycles[-1]
+    grid = np.union1d(waves["time"][(waves["time"] > start) & (waves["time"] < stop)], [start, stop])
+    charge = -np.trapezoid(np.interp(grid, waves["time"], waves["i(vtune)"]), grid)
+    swing = float(np.diff(np.interp([start, stop], waves["time"], waves["v(vtune)"]))[0])
+    capacitance = charge / swing
+    if not 0.05e-12 < capacitance < 5e-12:
+        raise RuntimeError(f"the varactor run reads {capacitance * 1e15:.1f} fF on vtune")
+    return capacitance
+
+
+def filter_capacitance(corner):
+    """C1, C2 and C3 of the loop filter at this corner, from the admittance at vcp and vtune.
+
+    At 100 MHz the vcp port with vtune grounded sees C2, because R1 hides C1,
+    and the vtune port with vcp grounded sees C3. At 1 kHz both ports tied
+    together see all three.
+    """
+    lines = [
+        "loop filter capacitance",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "xvcp a a_t 0 lpf", "va a 0 dc 0.6 ac 1", "va_t a_t 0 dc 0.6",
+        "xvtune b_p b 0 lpf", "vb b 0 dc 0.6 ac 1", "vb_p b_p 0 dc 0.6",
+        "xboth c c 0 lpf", "vc c 0 dc 0.6 ac 1",
+    ]
+    control = [
+        "ac lin 1 100meg 100meg",
+        "let c2 = -imag(i(va)) / (2 * pi * 1e8)",
+        "let c3 = -imag(i(vb)) / (2 * pi * 1e8)",
+        "echo c2 = $&c2",
+        "echo c3 = $&c3",
+        "ac lin 1 1k 1k",
+        "let ctotal = -imag(i(vc)) / (2 * pi * 1e3)",
+        "echo ctotal = $&ctotal",
+    ]
+    _, log = corner.simulate("filter", lines, ["i(va)", "i(vb)", "i(vc)"], control, waves=False)
+    c2, c3, total = (logged(log, name) for name in ("c2", "c3", "ctotal"))
+    values = {"vcp": c2, "n1": total - c2 - c3, "vtune": c3}
+    if not all(0.1e-12 < value < 500e-12 for value in values.values()):
+        raise RuntimeError(f"the filter's capacitances read {values}")
+    return values
 
 
 def frequency(waves, start, stop=None):
@@ -180,16 +234,7 @@ def solve(fit, frequency_wanted, vdd):
 
 
 # TRANSISTOR LOOP
-def transistor(corner, band, vlock, stop, name):
-    """Every block as transistors, with the pump off until the reference is placed.
-
-    The run stops once the divider has run AVERAGED periods after start-up,
-    moves the reference so that it leads the divider's mean phase over the
-    checked periods by the phase error, and enables the pump one clean period
-    later.
-    """
-    vdd, half = corner.vdd, corner.vdd / 2
-    pause = ENABLE + AVERAGED / FREF + 1e-9
+def transistor_deck(corner, band, vlock):
     lines = corner.preamble("transistor loop")
     lines += [
         "vlogic vlogic 0 {vdd}",
@@ -206,10 +251,19 @@ def transistor(corner, band, vlock, stop, name):
         f".ic v(lp)=0.8 v(ln)=0.4 v(xsynth.vcp)={vlock:.4f} v(xsynth.vtune)={vlock:.4f} v(xsynth.xlpf.n1)={vlock:.4f}",
     ]
     vectors = ["v(ref_in)", "v(ref)", "v(div)", "v(lp)", "v(ln)", *(f"v({pin})" for pin in PS_PINS),
-               "v(xsynth.vcp)", "v(xsynth.vtune)", "i(vdd)"]
-    control = [
-        f"stop when time > {pause:.6e}",
-        f"tran 5p {stop:.6e} 0 5p",
+               *FILTER_NODES.values(), "i(vdd)"]
+    return lines, vectors
+
+
+def place_reference(vdd, pause):
+    """Control lines that place the reference at the first pause and enable the pump.
+
+    The divider's mean phase over AVERAGED periods is taken, the reference is
+    moved to lead it by the phase error, and the pump is enabled 5 ns before
+    a divider edge, after the detector's last pulse of the old phase.
+    """
+    half = vdd / 2
+    return [
         f"meas tran ref_in_edge when v(ref_in)={half} rise=2",
         f"meas tran ref_edge when v(ref)={half} rise=2",
         "let total = 0",
@@ -217,20 +271,20 @@ def transistor(corner, band, vlock, stop, name):
         f"while count <= {AVERAGED}",
         "  set rank = \"$&count\"",
         f"  meas tran edge when v(div)={half} rise=$rank from={ENABLE:.6e}",
-        f"  let total = total + edge - (count - 1) * {1 / FREF:.6e}",
+        f"  let total = total + edge - (count - 1) * {PERIOD:.6e}",
         "  let count = count + 1",
         "end",
         f"let phase = total / {AVERAGED}",
         # The oscillator's own frequency error moves the divider by drift
-        # between the averaged periods and the middle of the checked ones, so
+        # between the averaged periods and the middle of the first half, so
         # the reference leads by that much more.
         f"meas tran cycle_first when v(lp)=v(ln) rise=20 from={ENABLE:.6e}",
         f"meas tran cycle_last when v(lp)=v(ln) rise=120 from={ENABLE:.6e}",
-        f"let drift = {8 + CHECKED / 2 - (AVERAGED - 1) / 2:.1f} / {FREF:.6e} * (100 / (cycle_last - cycle_first) / {TARGET:.9e} - 1)",
+        f"let drift = {8 + HALF / 2 - (AVERAGED - 1) / 2:.1f} / {FREF:.6e} * (100 / (cycle_last - cycle_first) / {TARGET:.9e} - 1)",
         # the pulse crosses mid-supply halfway up its 200 ps edge
         f"let start = phase - {PHASE_ERROR:.6e} - drift - (ref_edge - ref_in_edge) - 100p",
-        f"let start = start - floor(start / {1 / FREF:.6e}) * {1 / FREF:.6e}",
-        f"let enable = phase + (floor(({pause:.6e} - phase) / {1 / FREF:.6e}) + 3) * {1 / FREF:.6e} - 5n",
+        f"let start = start - floor(start / {PERIOD:.6e}) * {PERIOD:.6e}",
+        f"let enable = phase + (floor(({pause:.6e} - phase) / {PERIOD:.6e}) + 3) * {PERIOD:.6e} - 5n",
         "set start_text = \"$&start\"",
         "set enable_text = \"$&enable\"",
         "let enable_end = enable + 50p",
@@ -239,10 +293,64 @@ def transistor(corner, band, vlock, stop, name):
         f"alter @ven[pwl] = [ 0 0 $enable_text 0 $enable_end_text {vdd} ]",
         "echo enable_time = $&enable",
         "echo reference_start = $&start",
+    ]
+
+
+def move_reference(vdd):
+    """Control lines that pause after the first half and move the reference so the divider leads.
+
+    The pause falls about 6 ns after the fifth reference edge, with the
+    reference low and the detector idle. Moving the reference later by less
+    than 2 ns keeps it low there, so no edge is made or lost.
+    """
+    half = vdd / 2
+    lines = [
+        f"let second = enable + {HALF - 1} * {PERIOD:.6e} + 11n",
+        "set second_text = \"$&second\"",
+        "stop when time > $second_text",
+        "resume",
+        "let total = 0",
+        "let count = 1",
+        f"while count <= {HALF}",
+        "  set rank = \"$&count\"",
+        f"  meas tran ref_k when v(ref)={half} rise=$rank from=$enable_text",
+        f"  meas tran div_k when v(div)={half} rise=$rank from=$enable_text",
+        "  let total = total + div_k - ref_k",
+        "  let count = count + 1",
+        "end",
+        f"let late = total / {HALF}",
+        "let window = second - 27n",
+        "set window_text = \"$&window\"",
+        "meas tran cycle_first when v(lp)=v(ln) rise=1 from=$window_text",
+        "meas tran cycle_last when v(lp)=v(ln) rise=91 from=$window_text",
+        # the middle of the second half lies HALF periods after that of the first
+        f"let shift = late - {HALF} * {PERIOD:.6e} * (90 / (cycle_last - cycle_first) / {TARGET:.9e} - 1) "
+        f"+ {PHASE_ERROR:.6e}",
+        "let moved = start + shift",
+        "set moved_text = \"$&moved\"",
+        f"alter @vref[pulse] = [ 0 {vdd} $moved_text 200p 200p 3.8n 8n ]",
+        "echo second_pause = $&second",
+        "echo reference_shift = $&shift",
         "delete all",
         "resume",
     ]
-    return corner.simulate(name, lines, vectors, control)
+    return lines
+
+
+def transistor(corner, band, vlock, stop, name, both_halves=True):
+    """Every block as transistors, with the pump off until the reference is placed.
+
+    The run pauses once the divider has run AVERAGED periods after start-up
+    and places the reference so that the divider lags it by the phase error.
+    With both_halves, a second pause after HALF checked cycles moves the
+    reference so that the divider leads it by as much.
+    """
+    pause = ENABLE + AVERAGED / FREF + 1e-9
+    lines, vectors = transistor_deck(corner, band, vlock)
+    control = [f"stop when time > {pause:.6e}", f"tran 5p {stop:.6e} 0 5p", *place_reference(corner.vdd, pause),
+               "delete all"]
+    control += move_reference(corner.vdd) if both_halves else ["resume"]
+    return corner.simulate(name, lines, vectors, control, run="full" if name == "full" else "transistor")
 
 
 def edges(waves, name, vdd):
@@ -252,16 +360,61 @@ def edges(waves, name, vdd):
 def count_check(waves, start, vdd):
     div = edges(waves, "div", vdd)
     div = div[div > start]
-    clock = lock.rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
-    counted = divider.period_counts(div, clock)
+    clock_edges = lock.rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
+    counted = divider.period_counts(div, clock_edges)
     wanted = divider.ratios_at(waves["time"], [waves[f"v({pin})"] for pin in PS_PINS], div[:-1], vdd)
     return divider.miscounts(counted, wanted), counted.size
 
 
+def transistor_cycles(waves, div):
+    """Oscillator cycles counted up to each divider edge of the transistor deck."""
+    clock_edges = lock.rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
+    return np.concatenate([[0.0], np.cumsum(divider.period_counts(div, clock_edges))])
+
+
+def filter_volts(waves, at):
+    """The filter's node voltages about an instant between detector pulses.
+
+    vtune carries the varactor's ripple at twice the oscillator's frequency,
+    about 10 mV, so each node is averaged over a nanosecond.
+    """
+    return {node: window_mean(waves["time"], waves[vector], at - 0.5e-9, at + 0.5e-9)
+            for node, vector in FILTER_NODES.items()}
+
+
+def correction_check(waves, log, capacitance, vdd):
+    """The two halves of the transistor run against Icp times their summed error."""
+    enable, second = logged(log, "enable_time"), logged(log, "second_pause")
+    shift = logged(log, "reference_shift")
+    if not 0 < shift < 2e-9:
+        raise RuntimeError(f"the reference was moved by {shift * 1e12:.0f} ps, outside its low phase")
+    end = second + HALF * PERIOD
+    if end + 0.5e-9 > waves["time"][-1]:
+        raise RuntimeError("the transistor run ends before its second half")
+    ref, div = edges(waves, "ref", vdd), edges(waves, "div", vdd)
+    times, errors = lock.time_errors(ref[ref > enable], div[div > enable - 0.5 * PERIOD], PERIOD)
+    # the late half's charge is taken from before the enable edge, so that a
+    # step at the enable counts against the pump
+    halves = {}
+    for label, (start, stop), late in (("late", (enable - 1e-9, second), True), ("early", (second, end), False)):
+        inside = (times > start) & (times < stop)
+        if np.count_nonzero(inside) != HALF:
+            raise RuntimeError(f"the {label} half holds {np.count_nonzero(inside)} reference cycles")
+        before, after = filter_volts(waves, start), filter_volts(waves, stop)
+        charge = correction.filter_charge(capacitance, before, after)
+        halves[label] = (correction.judge_half(errors[inside], charge, ICP, late), errors[inside],
+                         after["vcp"] - before["vcp"])
+    return halves, end
+
+
 # SETTLING RUN
-def settling(corner, fit, vlock, stop):
-    """Transistor detector, pump, bias and filter around the phase-domain stand-in."""
-    first_div = 0.75 * N / TARGET
+def settling(corner, fit, vlock, cvar, stop):
+    """Transistor detector, pump, bias and filter around the phase-domain stand-in.
+
+    The reference and the stand-in's divider start after HOLD, so the bias
+    and the pump settle with the detector idle, and the first comparison sees
+    the divider late by the phase error.
+    """
     lines = corner.preamble("settling run")
     lines += [
         "vlogic vlogic 0 {vdd}",
@@ -274,38 +427,49 @@ def settling(corner, fit, vlock, stop):
         "xvpreset 0 0 0 vcp vdd 0 vpreset",
         "xlpf vcp vtune 0 lpf",
         f"xvco vtune {' '.join(PS_PINS)} divraw vdd 0 vcodiv_standin f0={fit['f0']:.9e} kv={fit['kv']:.6e} "
-        f"kv2={fit['kv2']:.6e}",
+        f"kv2={fit['kv2']:.6e} tstart={HOLD:.6e} cvar={cvar:.6e}",
         "xdivbuf div divraw vdd 0 sg13g2_buf_4",
         "cdiv div 0 40f",
         "cref ref 0 30f",
         *logic_drivers("vlogic"),
-        f".ic v(xvco.x)=0 v(xvco.y)=1 v(vcp)={vlock:.4f} v(vtune)={vlock:.4f} v(xlpf.n1)={vlock:.4f}",
+        # the divider's angle starts a quarter turn before its first rising edge
+        f".ic v(xvco.x)=0 v(xvco.y)=-1 v(vcp)={vlock:.4f} v(vtune)={vlock:.4f} v(xlpf.n1)={vlock:.4f}",
     ]
-    vectors = ["v(ref)", "v(div)", "v(vtune)", "v(vcp)"]
+    vectors = ["v(ref)", "v(div)", "v(vtune)", "v(vcp)", "v(xvco.freq)"]
 
     # A short run finds the buffers' delays, so that the first comparison
-    # sees the divider 300 ps late.
-    short, _ = corner.simulate("settling_start", [line.replace("{tref}", "2n") for line in lines], vectors,
-                               tran(12e-9, "10p"))
+    # sees the divider late by the phase error.
+    short, _ = corner.simulate("settling_start", [line.replace("{tref}", f"{HOLD:.6e}") for line in lines],
+                               vectors, tran(HOLD + 10e-9, "10p"), run="settling")
     ref, div = edges(short, "ref", corner.vdd), edges(short, "div", corner.vdd)
-    tref = 2e-9 + (div[0] - PHASE_ERROR) - ref[0]
-    tref -= np.floor(tref * FREF) / FREF
+    if ref.size < 1 or div.size < 1:
+        raise RuntimeError("the settling run's short start gave no reference or divider edge")
+    tref = HOLD + (div[0] - PHASE_ERROR) - ref[0]
+    if tref < HOLD:
+        raise RuntimeError("the reference would start before the detector's idle time has passed")
     waves, _ = corner.simulate("settling", [line.replace("{tref}", f"{tref:.6e}") for line in lines], vectors,
-                               tran(stop, "20p"))
+                               tran(stop, "20p"), run="settling")
     return waves
 
 
-def report_lock(times, errors, prefix):
-    result = lock.judge(errors)
+def report_lock(times, errors, cycles, prefix, step=True):
+    result = lock.settled(errors, cycles, RATIO, step=step)
     first = lock.first_lock_time(times, errors)
-    print(f"{prefix}first_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"{prefix}mean_ps = {result.mean * 1e12:.2f}")
-    print(f"{prefix}drift_ps = {result.drift * 1e12:.2f}")
-    print(f"{prefix}settle_us = {first * 1e6 if first is not None else -1:.3f}")
+    print(f"{prefix}first_error_ps = {result.first_error * 1e12:.1f}")
+    print(f"{prefix}mean_ps = {result.phase.mean * 1e12:.2f}")
+    print(f"{prefix}drift_ps = {result.phase.drift * 1e12:.2f}")
+    print(f"{prefix}ratio = {result.ratio:.4f}")
+    print(f"{prefix}ratio_error = {result.ratio - RATIO:.4f}")
+    print(f"{prefix}lock_reached = {int(first is not None)}")
+    if first is not None:
+        print(f"{prefix}lock_us = {(first - times[0]) * 1e6:.3f}")
+    for reason in ("phase", "ratio", "first_error")[:3 if step else 2]:
+        print(f"{prefix}{reason}_ok = {int(reason not in result.reasons)}")
+    print(f"{prefix}locked = {int(result.locked)}")
     return result.locked
 
 
-def plot_lock(waves, times, errors, path):
+def plot_lock(waves, times, errors, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -319,17 +483,49 @@ def plot_lock(waves, times, errors, path):
         bottom.plot(times[window - 1:] * 1e6, means * 1e12, linewidth=1.5)
     bottom.set_ylabel("div - ref (ps)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle("Whole transistor loop, tt, N = 29, fraction 0.34375 (schematic)")
+    figure.suptitle(f"Whole transistor loop, {corner}, N = 29, fraction 0.34375 (schematic)")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
+
+
+# MODEL AGAINST THE SETTLING RUN
+def model_step(corner, band, settling_errors):
+    """The model characterised at this corner, from the same 300 ps step at its own lock vtune."""
+    # benches/model.py shadows the model package, so benches/ leaves the path
+    # while the package is imported.
+    saved = list(sys.path)
+    sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
+    try:
+        from model import characterise, runs
+    finally:
+        sys.path[:] = saved
+    params = characterise.characterise(corner)
+    blocks = runs.blocks(params)
+    vlock = runs.vtune_for(blocks, band, TARGET)
+    before, started = children_cpu(), clock.monotonic()
+    _, errors = runs.step_response(params, band, ICODE, vlock, corner.folder / "model_step", phase_error=PHASE_ERROR,
+                                   stop=step.SPAN + 0.2e-6)
+    corner.cpu["model"] = corner.cpu.get("model", 0.0) + children_cpu() - before
+    corner.wall["model"] = corner.wall.get("model", 0.0) + clock.monotonic() - started
+    return step.step_error_pct(errors, settling_errors, PERIOD), errors[0], vlock
+
+
+def print_times(corner, started):
+    for run in sorted(corner.cpu):
+        print(f"{run}_cpu_s = {corner.cpu[run]:.0f}")
+        print(f"{run}_wall_s = {corner.wall[run]:.0f}")
+    print(f"bench_cpu_s = {sum(corner.cpu.values()):.0f}")
+    print(f"bench_wall_s = {clock.monotonic() - started:.0f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--full", action="store_true", help="the whole transistor loop from a 300 ps phase error")
-    parser.add_argument("--stop", type=float, default=2.0e-6, help="end of the settling or full run, s")
+    parser.add_argument("--stop", type=float, default=2.0e-6,
+                        help="length of the settling run after its step, or end of the full run, s")
     parser.add_argument("--plot", help="where --full writes its lock-transient plot")
     args = parser.parse_args()
+    started = clock.monotonic()
     corner = Corner()
     vdd = corner.vdd
 
@@ -342,54 +538,77 @@ def main():
     print(f"kvco_mhz_per_v = {(fit['kv'] + 2 * fit['kv2'] * (vlock - 0.6)) / 1e6:.2f}")
 
     if args.full:
-        waves, log = transistor(corner, band, vlock, args.stop, "full")
+        waves, log = transistor(corner, band, vlock, args.stop, "full", both_halves=False)
         enable = logged(log, "enable_time")
         ref, div = edges(waves, "ref", vdd), edges(waves, "div", vdd)
-        times, errors = lock.time_errors(ref[ref > enable], div[div > enable - 0.5 / FREF], 1 / FREF)
-        locked = report_lock(times, errors, "")
+        div = div[div > enable - 0.5 * PERIOD]
+        times, errors = lock.time_errors(ref[ref > enable], div, PERIOD)
+        # The reference is placed on the divider's mean phase, so the first
+        # error also carries that cycle's modulator offset and is not judged.
+        locked = report_lock(times, errors, transistor_cycles(waves, div), "full_", step=False)
         print(f"locked = {int(locked)}")
         if args.plot:
-            plot_lock(waves, times, errors, args.plot)
-        print(f"cpu_s_per_us = {corner.cpu['full'] / (args.stop * 1e6):.1f}")
+            plot_lock(waves, times, errors, args.plot, corner.name)
+        print(f"full_cpu_s_per_us = {corner.cpu['full'] / (args.stop * 1e6):.1f}")
+        print_times(corner, started)
         return
+
+    # VARACTOR AND FILTER
+    cvar = varactor(corner, band, vlock)
+    capacitance = filter_capacitance(corner)
+    capacitance["vtune"] += cvar
+    print(f"varactor_ff = {cvar * 1e15:.1f}")
+    print(f"filter_c1_pf = {capacitance['n1'] * 1e12:.2f}")
+    print(f"filter_c2_pf = {capacitance['vcp'] * 1e12:.3f}")
+    print(f"filter_c3_pf = {(capacitance['vtune'] - cvar) * 1e12:.3f}")
 
     # TRANSISTOR RUN
     stop = ENABLE + (AVERAGED + CHECKED + 4) / FREF
     waves, log = transistor(corner, band, vlock, stop, "transistor")
     enable = logged(log, "enable_time")
+    halves, end = correction_check(waves, log, capacitance, vdd)
     miscounted, periods = count_check(waves, enable, vdd)
-    ref, div = edges(waves, "ref", vdd), edges(waves, "div", vdd)
-    times, errors = lock.time_errors(ref[ref > enable], div[div > enable - 0.5 / FREF], 1 / FREF)
-    mean_error = float(errors.mean())
-    vcp = np.interp([enable, times[-1] - 1e-9], waves["time"], waves["v(xsynth.vcp)"])
-    moved = float(vcp[1] - vcp[0])
-    # a late divider (positive error) must raise vcp
-    correction_ok = int(abs(mean_error) > 50e-12 and np.sign(moved) == np.sign(mean_error))
     print(f"count_errors = {miscounted}")
-    print(f"count_periods = {periods}")
-    print(f"transistor_error_ps = {mean_error * 1e12:.1f}")
-    print(f"vcp_move_mv = {moved * 1e3:.3f}")
+    print(f"transistor_count_periods = {periods}")
+    for label, (half, errors, vcp_move) in halves.items():
+        print(f"transistor_{label}_error_ps = {errors.mean() * 1e12:.1f}")
+        print(f"transistor_{label}_vcp_mv = {vcp_move * 1e3:.2f}")
+        print(f"transistor_{label}_charge_fc = {half.charge * 1e15:.1f}")
+        print(f"transistor_{label}_expected_fc = {half.expected * 1e15:.1f}")
+        print(f"transistor_{label}_charge_ratio = {half.ratio:.3f}")
+        print(f"transistor_{label}_ok = {int(half.ok)}")
+    correction_ok = int(all(half.ok for half, _, _ in halves.values()))
     print(f"correction_ok = {correction_ok}")
 
     analog = power.supply_power(waves["time"], waves["i(vdd)"], vdd, enable, waves["time"][-1])
     logic = logic_power(corner.folder / "logic")
-    print(f"analog_mw = {analog * 1e3:.3f}")
-    print(f"logic_mw = {logic * 1e3:.3f}")
+    print(f"transistor_analog_mw = {analog * 1e3:.3f}")
+    print(f"transistor_logic_mw = {logic * 1e3:.3f}")
     print(f"power_mw = {(analog + logic) * 1e3:.3f}")
-    print(f"cpu_s_per_us = {corner.cpu['transistor'] / (stop * 1e6):.1f}")
 
     # SETTLING RUN
     # The stand-in takes the whole deck's own oscillator frequency at vlock,
     # measured before the pump was enabled.
     offset = frequency(waves, ENABLE, enable) - (fit["f0"] + fit["kv"] * (vlock - 0.6) + fit["kv2"] * (vlock - 0.6) ** 2)
-    print(f"fit_offset_mhz = {offset / 1e6:.3f}")
+    print(f"settling_fit_offset_mhz = {offset / 1e6:.3f}")
     shifted = dict(fit, f0=fit["f0"] + offset)
-    settled = settling(corner, shifted, solve(shifted, TARGET, vdd), args.stop)
-    ref, div = edges(settled, "ref", vdd), edges(settled, "div", vdd)
-    settle_locked = report_lock(*lock.time_errors(ref, div, 1 / FREF), "")
+    vpreset = solve(shifted, TARGET, vdd)
+    stand_in = settling(corner, shifted, vpreset, cvar, HOLD + args.stop)
+    ref, div = edges(stand_in, "ref", vdd), edges(stand_in, "div", vdd)
+    held = stand_in["time"] < ref[0]
+    print(f"settling_vtune_hold_mv = {np.abs(stand_in['v(vtune)'][held] - vpreset).max() * 1e3:.2f}")
+    cycles = lock.cycles_at(stand_in["time"], stand_in["v(xvco.freq)"], div)
+    times, errors = lock.time_errors(ref, div, PERIOD)
+    settle_locked = report_lock(times, errors, cycles, "settling_")
     locked = settle_locked and miscounted == 0 and periods >= CHECKED and correction_ok == 1
-    print(f"settling_locked = {int(settle_locked)}")
     print(f"locked = {int(locked)}")
+
+    # MODEL AGAINST THE SETTLING RUN
+    error_pct, model_first, model_vlock = model_step(corner, band, errors)
+    print(f"model_vlock_v = {model_vlock:.4f}")
+    print(f"model_first_error_ps = {model_first * 1e12:.1f}")
+    print(f"step_error_pct = {error_pct:.2f}")
+    print_times(corner, started)
 
 
 if __name__ == "__main__":

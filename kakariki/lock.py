@@ -76,3 +76,64 @@ def first_lock_time(ref_times, errors, window=WINDOW):
         if judge(errors[:end], window).locked:
             return float(ref_times[end - 1])
     return None
+
+
+# RATIO AND STARTING ERROR
+# A loop that loads the wrong ratio bits still locks in phase, at another
+# frequency, so the settled ratio is judged on the oscillator cycles counted
+# between divider edges.
+RATIO_LIMIT = 0.02      # oscillator cycles per divider period
+STEP = 300e-12          # s, the first detector error wanted
+STEP_TOLERANCE = 30e-12
+
+
+def counted_ratio(cycles, window=WINDOW):
+    """Mean oscillator cycles per divider period over the last window periods.
+
+    cycles holds the oscillator's running cycle count at each divider edge.
+    """
+    cycles = np.asarray(cycles, dtype=float)
+    if cycles.ndim != 1 or cycles.size < window + 1:
+        raise ValueError(f"the ratio needs {window + 1} or more divider edges, got {cycles.size}")
+    if not np.all(np.isfinite(cycles)) or np.any(np.diff(cycles) <= 0):
+        raise ValueError("the cycle counts are not finite and rising")
+    return float((cycles[-1] - cycles[-1 - window]) / window)
+
+
+def cycles_at(time, frequency, edges):
+    """The oscillator's running cycle count at each edge, from its frequency integrated over time."""
+    time = np.asarray(time, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.ndim != 1 or time.shape != frequency.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time and frequency must be equal one-dimensional arrays in time order")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(edges))):
+        raise ValueError("a frequency sample or an edge is not finite")
+    if edges.size and (edges.min() < time[0] or edges.max() > time[-1]):
+        raise ValueError("an edge lies outside the record")
+    count = np.concatenate([[0.0], np.cumsum(np.diff(time) * (frequency[1:] + frequency[:-1]) / 2)])
+    return np.interp(edges, time, count)
+
+
+@dataclass
+class Settled:
+    locked: bool
+    phase: Lock
+    ratio: float          # counted over the last window
+    first_error: float    # s
+    reasons: list
+
+
+def settled(errors, cycles, wanted_ratio, window=WINDOW, step=True):
+    """Lock in phase, at the wanted ratio, and with step, from a first error of STEP."""
+    phase = judge(errors, window)
+    ratio = counted_ratio(cycles, window)
+    first = float(np.asarray(errors, dtype=float)[0])
+    reasons = []
+    if not phase.locked:
+        reasons.append("phase")
+    if not abs(ratio - wanted_ratio) <= RATIO_LIMIT:
+        reasons.append("ratio")
+    if step and not abs(first - STEP) <= STEP_TOLERANCE:
+        reasons.append("first_error")
+    return Settled(not reasons, phase, ratio, first, reasons)

@@ -5,10 +5,13 @@
 * turning at 2 pi fvco / N, so no gigahertz waveform is simulated. The
 * frequency is a quadratic fit of the oscillator about vfit. N is latched on
 * div's rising edge from P and S, as the swallow counter loads them. div rises
-* when the angle passes zero.
+* when the angle passes zero. The angle holds until tstart, so a deck can let
+* its bias settle with the divider idle. cvar is the varactor's capacitance
+* on vtune.
 .subckt vcodiv_standin vtune p3 p2 p1 p0 s1 s0 div vdd vss
-+ f0=3.668e9 kv=100e6 kv2=0 vfit=0.6 sharp=50
++ f0=3.668e9 kv=100e6 kv2=0 vfit=0.6 sharp=50 tstart=0 cvar=0.5p
 bfreq freq vss v = {f0} + {kv}*(v(vtune)-{vfit}) + {kv2}*(v(vtune)-{vfit})**2
+cvar vtune vss {cvar}
 aload [p3 p2 p1 p0 s1 s0 div] [dp3 dp2 dp1 dp0 ds1 ds0 ddiv] tobits
 .model tobits adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-13 fall_delay=1e-13)
 * latches start at N = 29 (P = 7, S = 1)
@@ -23,7 +26,7 @@ alatchs0 ds0 ddiv NULL NULL ls0 nls0 latch1
 aratio [lp3 lp2 lp1 lp0 ls1 ls0] [r3 r2 r1 r0 rs1 rs0] toanalog
 .model toanalog dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)
 bratio ratio vss v = 32*v(r3) + 16*v(r2) + 8*v(r1) + 4*v(r0) + 2*v(rs1) + v(rs0)
-bomega omega vss v = 2*pi*v(freq) / max(v(ratio), 20)
+bomega omega vss v = time < {tstart} ? 0 : 2*pi*v(freq) / max(v(ratio), 20)
 * unit capacitors of 1 nF keep the currents near 1 A; the deck sets the
 * starting angle with .ic on x and y
 cx x vss 1n

@@ -106,6 +106,12 @@ def model_run():
     return lock.time_errors(edges[:, 0], edges[:, 1], PERIOD)
 
 
+def counted_run(name):
+    columns = np.loadtxt(CASES / name, delimiter=",")
+    times, errors = lock.time_errors(columns[:, 0], columns[:, 1], PERIOD)
+    return times, errors, columns[:, 2]
+
+
 def test_locked_model_run_is_locked():
     times, errors = model_run()
     assert lock.judge(errors).locked
@@ -117,3 +123,73 @@ def test_same_run_with_a_frequency_ramp_is_not_locked():
     times, errors = model_run()
     ramp, fout = 100e3 / 1e-6, 125e6 * (29 + 45056 / 2**17)
     assert not lock.judge(errors + ramp * times**2 / (2 * fout)).locked
+
+
+# RATIO AND FIRST ERROR
+RATIO = 29 + 45056 / 2**17
+
+
+def test_counted_ratio_of_a_steady_count():
+    cycles = np.arange(300) * 29.25 + 7.0
+    assert lock.counted_ratio(cycles) == pytest.approx(29.25)
+    assert lock.counted_ratio(np.concatenate([np.arange(100) * 31.0, 3100 + np.arange(129) * 29.0])) == \
+        pytest.approx(29.0)
+
+
+@pytest.mark.parametrize("cycles", [np.arange(128) * 29.0, np.full(200, 5.0),
+                                    np.concatenate([np.arange(199) * 29.0, [np.nan]])])
+def test_counted_ratio_refuses_short_or_garbled_counts(cycles):
+    with pytest.raises(ValueError):
+        lock.counted_ratio(cycles)
+
+
+def test_cycles_from_a_frequency_step():
+    time = np.array([0.0, 1e-9, 1e-9, 3e-9])
+    frequency = np.array([2e9, 2e9, 4e9, 4e9])
+    assert lock.cycles_at(time, frequency, [0.5e-9, 2e-9]) == pytest.approx([1.0, 6.0])
+    with pytest.raises(ValueError):
+        lock.cycles_at(time, frequency, [4e-9])
+    with pytest.raises(ValueError):
+        lock.cycles_at(time, frequency[:-1], [1e-9])
+
+
+def steady(ratio, first=300e-12, count=300):
+    errors = np.concatenate([[first], np.zeros(count - 1)])
+    return errors, np.arange(count + 1) * ratio
+
+
+@pytest.mark.parametrize("ratio, reasons", [
+    (RATIO + 0.015, []), (RATIO - 0.015, []), (RATIO + 0.03, ["ratio"]), (RATIO - 0.03, ["ratio"]),
+])
+def test_ratio_limit(ratio, reasons):
+    result = lock.settled(*steady(ratio), RATIO)
+    assert result.reasons == reasons
+    assert result.locked is not reasons
+
+
+@pytest.mark.parametrize("first, locked", [(275e-12, True), (325e-12, True), (265e-12, False), (335e-12, False),
+                                           (-300e-12, False)])
+def test_first_error_window(first, locked):
+    result = lock.settled(*steady(RATIO, first), RATIO)
+    assert result.locked is locked
+    assert result.first_error == pytest.approx(first)
+
+
+def test_first_error_can_be_left_out():
+    result = lock.settled(*steady(RATIO, 100e-12), RATIO, step=False)
+    assert result.locked
+    assert result.first_error == pytest.approx(100e-12)
+
+
+def test_model_run_at_its_ratio_is_settled():
+    times, errors, cycles = counted_run("lock_model_run.csv")
+    result = lock.settled(errors, cycles, RATIO)
+    assert result.locked, result.reasons
+    assert result.ratio == pytest.approx(RATIO, abs=0.005)
+
+
+def test_swapped_ratio_bits_are_not_settled():
+    times, errors, cycles = counted_run("lock_swapped_ratio_bits.csv")
+    result = lock.settled(errors, cycles, RATIO)
+    assert not result.locked
+    assert "ratio" in result.reasons
