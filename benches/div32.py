@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from kakariki import div32, raw  # noqa: E402
 from kakariki.waves import crossings, duty_cycles, window_mean  # noqa: E402
 
-TOP = {"tt": 4.5e9, "ff": 4.5e9, "ss": 4.2e9}   # highest input the oscillator reaches, with margin
+TOP = {"tt": 4.5e9, "ff": 4.5e9, "ss": 4.2e9}   # by process: highest input the oscillator reaches, with margin
 BOTTOM = 3.0e9
 AMPLITUDE = 0.225          # V each side, 0.45 V p-p as vcobuf drives it
 SOURCE = 300               # ohm each side
@@ -110,9 +110,9 @@ def measure(data, frequency, vdd, amplitude):
 
 
 def main():
-    corner = os.environ["SIGNOFF_CORNER"]
+    corner = os.environ["SIGNOFF_PROCESS"]
     if corner not in TOP:
-        raise SystemExit(f"no highest input frequency known for corner {corner}")
+        raise SystemExit(f"no highest input frequency known for process {corner}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
 
