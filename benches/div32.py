@@ -110,16 +110,16 @@ def measure(data, frequency, vdd, amplitude):
 
 
 def main():
-    corner = os.environ["SIGNOFF_PROCESS"]
-    if corner not in TOP:
-        raise SystemExit(f"no highest input frequency known for process {corner}")
+    process = os.environ["SIGNOFF_PROCESS"]
+    if process not in TOP:
+        raise SystemExit(f"no highest input frequency known for process {process}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # RUNS
     summary, low_swing = div32.Summary(), div32.Summary()
-    cases = [(frequency, seed, AMPLITUDE, summary) for frequency in (BOTTOM, TOP[corner]) for seed in SEEDS]
-    cases += [(frequency, None, LOW_SWING * AMPLITUDE, low_swing) for frequency in (BOTTOM, TOP[corner])]
+    cases = [(frequency, seed, AMPLITUDE, summary) for frequency in (BOTTOM, TOP[process]) for seed in SEEDS]
+    cases += [(frequency, None, LOW_SWING * AMPLITUDE, low_swing) for frequency in (BOTTOM, TOP[process])]
 
     for frequency, seed, amplitude, total in cases:
         start = "op" if seed is None else f"seed{seed}"
