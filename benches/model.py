@@ -1,7 +1,9 @@
 import json
 import math
 import sys
+import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +34,9 @@ OFFSET = 100e-12                        # open-loop phase offset read back
 
 # SCHEDULE
 # Calibration from reset takes about 0.44 ms (bias, preset, band search,
-# trim), so every case below starts from a lock that the run must show.
+# trim), so every deck below starts from a lock that the run must show.
+# The decks are independent and run three at a time, each ngspice on one
+# thread, because CI runs this bench beside others on the same machine.
 CALIBRATED = 0.48e-3                    # lock expected by then after reset or a new N
 QUIET = 2.2 * WINDOW                    # locked and untouched, for the monitor's quiet count
 OUTAGE = 5e-6                           # reference stopped
@@ -41,6 +45,7 @@ RELOCK = 60e-6                          # allowance for lock to return after the
 ERROR_LENGTH = 2.5 * WINDOW             # held-pump frequency error, one whole window inside
 ERROR_RECOVERY = 60e-6
 ERROR_SHIFT = 0.005
+WORKERS = 3                             # ngspice processes at once
 
 
 class Figures:
@@ -84,29 +89,32 @@ def ratio_word(n, k):
     return (n << 17) | k
 
 
-# COLD START, OUTAGE, MONITOR CASES, N = 28 AND 30
-def long_run(model, folder, vdd):
-    start = CALIBRATED
-    quiet_end = start + QUIET
-    outage = quiet_end
-    errors = [(outage + OUTAGE + RELOCK, ERROR_LENGTH, ERROR_SHIFT)]
-    errors.append((errors[0][0] + ERROR_LENGTH + ERROR_RECOVERY, ERROR_LENGTH, -ERROR_SHIFT))
-    write_28 = errors[1][0] + ERROR_LENGTH + ERROR_RECOVERY
-    write_30 = write_28 + CALIBRATED + QUIET
-    stop = write_30 + CALIBRATED + QUIET
-    case = runs.Case("long", stop, ratio=N + K / 2**17, step=2e-9,
-                     writes=[(0.5e-6, 1, ratio_word(N, K)), (write_28, 1, ratio_word(28, K)),
-                             (write_30, 1, ratio_word(30, K))],
-                     centres=[(write_28, 28 + K / 2**17), (write_30, 30 + K / 2**17)],
-                     stops=[(outage, OUTAGE)], errors=errors)
-    waves, cpu = runs.simulate(folder, case, model)
-    return waves, cpu, dict(quiet=(start, quiet_end), outage=outage, errors=errors,
-                            locks=[(write_28 + CALIBRATED, write_28 + CALIBRATED + QUIET),
-                                   (write_30 + CALIBRATED, write_30 + CALIBRATED + QUIET)])
+# COLD START, OUTAGE AND MONITOR CASES
+def cold_start(n, k, cases=False):
+    """Reset, N and K written, a quiet stretch in lock and, with cases, the outage and the two held-pump errors."""
+    quiet = (CALIBRATED, CALIBRATED + QUIET)
+    plan = dict(quiet=quiet, n=n)
+    stop = quiet[1]
+    stops, errors = [], []
+    if cases:
+        outage = quiet[1]
+        errors = [(outage + OUTAGE + RELOCK, ERROR_LENGTH, ERROR_SHIFT)]
+        errors.append((errors[0][0] + ERROR_LENGTH + ERROR_RECOVERY, ERROR_LENGTH, -ERROR_SHIFT))
+        stops = [(outage, OUTAGE)]
+        stop = errors[1][0] + ERROR_LENGTH + ERROR_RECOVERY
+        plan.update(outage=outage, errors=errors)
+    case = runs.Case(f"cold{n}", stop, ratio=n + k / 2**17, step=2e-9,
+                     writes=[(0.5e-6, 1, ratio_word(n, k))], stops=stops, errors=errors)
+    return case, plan
 
 
 # STEPS WITHIN ONE BAND
-def low_start(model, band, vdd):
+def nearest_band(model, target):
+    middle = model["preset"]["tap1"]
+    return int(np.argmin([abs(runs.frequency(model, band, middle) - target) for band in range(32)]))
+
+
+def low_start(model, band):
     """A target that calibration puts in band, low in the window, from which +0.25 stays in the window.
 
     The band search keeps the band whose mid-window frequency is nearest, so
@@ -123,21 +131,105 @@ def low_start(model, band, vdd):
     return n, k, start, end
 
 
-def step_run(model, folder, n, k):
-    rewrite = CALIBRATED + 0.5 * WINDOW
-    first = rewrite + 0.1 * WINDOW
-    second = first + 0.5 * WINDOW
-    third = second + 0.9 * WINDOW
-    stop = third + 2.2 * WINDOW
+def steps(n, k):
+    """Steps of 0.25 written 0.1, 0.9 and 0.5 of a monitor window after the last accepted write.
+
+    Every accepted write restarts the window, so a rewrite of the same ratio
+    comes before the last step, which leaves each step at least 0.9 of a
+    window to settle.
+    """
     up = k + int(STEP * 2**17)
     low, high = n + k / 2**17, n + up / 2**17
+    rewrite = CALIBRATED + 0.5 * WINDOW
+    first = rewrite + 0.1 * WINDOW
+    second = first + 0.9 * WINDOW
+    again = second + 0.9 * WINDOW
+    third = again + 0.5 * WINDOW
+    stop = third + 2.2 * WINDOW
     case = runs.Case("steps", stop, ratio=low, step=2e-9,
                      centres=[(first, high), (second, low), (third, high)],
                      writes=[(0.5e-6, 1, ratio_word(n, k)), (rewrite, 1, ratio_word(n, k)),
                              (first, 1, ratio_word(n, up)), (second, 1, ratio_word(n, k)),
-                             (third, 1, ratio_word(n, up))])
-    waves, cpu = runs.simulate(folder, case, model)
-    return waves, cpu, dict(rewrite=rewrite, writes=[first, second, third], stop=stop, up=up)
+                             (again, 1, ratio_word(n, k)), (third, 1, ratio_word(n, up))])
+    targets = [FREF * high, FREF * low, FREF * high]
+    return case, dict(rewrite=rewrite, steps=list(zip([first, second, third], [second, again, stop], targets)),
+                      stop=stop)
+
+
+# FIGURES OF EACH DECK
+def cold_figures(figures, waves, plan, vdd, name):
+    time = waves["time"]
+    locked = first_rise(waves, "lock", vdd)
+    figures.put(f"{name}_lock_us", locked * 1e6 if locked is not None else None, 2)
+    if locked is None:
+        return None
+    band = bits_at(waves, ("b4", "b3", "b2", "b1", "b0"), locked, vdd)
+    icode = bits_at(waves, ("c4", "c3", "c2", "c1", "c0"), locked, vdd)
+    vlock = float(np.interp(plan["quiet"][1], time, waves["v(vtune)"]))
+    figures.put(f"{name}_band", band)
+    figures.put(f"{name}_icode", icode)
+    figures.put(f"{name}_vtune_v", vlock, 4)
+    figures.put(f"{name}_fault", level_at(time, waves["v(fault)"], locked, vdd / 2))
+    begin, end = plan["quiet"]
+    flags = (rises_within(time, waves["v(mon_flag)"], vdd / 2, begin, end)
+             + level_at(time, waves["v(mon_flag)"], begin, vdd / 2))
+    figures.put(f"{name}_monitor_flags", flags)
+    figures.put(f"{name}_locked", locked_through(waves, vdd, begin, end))
+    return dict(band=band, icode=icode, vlock=vlock, flags=flags, held=locked_through(waves, vdd, begin, end))
+
+
+def case_figures(figures, waves, plan, vdd):
+    time = waves["time"]
+
+    # reference outage
+    outage = plan["outage"]
+    fall = [t for t in edges(time, waves["v(lock)"], vdd / 2, rising=False) if t > outage]
+    if fall:
+        figures.put("outage_drop_us", (fall[0] - outage) * 1e6, 3)
+    figures.put("outage_drops", int(bool(fall) and fall[0] - outage <= DROP_LIMIT))
+    back = first_rise(waves, "lock", vdd, outage + OUTAGE, plan["errors"][0][0])
+    if back is not None:
+        figures.put("outage_relock_us", (back - outage - OUTAGE) * 1e6, 2)
+    figures.put("outage_relocks", int(back is not None))
+
+    # held-pump frequency errors
+    return sum(int(rises_within(time, waves["v(mon_flag)"], vdd / 2, begin, begin + length) > 0)
+               for begin, length, _ in plan["errors"])
+
+
+def step_figures(figures, waves, plan, vdd, band):
+    time = waves["time"]
+    settled = []
+    for (begin, end, target), label in zip(plan["steps"], ("up_at_0p1", "down_at_0p9", "up_at_0p5")):
+        value = settle_time(time, waves["v(fout)"] * 1e9, begin, end, target, SETTLE_TOLERANCE, SETTLE_SPAN)
+        # unsettled before the next write: printed as the whole span, a lower bound that fails the row
+        settled.append(value if value is not None else end - begin)
+        figures.put(f"settle_{label}_us", settled[-1] * 1e6, 3)
+        figures.put(f"settled_{label}", int(value is not None))
+    figures.put("settle_us", max(settled) * 1e6, 3)
+    figures.put("steps_lock_held", locked_through(waves, vdd, plan["rewrite"], plan["stop"]))
+    kept = bits_at(waves, ("b4", "b3", "b2", "b1", "b0"), plan["stop"], vdd)
+    figures.put("steps_band", kept)
+    figures.put("steps_band_kept", int(kept == band
+                                       and bits_at(waves, ("b4", "b3", "b2", "b1", "b0"), plan["rewrite"], vdd) == band))
+    figures.put("steps_monitor_flags", rises_within(time, waves["v(mon_flag)"], vdd / 2, plan["rewrite"], plan["stop"]))
+
+
+def jitter_budget(params, model, band, icode, vlock, ratio):
+    corner = noise.Corner.from_environment()
+    found = noise.sources(corner, band, vlock, vlock)
+    (corner.folder / "noise_sources.json").write_text(json.dumps(found, indent=1) + "\n")
+    loop = dict(icp=runs.icp(model, icode), r1=params["lpf_r1_ohm"], c1=params["lpf_c1_f"], c2=params["lpf_c2_f"],
+                r3=params["lpf_r3_ohm"], c3=params["lpf_c3_f"] + runs.c_vtune(model, vlock),
+                kvco=runs.kvco(model, band, vlock), ratio=ratio, fref=FREF)
+    (corner.folder / "loop.json").write_text(json.dumps(loop, indent=1) + "\n")
+    return budget.describe(budget.budget(found, loop))
+
+
+def timed(function, *args):
+    began = time.monotonic()
+    result = function(*args)
+    return result, time.monotonic() - began
 
 
 def main():
@@ -146,6 +238,7 @@ def main():
     folder = corner.folder
     figures = Figures()
     start_cpu = children_cpu()
+    began = time.monotonic()
 
     # BLOCKS AT THIS CORNER
     params = characterise(corner)
@@ -153,115 +246,113 @@ def main():
     model = runs.blocks(params)
     print(f"icp_unit_ua = {model['pump']['icpunit'] * 1e6:.3f}")
     print(f"pump_updown_pct = {model['pump']['updown'] * 100:.2f}")
+    print(f"characterise_wall_minutes = {(time.monotonic() - began) / 60:.1f}")
 
-    # DETECTOR READBACK AND DIVIDER ARITHMETIC
-    try:
-        waves, icp = runs.readback_run(params, folder / "readback", offset=OFFSET)
-        # The modulator's start moves the divider's mean phase, so the readback
-        # is held to the edges' own mean offset rather than to the offset set.
-        read = readback(waves["time"], waves["i(vheld)"], 8e-6, waves["time"][-1], icp, 1 / FREF)
-        offset = runs.edge_offset(waves, 8e-6)
-        counted, loaded = runs.cycle_counts(waves, vdd)
-        figures.put("readback_ps", read * 1e12, 2)
-        figures.put("edge_offset_ps", offset * 1e12, 2)
-        figures.put("readback_error_ps", (read - offset) * 1e12, 2)
-        figures.put("ratio_cycles", int(counted.size))
-        figures.put("ratio_mean_error", float(counted.mean() - (N + K / 2**17)), 6)
-        figures.put("ratio_model_error", float(counted.mean() - loaded.mean()), 6)
-    except (RuntimeError, ValueError) as error:
-        figures.fail(["readback_ps", "readback_error_ps", "ratio_mean_error", "ratio_model_error"], error)
+    ratio = N + K / 2**17
+    band_here = nearest_band(model, FREF * ratio)
+    step_n, step_k, step_low, step_high = low_start(model, band_here)
+    figures.put("step_vtune_start_v", step_low, 4)
+    figures.put("step_vtune_end_v", step_high, 4)
 
-    # COLD START AND THE LONG RUN
-    lock_point = None
-    try:
-        waves, _, plan = long_run(model, folder / "long", vdd)
-        time = waves["time"]
-        locked = first_rise(waves, "lock", vdd)
-        figures.put("cold_lock_us", locked * 1e6 if locked is not None else None, 2)
-        if locked is not None:
-            band = bits_at(waves, ("b4", "b3", "b2", "b1", "b0"), locked, vdd)
-            icode = bits_at(waves, ("c4", "c3", "c2", "c1", "c0"), locked, vdd)
-            vlock = float(np.interp(plan["quiet"][1], time, waves["v(vtune)"]))
-            lock_point = (band, icode, vlock)
-            figures.put("cold_band", band)
-            figures.put("cold_icode", icode)
-            figures.put("cold_vtune_v", vlock, 4)
-            figures.put("cold_fault", level_at(time, waves["v(fault)"], locked, vdd / 2))
+    # MODEL DECKS, SIDE BY SIDE
+    decks = {"cold29": cold_start(N, K, cases=True), "steps": steps(step_n, step_k),
+             "cold28": cold_start(28, K), "cold30": cold_start(30, K)}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        running = {name: pool.submit(timed, runs.simulate, folder / name, case, model)
+                   for name, (case, _) in decks.items()}
+        running["readback"] = pool.submit(timed, runs.readback_run, params, folder / "readback", OFFSET)
 
-        # reference outage
-        outage = plan["outage"]
-        fall = [t for t in edges(time, waves["v(lock)"], vdd / 2, rising=False) if t > outage]
-        figures.put("outage_drop_us", (fall[0] - outage) * 1e6 if fall else None, 3)
-        figures.put("outage_drops", int(bool(fall) and fall[0] - outage <= DROP_LIMIT))
-        back = first_rise(waves, "lock", vdd, outage + OUTAGE, plan["errors"][0][0])
-        figures.put("outage_relocks", int(back is not None))
-
-        # monitor cases
-        flagged = sum(int(rises_within(time, waves["v(mon_flag)"], vdd / 2, begin, begin + length) > 0)
-                      for begin, length, _ in plan["errors"])
-        quiet = [plan["quiet"], *plan["locks"]]
-        lock_flags = sum(rises_within(time, waves["v(mon_flag)"], vdd / 2, begin, end)
-                         + level_at(time, waves["v(mon_flag)"], begin, vdd / 2) for begin, end in quiet)
-        held = [locked_through(waves, vdd, begin, end) for begin, end in quiet]
-        figures.put("monitor_error_flags", flagged)
-        figures.put("monitor_lock_flags", lock_flags)
-        figures.put("monitor_locked_cases", sum(held))
-    except (RuntimeError, ValueError) as error:
-        figures.fail(["cold_lock_us", "monitor_error_flags", "monitor_lock_flags"], error)
-
-    # BANDWIDTH AND PEAKING AFTER TRIM
-    if lock_point is None:
-        figures.fail(["bw_mhz", "peaking_db", "rj_ps", "frac_spur_dbc"], RuntimeError("no calibrated lock"))
-    else:
-        band, icode, vlock = lock_point
-        ratio = N + K / 2**17
+        # cold start at N = 29, then the jitter budget at its lock point
+        lock_point = None
         try:
-            frequency, response = runs.ac_response(params, band, icode, vlock, ratio, folder / "ac")
-            figures.put("kvco_lock_mhz_per_v", runs.kvco(model, band, vlock) / 1e6, 2)
-            figures.put("icp_lock_ua", runs.icp(model, icode) * 1e6, 2)
-            figures.put("bw_mhz", bandwidth(frequency, response) / 1e6, 3)
-            figures.put("peaking_db", peaking_db(frequency, response), 3)
+            (waves, cpu), wall = running["cold29"].result()
+            print(f"cold29_cpu_minutes = {cpu / 60:.1f}")
+            print(f"cold29_wall_minutes = {wall / 60:.1f}")
+            plan = decks["cold29"][1]
+            found = cold_figures(figures, waves, plan, vdd, "cold")
+            flagged = case_figures(figures, waves, plan, vdd)
+            figures.put("monitor_error_flags", flagged)
+            if found is not None:
+                lock_point = (found["band"], found["icode"], found["vlock"])
+            quiet = [found]
         except (RuntimeError, ValueError) as error:
-            figures.fail(["bw_mhz", "peaking_db"], error)
+            figures.fail(["cold_lock_us", "outage_drops", "monitor_error_flags"], error)
+            quiet = [None]
 
-        # JITTER BUDGET AND FRACTIONAL SPUR
-        try:
-            sources = noise.sources(noise.Corner.from_environment(), band, vlock, vlock)
-            loop = dict(icp=runs.icp(model, icode), kvco=runs.kvco(model, band, vlock), ratio=ratio, fref=FREF,
-                        r1=params["lpf_r1_ohm"], c1=params["lpf_c1_f"], c2=params["lpf_c2_f"],
-                        r3=params["lpf_r3_ohm"], c3=params["lpf_c3_f"] + runs.c_vtune(model, vlock))
-            result = budget.budget(sources, loop)
-            figures.put("rj_ps", result["rj_ps"], 4)
-            for name in budget.SOURCES:
-                figures.put(f"rj_{name}_ps", result[f"rj_{name}_ps"], 4)
-            figures.put("frac_spur_dbc", result["frac_spur_dbc"], 2)
-        except (RuntimeError, ValueError, KeyError) as error:
-            figures.fail(["rj_ps", "frac_spur_dbc"], error)
+        budget_job = None
+        if lock_point is not None:
+            budget_job = pool.submit(timed, jitter_budget, params, model, *lock_point, ratio)
 
-    # RATIO STEPS WITHIN ONE BAND
-    if lock_point is None:
-        figures.fail(["settle_us"], RuntimeError("no calibrated lock to place the steps"))
-    else:
+        # detector readback and divider arithmetic
         try:
-            n, k, low, high = low_start(model, lock_point[0], vdd)
-            figures.put("step_vtune_start_v", low, 4)
-            figures.put("step_vtune_end_v", high, 4)
-            waves, _, plan = step_run(model, folder / "steps", n, k)
-            time = waves["time"]
-            first, second, third = plan["writes"]
-            target = FREF * (n + plan["up"] / 2**17)
-            settled = settle_time(time, waves["v(fout)"] * 1e9, first, second, target, SETTLE_TOLERANCE,
-                                  SETTLE_SPAN)
-            figures.put("settle_us", settled * 1e6 if settled is not None else None, 3)
-            figures.put("steps_lock_held", locked_through(waves, vdd, plan["rewrite"], plan["stop"]))
-            figures.put("steps_band_kept", int(bits_at(waves, ("b4", "b3", "b2", "b1", "b0"), plan["stop"], vdd)
-                                               == lock_point[0]))
-            flags = rises_within(time, waves["v(mon_flag)"], vdd / 2, plan["rewrite"], plan["stop"])
-            figures.put("steps_monitor_flags", flags)
+            (waves, icp), wall = running["readback"].result()
+            read = readback(waves["time"], waves["i(vheld)"], 8e-6, waves["time"][-1], icp, 1 / FREF)
+            offset = runs.edge_offset(waves, 8e-6)
+            counted, loaded = runs.cycle_counts(waves, vdd)
+            # The modulator's start moves the divider's mean phase, so the
+            # readback is held to the edges' own mean offset rather than to the
+            # offset set.
+            figures.put("readback_ps", read * 1e12, 2)
+            figures.put("edge_offset_ps", offset * 1e12, 2)
+            figures.put("readback_error_ps", (read - offset) * 1e12, 2)
+            figures.put("ratio_cycles", int(counted.size))
+            figures.put("ratio_mean_error", float(counted.mean() - ratio), 6)
+            figures.put("ratio_model_error", float(counted.mean() - loaded.mean()), 6)
+        except (RuntimeError, ValueError) as error:
+            figures.fail(["readback_ps", "readback_error_ps", "ratio_mean_error", "ratio_model_error"], error)
+
+        # in-lock flags at N = 28 and 30
+        for name in ("cold28", "cold30"):
+            try:
+                (waves, cpu), wall = running[name].result()
+                print(f"{name}_cpu_minutes = {cpu / 60:.1f}")
+                quiet.append(cold_figures(figures, waves, decks[name][1], vdd, name))
+            except (RuntimeError, ValueError) as error:
+                figures.fail([f"{name}_lock_us"], error)
+                quiet.append(None)
+        if all(entry is not None for entry in quiet):
+            figures.put("monitor_lock_flags", sum(entry["flags"] for entry in quiet))
+            figures.put("monitor_locked_cases", sum(entry["held"] for entry in quiet))
+        else:
+            figures.fail(["monitor_lock_flags"], RuntimeError("a cold start did not lock"))
+
+        # ratio steps within one band
+        try:
+            (waves, cpu), wall = running["steps"].result()
+            print(f"steps_cpu_minutes = {cpu / 60:.1f}")
+            step_figures(figures, waves, decks["steps"][1], vdd, band_here)
         except (RuntimeError, ValueError) as error:
             figures.fail(["settle_us"], error)
 
+        # bandwidth and peaking after trim
+        if lock_point is None:
+            figures.fail(["bw_mhz", "peaking_db"], RuntimeError("no calibrated lock"))
+        else:
+            band, icode, vlock = lock_point
+            try:
+                frequency, response = pool.submit(runs.ac_response, params, band, icode, vlock, ratio,
+                                                  folder / "ac").result()
+                figures.put("kvco_lock_mhz_per_v", runs.kvco(model, band, vlock) / 1e6, 2)
+                figures.put("icp_lock_ua", runs.icp(model, icode) * 1e6, 2)
+                figures.put("bw_mhz", bandwidth(frequency, response) / 1e6, 3)
+                figures.put("peaking_db", peaking_db(frequency, response), 3)
+            except (RuntimeError, ValueError) as error:
+                figures.fail(["bw_mhz", "peaking_db"], error)
+
+        # jitter budget and fractional spur
+        if budget_job is None:
+            figures.fail(["rj_ps", "frac_spur_dbc"], RuntimeError("no calibrated lock"))
+        else:
+            try:
+                lines, wall = budget_job.result()
+                for line in lines:
+                    print(line)
+                print(f"budget_wall_minutes = {wall / 60:.1f}")
+            except (RuntimeError, ValueError, KeyError) as error:
+                figures.fail(["rj_ps", "frac_spur_dbc"], error)
+
     figures.put("cpu_minutes", (children_cpu() - start_cpu) / 60, 1)
+    figures.put("wall_minutes", (time.monotonic() - began) / 60, 1)
     if figures.missing:
         print(f"figures never computed: {', '.join(figures.missing)}", file=sys.stderr)
         sys.exit(1)

@@ -79,8 +79,11 @@ cdiv_late div_late 0 10f
 * well under a millivolt, while the pump still sees the ripple of the real C2.
 .ic v(vcp)={vcp:.4f} v(xlpf.n1)={vcp:.4f} v(vtune)={vcp:.4f}
 * trtol=1 refines the steps at the switch edges, where the charge is decided,
-* and lets the quiet part of the cycle take long steps.
-.options method=trap trtol=1
+* and lets the quiet part of the cycle take long steps. The detector's
+* flip-flops have two stable states, and some mismatch samples left the
+* operating point without a solution, so every node gets 100 pS to ground.
+* That is 90 pA at vcp 0.9 V, far below the search's charge tolerance.
+.options method=trap trtol=1 rshunt=1e10
 .control
 set num_threads=1
 tran {step} {stop:.6e} 0 {step}

@@ -5,7 +5,7 @@ module phase_vco(vtune, b4, b3, b2, b1, b0, p3, p2, p1, p0, s1, s0, shift, centr
     inout vtune, b4, b3, b2, b1, b0, p3, p2, p1, p0, s1, s0, shift, centre, vdd, vss;
     output phv, phd, fout;
     electrical vtune, b4, b3, b2, b1, b0, p3, p2, p1, p0, s1, s0, shift, centre, vdd, vss, phv, phd, fout;
-    electrical swing, lead, wrap, finished, moved;
+    electrical swing, lead, wrap, finished, moved, turns, turned;
 
     // TANK
     // 1/(2 pi f)^2 = L C, with C falling by a unit and rising by a droop
@@ -31,7 +31,7 @@ module phase_vco(vtune, b4, b3, b2, b1, b0, p3, p2, p1, p0, s1, s0, shift, centr
     parameter real start = 0.72;         // divider phase at t = 0, where neither window nor carry moves
     parameter real wrap_rate = 2e8;      // 1/s
 
-    real logic_high, band, q, f, x, nmid, ratio, ramp, phase, window, carry, carry0, u, excess;
+    real logic_high, band, q, f, x, nmid, ratio, ramp, phase, window, carry, carry0, u, excess, spun;
 
     analog begin
         logic_high = max(V(vdd, vss), 0.1);
@@ -90,8 +90,17 @@ module phase_vco(vtune, b4, b3, b2, b1, b0, p3, p2, p1, p0, s1, s0, shift, centr
                         + V(finished, vss) - V(swing, vss) - V(moved, vss);
         V(wrap, vss) <+ idt(wrap_rate * excess, 0);
 
+        // OSCILLATOR PHASE
+        // The oscillator's own phase is kept as its lead on a ramp at centre0
+        // times fdiv, with whole cycles moved to turned, because an integral
+        // of the absolute frequency reaches millions of cycles in a cold start
+        // and its tolerances then scale with it.
+        spun = V(turns, vss) - min(max(V(turns, vss), -1), 1);
+        V(turns, vss) <+ idt(f - centre0 * fdiv - wrap_rate * spun, 0);
+        V(turned, vss) <+ idt(wrap_rate * spun, 0);
+
         V(phd, vss) <+ phase;
-        V(phv, vss) <+ idt(f, 0);
+        V(phv, vss) <+ centre0 * fdiv * $abstime + V(turns, vss) + V(turned, vss);
         V(fout, vss) <+ f * 1e-9;
     end
 endmodule

@@ -303,19 +303,31 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
+def run_ngspice(folder, name):
+    """ngspice on name.sp in folder, its output in name.log; returns the exit code and its own CPU seconds.
+
+    The CPU time is read from this child alone, so that decks run side by
+    side in threads each report their own.
+    """
+    with open(Path(folder) / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def simulate(folder, case, blocks_):
     """Run one case in folder; returns its vectors and the CPU seconds it took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{case.name}.sp").write_text(deck(blocks_, case))
-    before = children_cpu()
-    done = subprocess.run(["ngspice", "-b", f"{case.name}.sp"], cwd=folder, capture_output=True, text=True)
-    cpu = children_cpu() - before
-    text = done.stdout + done.stderr
-    (folder / f"{case.name}.log").write_text(text)
+    (folder / f"{case.name}.raw").unlink(missing_ok=True)
+    code, cpu = run_ngspice(folder, case.name)
+    text = (folder / f"{case.name}.log").read_text(errors="replace")
     failed = [line for line in text.splitlines()
               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-    if done.returncode or failed or not (folder / f"{case.name}.raw").exists():
+    if code or failed or not (folder / f"{case.name}.raw").exists():
         raise RuntimeError(f"ngspice failed in {case.name}: {failed[:2]}, see {folder / case.name}.log")
     return raw.read(folder / f"{case.name}.raw"), cpu
 

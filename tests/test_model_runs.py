@@ -137,3 +137,24 @@ def test_edge_offset_pairs_edges_in_order():
     assert runs.edge_offset(waves, 0.1e-6) == pytest.approx(-30e-12, abs=0.1e-12)
     with pytest.raises(ValueError):
         runs.edge_offset(waves, 2e-6)
+
+
+# RUNNING NGSPICE
+def test_a_deck_that_ngspice_rejects_fails(tmp_path):
+    case = runs.Case("probe", 1e-6, logic=False, library=__file__)
+    model = runs.blocks(nominal())
+    original = runs.deck
+    try:
+        runs.deck = lambda blocks, case: "garbled deck\nxmissing a b nothing\n.end\n"
+        with pytest.raises(RuntimeError):
+            runs.simulate(tmp_path, case, model)
+    finally:
+        runs.deck = original
+
+
+def test_ngspice_log_and_exit_code(tmp_path):
+    (tmp_path / "divider.sp").write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n"
+                                         ".control\nop\necho half = $&v(b)\n.endc\n.end\n")
+    code, cpu = runs.run_ngspice(tmp_path, "divider")
+    assert code == 0 and cpu >= 0
+    assert "half = 0.75" in (tmp_path / "divider.log").read_text()

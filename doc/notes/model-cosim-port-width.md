@@ -26,9 +26,9 @@ difference.
 ## Fix
 
 The wrapper must split din[49:0] and dout[59:0] into ports of 32 bits or fewer
-(for example din_hi[24:0], din_lo[24:0], dout_hi[29:0], dout_lo[29:0]). The
-node lists of the d_cosim instance stay exactly as they are, because split
-ports in declaration order, each MSB first, give the same order as the single
-vectors. A copy of the wrapper split this way drives every logic output in the
-model's development runs. model/logic_cosim.sv itself still declares the wide
-ports.
+(din_hi[24:0], din_lo[24:0], dout_hi[29:0], dout_lo[29:0]). The node lists of
+the d_cosim instance stay exactly as they are, because split ports in
+declaration order, each MSB first, give the same order as the single vectors.
+model/logic_cosim.sv now declares these ports, `make cosim` builds it into
+build/cosim/logic_cosim.so, and every logic deck of the model bench loads that
+library.
