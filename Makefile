@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
 CORNER ?= tt
 
-.PHONY: all netlists cosim venv test test-python test-rtl signoff loop-full plots clean
+.PHONY: all netlists cosim venv test test-python test-rtl signoff lock loop-full plots clean
 
 all: netlists cosim osdi
 
@@ -93,6 +93,14 @@ signoff: all venv
 plots: all venv
 	signoff sim signoff/kakariki.toml vco --corner tt --out $(BUILD)/plots
 	$(PYTHON) benches/plot_tuning.py $(BUILD)/plots/spec/vco/tt/bands.csv doc/plots/tuning_tt.png
+
+# MAIN JOB
+# The model's cold start at tt through calibration to lock, about 20 minutes
+# with the block characterisation it needs.
+lock: all venv
+	signoff sim benches/lock.toml lock --corner tt --out $(BUILD)/lock
+	cp $(BUILD)/lock/spec/lock/tt/lock_transient.png doc/plots/lock_transient_model_tt.png
+	@grep -q '^locked = 1$$' $(BUILD)/lock/spec/lock/tt/command.log || { echo "the model did not lock"; exit 1; }
 
 # WHOLE TRANSISTOR LOOP
 # Hours of CPU time a corner (make loop-full CORNER=ss LOOP_STOP=1.6e-6). The lock transient is
