@@ -5,7 +5,7 @@ the 3.60 to 3.75 GHz transmit clock of a half-rate serial link from a 125 MHz
 reference, as fout = fref (N + K/2^17) with N of 28 to 30 and a 17-bit K. An
 LC oscillator is locked by a third-order single-loop delta-sigma modulator that
 drives a pulse-swallow divider with a CML 4/5 prescaler. A frequency monitor
-lets the chip test its own clock and will calibrate band and bandwidth. Every
+lets the chip test its own clock and calibrates band and bandwidth at start-up. Every
 block runs from one 1.2 V supply.
 
 ```
@@ -14,57 +14,68 @@ block runs from one 1.2 V supply.
    div ───────────────┘            │icode    │vpreset  │band  └─[vcobuf]─┬─[prescaler 4/5]─[cml2cmos]─[swallow P,S]─ div
                                    │         │          │                │        ▲ mc                     ▲ P,S
                                 [bias]   [vpreset]   coil (pi)           └─[div32]── mon                  │
- logic (SystemVerilog): dsm3 (built) · regs · sequencer · band_search · icp_trim · monitor · lock_detect (to come)
+ logic (SystemVerilog, ref, div and mon domains): regs · sequencer · band_search · icp_trim · monitor · lock_detect · dsm3
 ```
 
 ## Results
 
-First-cut transistors, simulated from the schematics (no layout yet). Each
-figure names the bench of `signoff/kakariki.toml` that made it; "CI run" means
-`signoff run signoff/kakariki.toml` as `.ci/run` calls it.
+Every figure below is simulated from the schematics (no layout yet), and the
+model's figures come from the behavioural loop whose blocks are characterised
+from those schematics at the same corner. Each names the bench of
+`signoff/kakariki.toml` that made it. Figures were read from
+`signoff sim signoff/kakariki.toml BENCH --corner C` runs of the benches as
+committed, unless "CI" is named, which means `signoff run
+signoff/kakariki.toml` as `.ci/run` calls it.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency of the band set (GHz) | 3.393 | | | 3.60 or less | `vco` bench, schematic |
-| Highest frequency of the band set (GHz) | 4.050 | | | 3.75 or more | `vco` bench, schematic |
-| Least overlap of adjacent bands (% of a step) | 159.7 | | | 30 or more | `vco` bench, schematic |
-| Kvco at 0.6 V, band 15 (MHz/V) | 108.8 | | | about 100 | `vco` bench, schematic |
-| Miscounted ratios of 26 to 33 at the oscillator's top | 0 at 4.064 GHz | | | 0 | `divider` bench, schematic |
-| Loop locked (two runs, see below) | 1 | | | 1 | `loop` bench, schematic |
-| Lock time of the settling run (us) | | | | | `loop` bench, schematic and stand-in |
-| Transistor run: miscounted periods / correction sign | 0 of 10 / right | | | 0 / right | `loop` bench, schematic |
-| Supply power in lock (mW) | 19.96 | | | 90 or less | `loop` bench: schematic (17.95) plus logic from OpenSTA (2.01) |
+| Lowest frequency of the band set (GHz) | 3.379 | 3.331 | 3.395 | 3.60 or less | `vco`, schematic |
+| Highest frequency of the band set (GHz) | 4.028 | 4.033 | 3.970 | 3.75 or more | `vco`, schematic |
+| Least overlap of adjacent bands (% of a step) | 156.6 | 118.0 | 190.5 | 30 or more | `vco`, schematic |
+| Kvco at vtune 0.6 V (MHz/V) | 106.0 | 100.8 | 108.8 | about 100 | `vco`, schematic |
+| Bandwidth after trim (MHz) | 2.12 | | | 1.5 to 3.0 | `model`, model |
+| Peaking after trim (dB) | 0.74 | | | 1.5 or less | `model`, model |
+| Random jitter, estimate (ps rms) | 1.26 | | | 1.5 or less | `model`, model and budget |
+| Settling of a 0.25 step to 50 kHz (us) | not measured | not measured | not measured | 10 or less | `model`, model |
+| Monitor flags for 0.5 % high and low | 2 | 2 | | 2 | `model`, model |
+| Monitor flags in lock | 0 | | | 0 | `model`, model |
+| Reference spur (dBc) | -101.2 | -101.0 | -101.0 | -40 or lower | `pfdcp`, schematic |
+| Static phase error before trim (ps) | 11.9 nominal | 57.7 worst of 10 samples | 8.3 nominal | within 50 | `pfdcp`, schematic |
+| Loop locked (two runs) | | 1 | 1 | 1 | `loop`, schematic and stand-in |
+| Model against transistors, step response (%) | | 11.6 | 14.8 | 20 or less | `loop`, model against settling run |
+| Supply power in lock (mW) | | | | 90 or less, tt | `loop`: transistor run plus logic from OpenSTA |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, RTL |
+| Fractional spur at 0.34375 (dBc, stretch) | -61.5 | | | -45 or lower | `model`, model and budget |
 
 The rows of the specification that are not met or not built yet stand in
-`signoff/pending`, each with its reason.
+`signoff/pending`, each with its reason and its best figure. The logic's
+OpenROAD flow and the prescaler's layout are not built yet.
 
 ## Lock on transistors
 
-The whole transistor loop (every analog block as transistors, the modulator
-through d_cosim) costs about 4,700 s of CPU time per simulated microsecond at
-tt, so a settling run of 2 us takes about 2.6 hours and does not fit 30 minutes
-a corner. The `loop` bench therefore uses the two runs that the specification
-allows in its place:
+The whole transistor loop costs about 6,000 to 7,500 s of CPU time per
+simulated microsecond, so CI uses the two runs that the specification allows
+in its place. The `loop` bench prints `locked = 1` only when both hold:
 
 - **Settling run.** The transistor reference buffer, detector, pump, bias,
-  preset and loop filter around a phase-domain oscillator and divider, fitted
-  to the transistor oscillator at that corner (five vtune points of the chosen
-  band, corrected by the whole deck's own frequency), with the modulator through
-  d_cosim. It starts 300 ps out of phase and runs 2 us. `locked` comes from
-  its last 128 reference cycles: mean time error within 50 ps and the means of
-  their halves less than 10 ps apart.
-- **Transistor run.** Every block as transistors, the modulator through
-  d_cosim, started near lock: vtune preset for the target, the pump off until
-  the reference is placed 300 ps ahead of the divider's mean phase, then ten
-  reference cycles closed. Every divider period must count exactly the ratio
-  that the modulator loaded for it, and vcp must move the way the measured phase
-  error asks.
+  preset and loop filter around a phase-domain oscillator and divider fitted
+  to the transistor oscillator at that corner, with the varactor's measured
+  capacitance on vtune and the modulator through d_cosim. Bias and pump
+  settle with the detector idle, then the loop starts 300 ps out of phase.
+  It must lock (mean detector error of its last 128 cycles within 50 ps,
+  means of their halves under 10 ps apart) from a first error of 300 +- 30 ps,
+  with a counted mean ratio within 0.02 of N + K/2^17.
+- **Transistor run.** Every block as transistors and the modulator through
+  d_cosim, started near lock and paused twice to place the reference, so that
+  the divider is late for five cycles and early for five. Every divider period
+  must count the ratio loaded for it, and in each half the filter must take a
+  charge of the right sign within a factor of two of Icp times the summed
+  error.
 
-The bench prints `locked = 1` only when the settling run locks and the
-transistor run shows every count and the right correction; a missing result is
-a failure. `make loop-full` runs the whole transistor loop alone from a 300 ps
-phase error for 2 us at tt and writes `doc/plots/lock_transient.png`; its
-result and CPU time are in `doc/notes/loop-cpu-time.md`.
+`make loop-full CORNER=tt LOOP_STOP=1.6e-6` runs the whole transistor loop
+alone from a 300 ps phase error, fails unless it locks, and copies its lock
+transient to `doc/plots/lock_transient_CORNER.png`. Its runs are recorded in
+`doc/notes/loop-full.md`.
 
 ## Design notes
 
@@ -75,28 +86,37 @@ result and CPU time are in `doc/notes/loop-cpu-time.md`.
 - The coil (1.2 nH differential, Q of the corner's `coil_q`) and the
   serializer's clock input are models outside the IP, in `spice/`.
 - `doc/datasheet.md` describes the blocks, ports and loop parameters,
-  `doc/design_review.rst` the review of the plan, and `doc/notes/` every design
-  failure met so far with its cause and fix.
+  `doc/design_review.rst` the reviews of the plan and of the first transistor
+  loop, and `doc/notes/` every design failure met so far with its cause and fix.
+- Random jitter and phase noise are estimates from simulated sensitivities and
+  device noise (ngspice's devices are silent in transient), shown by source in
+  `doc/plots/phase_noise.png`.
 
 ## Set-up and use
 
 The project needs these tools on the path: `signoff` (the project's sign-off;
-read `signoff help`), ngspice 45 with Verilator (`ngspice vlnggen`), Icarus
-Verilog, xschem, Yosys with `read_slang`, OpenSTA (`sta`) and Python 3.11. The
-IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`. Python packages are
-installed into `build/venv` from `requirements.txt`.
+read `signoff help`), ngspice 45 with Verilator (`ngspice vlnggen`), OpenVAF,
+Icarus Verilog, xschem, Yosys with `read_slang`, OpenSTA (`sta`) and
+Python 3.11. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`. Python
+packages are installed into `build/venv` from `requirements.txt`.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make test        # netlists, d_cosim models, Python tests and the modulator's testbench
-make loop-full   # the whole transistor loop at tt, writing doc/plots/lock_transient.png
+make lock        # the model's cold start at tt through calibration to lock, about 20 minutes,
+                 # writing doc/plots/lock_transient_model_tt.png
+make test        # netlists, Verilog-A, d_cosim models, Python tests, the modulator's and the logic's benches
 ```
 
-`.ci/run` calls `make test`, then `make signoff`, which runs
-`signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. Only a run whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+`.ci/run` calls `make test`, then `make signoff`, which runs `signoff run` on
+every configuration in `signoff/`, and prints `signoff/pending`. Only a run
+whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`.
+
+Longer runs are make targets outside CI, recorded in `doc/notes/`:
+`make loop-full CORNER=tt` (the whole transistor loop, hours of CPU time a
+corner) and `make crossings` (each block's shortest bench at the four
+crossings, several hours on one core).
 
 ## Layout of the repository
 
@@ -105,7 +125,7 @@ make loop-full   # the whole transistor loop at tt, writing doc/plots/lock_trans
 | cells/ | xschem leaf schematics |
 | spice/ | divider, monitor_div and synth levels, coil and serializer-input models |
 | rtl/, tb/ | SystemVerilog logic and its testbenches |
-| model/ | behavioural stand-ins, d_cosim wrappers, bit-exact modulator model |
+| model/ | Verilog-A loop model, block characterisation, jitter budget, d_cosim wrappers, stand-ins of the settling run, bit-exact modulator model |
 | benches/ | ngspice testbenches and their scripts |
 | kakariki/ | measurement code used by the benches |
 | signoff/ | configuration, locked limits copy, pending list |
