@@ -152,8 +152,10 @@ def steps(n, k):
                              (first, 1, ratio_word(n, up)), (second, 1, ratio_word(n, k)),
                              (again, 1, ratio_word(n, k)), (third, 1, ratio_word(n, up))])
     targets = [FREF * high, FREF * low, FREF * high]
-    return case, dict(rewrite=rewrite, steps=list(zip([first, second, third], [second, again, stop], targets)),
-                      stop=stop)
+    # The running mean is centred, so each step is judged until one span
+    # before the next write and the next step's own move stays out of it.
+    ends = [second - SETTLE_SPAN, again - SETTLE_SPAN, stop]
+    return case, dict(rewrite=rewrite, steps=list(zip([first, second, third], ends, targets)), stop=stop)
 
 
 # FIGURES OF EACH DECK

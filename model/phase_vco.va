@@ -80,10 +80,15 @@ module phase_vco(vtune, b4, b3, b2, b1, b0, p3, p2, p1, p0, s1, s0, shift, centr
         u = min((start - mstart - floor(start - mstart)) / mwidth, 1);
         carry0 = floor(start - mstart) + u - sin(2 * `M_PI * u) / (2 * `M_PI);
 
+        // Each ddt() below is an unknown of its own, held to a relative and a
+        // small absolute tolerance. The rate of carry falls to zero in every
+        // cycle and peaks near 3e8 per second, so both rates are taken per
+        // divider period, of order one, to give the absolute tolerance a size
+        // that Newton can meet at the short steps after a breakpoint.
         V(swing, vss) <+ idt(f - nmid * (fdiv + wrap_rate * excess), 0);
-        V(finished, vss) <+ idt((ratio - nmid) * ddt(carry - carry0), 0);
+        V(finished, vss) <+ idt((ratio - nmid) * fdiv * ddt((carry - carry0) / fdiv), 0);
         if (follow)
-            V(moved, vss) <+ idt(ddt(nmid - centre0) * (V(lead, vss) - window + carry), 0);
+            V(moved, vss) <+ idt(fdiv * ddt((nmid - centre0) / fdiv) * (V(lead, vss) - window + carry), 0);
         else
             V(moved, vss) <+ 0;
         I(lead, vss) <+ nmid * V(lead, vss) + (ratio - nmid) * (window - carry)

@@ -210,12 +210,18 @@ def deck(blocks, case):
         ".control",
         "set num_threads=1",
         *[f"pre_osdi {osdi_path(name)}" for name in OSDI],
-        f"tran {case.step:.3e} {case.stop:.6e} 0 {case.maximum:.3e}",
+        f"tran {case.step:.3e} {whole_steps(case.stop, case.step):.9e} 0 {case.maximum:.3e}",
         f"write {case.name}.raw {vectors}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def whole_steps(stop, step):
+    """stop rounded up to a whole number of output intervals, so that the last interval of an
+    interpolated record is no shorter than the rest."""
+    return float(np.ceil(stop / step - 1e-6)) * step
 
 
 def centre_line(start, moves, rise=0.1e-6):

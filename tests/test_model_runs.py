@@ -88,6 +88,15 @@ def test_deck_carries_the_corner_and_the_writes():
     assert text.count("pre_osdi") == len(runs.OSDI)
 
 
+def test_deck_stops_on_a_whole_output_interval():
+    # 5.635584e-4 s is 281779.2 intervals of 2 ns, so the run goes on to 281780
+    case = runs.Case("probe", 5.635584e-4, step=2e-9, library=__file__)
+    text = runs.deck(runs.blocks(nominal()), case)
+    assert "tran 2.000e-09 5.635600000e-04 0 1.000e-09" in text
+    assert runs.whole_steps(4e-6, 2e-9) == pytest.approx(4e-6, rel=1e-12)
+    assert runs.whole_steps(4.0000001e-6, 2e-9) == pytest.approx(4.002e-6, rel=1e-12)
+
+
 def test_deck_without_the_logic_library_fails(tmp_path):
     case = runs.Case("probe", 10e-6, library=tmp_path / "missing.so")
     with pytest.raises(FileNotFoundError):
