@@ -33,22 +33,29 @@ signoff/kakariki.toml` as `.ci/run` calls it.
 | Highest frequency of the band set (GHz) | 4.028 | 4.033 | 3.970 | 3.75 or more | `vco`, schematic |
 | Least overlap of adjacent bands (% of a step) | 156.6 | 118.0 | 190.5 | 30 or more | `vco`, schematic |
 | Kvco at vtune 0.6 V (MHz/V) | 106.0 | 100.8 | 108.8 | about 100 | `vco`, schematic |
-| Bandwidth after trim (MHz) | 2.12 | | | 1.5 to 3.0 | `model`, model |
-| Peaking after trim (dB) | 0.74 | | | 1.5 or less | `model`, model |
-| Random jitter, estimate (ps rms) | 1.26 | | | 1.5 or less | `model`, model and budget |
-| Settling of a 0.25 step to 50 kHz (us) | not measured | not measured | not measured | 10 or less | `model`, model |
-| Monitor flags for 0.5 % high and low | 2 | 2 | | 2 | `model`, model |
-| Monitor flags in lock | 0 | | | 0 | `model`, model |
+| Bandwidth after trim (MHz) | 2.12 | 2.13 | 2.28 | 1.5 to 3.0 | `model`, model |
+| Peaking after trim (dB) | 0.74 | 0.82 | 0.76 | 1.5 or less | `model`, model |
+| Random jitter, estimate (ps rms) | 1.26 | 1.10 | 1.68 (unmet) | 1.5 or less | `model`, model and budget |
+| Settling of a 0.25 step to 50 kHz (us) | 5.5 | 8.0 | 17.2 (unmet) | 10 or less | `model`, model |
+| Monitor flags for 0.5 % high and low | 2 | 2 | 2 | 2 | `model`, model |
+| Monitor flags in lock (N = 28, 29, 30) | 0 | 0 | 0 | 0 | `model`, model |
 | Reference spur (dBc) | -101.2 | -101.0 | -101.0 | -40 or lower | `pfdcp`, schematic |
-| Static phase error before trim (ps) | 11.9 nominal | 57.7 worst of 10 samples | 8.3 nominal | within 50 | `pfdcp`, schematic |
+| Static phase error before trim (ps) | 11.9 without mismatch | 57.7 worst of 10 samples (unmet) | 8.3 without mismatch | within 50 | `pfdcp`, schematic |
 | Loop locked (two runs) | | 1 | 1 | 1 | `loop`, schematic and stand-in |
 | Model against transistors, step response (%) | | 11.6 | 14.8 | 20 or less | `loop`, model against settling run |
 | Supply power in lock (mW) | | | | 90 or less, tt | `loop`: transistor run plus logic from OpenSTA |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, RTL |
-| Fractional spur at 0.34375 (dBc, stretch) | -61.5 | | | -45 or lower | `model`, model and budget |
+| Fractional spur at 0.34375 (dBc, stretch) | -61.5 | -62.5 | -59.4 | -45 or lower | `model`, model and budget |
+| Pump charge in the first ten cycles after enable, error (%) | 4.2 | 5.4 | 4.6 | 10 or less (own row) | `cp_enable`, schematic |
+| Pushing at band 15, vtune 0.6 V (kHz/uA) | -81.8 | -89.0 | -92.2 | | `vco`, schematic |
 
-The rows of the specification that are not met or not built yet stand in
-`signoff/pending`, each with its reason and its best figure. The logic's
+The model's figures at the three corners come from one run of the `model`
+bench a corner; its settling figures were read again from those runs' records
+after the bench's settling windows were corrected, and the bench has since
+been rerun at tt only. Random jitter is an estimate from simulated device
+noise and sensitivities. The rows of the specification that are not met or
+not built yet stand in `signoff/pending`, each with its reason and its best
+figure. The logic's
 OpenROAD flow and the prescaler's layout are not built yet.
 
 ## Lock on transistors
