@@ -259,23 +259,34 @@ Bandwidth and peaking come from a linear .ac of the same modules about the
 lock point, with Kvco taken at the lock vtune. The jitter budget is computed
 by model/budget.py from the corner's device noise through the model's loop.
 
-Figures at tt come from development runs of the model on blocks
-characterised at tt from the schematics: open-loop runs with the modulator
-alone, and one long run with the logic. The model changed after that long run
-only in how the mean ratio moves at a write and in a clamp on the loaded
-ratio, which those cases do not reach.
+The figures below are from the model, on blocks characterised from the
+schematics at the same corner, in one run of the `model` bench a corner
+(`signoff sim signoff/kakariki.toml model --corner C`). The settling figures
+were read again from the same records after the bench's settling windows were
+corrected, so that a step is judged only until one running-mean span before
+the next write.
 
-| Figure | Value |
-|---|---|
-| Detector readback of a set offset, against the edges' mean offset | 39.53 ps against 39.08 ps |
-| Mean ratio over 24,934 cycles, less N + K/2^17 (N = 29, K = 45056) | 1.1e-5 |
-| Cold start to lock | 441.9 us, band 16, icode 17, vtune 0.563 V |
-| Lock lost after the reference stops for 5 us | after 0.17 us, relocked 29 us after it returns |
-| Monitor flags for +0.5 % and -0.5 % with the pump held | 2 of 2 |
-| Monitor flags while locked at N = 29 and N = 28 | 0 |
-| Bandwidth, peaking at that lock point (.ac) | 2.12 MHz, 0.74 dB |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Cold start to lock at N = 29, K = 45056 (us) | 441.9 | 441.9 | 441.9 |
+| Band, icode, vtune at lock (V) | 16, 17, 0.563 | 17, 18, 0.541 | 17, 17, 0.693 |
+| Kvco at lock (MHz/V), Icp at lock (uA) | 96.2, 169 | 95.6, 154 | 98.0, 200 |
+| Bandwidth, peaking after trim (.ac) | 2.12 MHz, 0.74 dB | 2.13 MHz, 0.82 dB | 2.28 MHz, 0.76 dB |
+| Random jitter, estimate (ps rms) | 1.26 | 1.10 | 1.68 |
+| Oscillator, pump, filter, reference, modulator shares (ps) | 0.59, 0.22, 0.11, 0.20, 1.07 | 0.46, 0.30, 0.13, 0.28, 0.90 | 0.69, 0.16, 0.09, 0.15, 1.51 |
+| Fractional spur at 3.906 MHz (dBc) | -61.5 | -62.5 | -59.4 |
+| Settling of the worst of three 0.25 steps to 50 kHz (us) | 5.5 | 8.0 | 17.2 |
+| Lock held and no monitor flag through the steps | yes | yes | yes |
+| Monitor flags for +0.5 % and -0.5 % with the pump held | 2 of 2 | 2 of 2 | 2 of 2 |
+| Monitor flags in lock at N = 28, 29 and 30 | 0 | 0 | 0 |
+| Lock lost after the reference stops for 5 us | after 0.17 us | after 0.17 us | after 0.17 us |
+| Relock after the reference returns (us) | 24.2 | 24.2 | 24.2 |
+| Open-loop readback of a set offset, error (ps) | 0.44 | 0.46 | 0.41 |
+| Mean counted ratio less N + K/2^17, 24,934 cycles | 7e-6 | 6e-6 | 1.0e-5 |
 
-The logic ran from a copy of logic_cosim split into ports of 32 bits or fewer,
-because d_cosim garbles wider ports. The long run stopped with a time step too
-small at the write of N = 30 (1.299 ms), so the settling, step and N = 30 cases
-and the jitter budget have no figure yet.
+Random jitter and the fractional spur are estimates from simulated device
+noise and sensitivities and the modulator's own sequence through the model's
+loop. At ff the trim's icode 17 gives 200 uA, the bandwidth rises to 2.28 MHz
+and the modulator's share to 1.51 ps, so the jitter row is unmet there. The
+third step at ff comes within 50 kHz about 5 us after its write, but the
+128-cycle running mean leaves the band once, 17.1 us after it.
