@@ -284,6 +284,8 @@ L4 and L6 belong to the divider and come with the prescaler's layout.
      - The pump's bias, mirrors and replica amplifier now run while it is
        disabled and only the switches follow enable, so enable is instant
        (``doc/notes/cp-enable-transient.md``).
-     - Built: the ``cp_enable`` bench and its rows at every corner;
-       ``make loop-full`` at tt and ss, recorded in
-       ``doc/notes/loop-full.md``.
+     - Built: the ``cp_enable`` bench and its rows at every corner.
+       ``make loop-full`` at tt and ss, recorded in ``doc/notes/loop-full.md``:
+       the stall and overshoot are gone, but the loop settles to a static
+       error of -212 ps (tt) and -132 ps (ss), so it is still not locked and
+       stays listed.

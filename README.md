@@ -81,7 +81,10 @@ in its place. The `loop` bench prints `locked = 1` only when both hold:
 
 `make loop-full CORNER=tt LOOP_STOP=1.6e-6` runs the whole transistor loop
 alone from a 300 ps phase error, fails unless it locks, and copies its lock
-transient to `doc/plots/lock_transient_CORNER.png`. Its runs are recorded in
+transient to `doc/plots/lock_transient_CORNER.png`. Its runs at tt and ss
+(about 3.2 h of CPU each, 7,131 and 6,843 s per simulated us) settle within
+0.4 us but to a static detector error of -212 ps (tt) and -132 ps (ss), so
+they read `locked = 0`; the cause is still open and recorded in
 `doc/notes/loop-full.md`.
 
 ## Design notes
@@ -114,6 +117,10 @@ make lock        # the model's cold start at tt through calibration to lock, abo
                  # writing doc/plots/lock_transient_model_tt.png
 make test        # netlists, Verilog-A, d_cosim models, Python tests, the modulator's and the logic's benches
 ```
+
+The committed `doc/plots/lock_transient_model_tt.png` was drawn by the same
+plotting code (`benches/lock.py`) from the cold start of a `model` bench run at
+tt, which is the same deck.
 
 `.ci/run` calls `make test`, then `make signoff`, which runs `signoff run` on
 every configuration in `signoff/`, and prints `signoff/pending`. Only a run
