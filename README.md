@@ -128,6 +128,14 @@ every configuration in `signoff/`, and prints `signoff/pending`. Only a run
 whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
+CI's whole wall time on 8 cores has not been measured since the `model`,
+`pfdcp`, `cp_enable` and `logic` benches were added (the last measured run,
+before them, took 21 minutes). Their single runs put it past the 30-minute
+aim: the `loop` bench takes 44 to 65 minutes of wall time a corner, the
+`model` bench 27 to 29 minutes with three ngspice runs at a time, the `vco`
+bench 27 to 29 minutes, and `pfdcp` about 3.5 minutes a sample for 33 runs.
+The `loop` bench sets CI's time.
+
 Longer runs are make targets outside CI, recorded in `doc/notes/`:
 `make loop-full CORNER=tt` (the whole transistor loop, hours of CPU time a
 corner) and `make crossings` (each block's shortest bench at the four
