@@ -43,7 +43,7 @@ signoff/kakariki.toml` as `.ci/run` calls it.
 | Static phase error before trim (ps) | 11.9 without mismatch | 57.7 worst of 10 samples (unmet) | 8.3 without mismatch | within 50 | `pfdcp`, schematic |
 | Loop locked (two runs) | 1 | 1 | 1 | 1 | `loop`, schematic and stand-in |
 | Settling run's first lock (us) | 1.15 | 1.15 | 1.21 | | `loop`, settling run |
-| Model against transistors, step response (%) | | 11.6 | 14.8 | 20 or less | `loop`, model against settling run |
+| Model against transistors, step response (%) | 13.1 | 11.6 | 14.8 | 20 or less | `loop`, model against settling run |
 | Supply power in lock (mW) | 27.5 (21.3 analog, 6.2 logic) | | | 90 or less, tt | `loop`: transistor run plus logic from OpenSTA |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, RTL |
 | Fractional spur at 0.34375 (dBc, stretch) | -61.5 | -62.5 | -59.4 | -45 or lower | `model`, model and budget |
