@@ -5,6 +5,11 @@ vcobuf, into the divider and the monitor divider. A small counter clocked by
 div's falling edge steps the ratio through 26 to 33, as the modulator would,
 so every ratio is loaded twice or more; each period's count of
 oscillator cycles must equal the ratio loaded at its start.
+
+A second run holds the ratio at 28, then alternates S between 0 and 3 (ratios
+28 and 31). The delay from the prescaler's clock to div is grouped by the two
+ratios before each edge, and the spread of the groups' means shows whether the
+edge follows the modulus pattern.
 """
 
 import os
@@ -23,6 +28,11 @@ START_UP = 30e-9        # oscillator start and the counters' first periods
 STOP = START_UP + 135e-9      # the ratio steps twice through every value
 RATIOS = range(26, 34)
 
+# pattern run
+SETTLED = 50e-9         # converter bias settled after the oscillator's start
+ALTERNATE = 100e-9      # six settled periods of 28 or more, then S alternates
+PATTERN_STOP = 210e-9   # seven periods or more of each history
+
 DECK = """divider at the oscillator's top frequency
 .include {header}
 .include {netlist}
@@ -30,7 +40,6 @@ DECK = """divider at the oscillator's top frequency
 .include {root}/spice/serializer_input.spice
 .include {root}/spice/divider.spice
 .include {root}/spice/monitor_div.spice
-.model steps d_cosim(simulation="{root}/build/cosim/ratio_steps_cosim.so")
 
 vdd vdd 0 {{vdd}}
 vlogic vlogic 0 {{vdd}}
@@ -53,13 +62,7 @@ xdivider ckp ckn p3 p2 p1 p0 s1 s0 div ib_pre ib_c2c vdd 0 divider
 xmonitor ckp ckn mon ib_div32 vdd 0 monitor_div
 cdiv div 0 40f
 
-* RATIO STEPS
-* Logic outputs through kit buffers, as the modulator drives the counters.
-adiv [div] [ddiv] tobits
-.model tobits adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
-asteps [ddiv] [q3 q2 q1 q0 r1 r0] steps
-aout [q3 q2 q1 q0 r1 r0] [a3 a2 a1 a0 b1 b0] tovolts
-.model tovolts dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
+{source}
 xd3 p3 a3 vlogic 0 sg13g2_buf_1
 xd2 p2 a2 vlogic 0 sg13g2_buf_1
 xd1 p1 a1 vlogic 0 sg13g2_buf_1
@@ -70,48 +73,131 @@ xe0 s0 b0 vlogic 0 sg13g2_buf_1
 .ic v(lp)=0.8 v(ln)=0.4
 * ngspice cuts trtol to 1 wherever XSPICE devices are present, which doubles
 * the time points; the bridges here only step the ratio, so the usual trtol
-* serves.
-.option method=trap xtrtol=7
-.save v(lp) v(ln) v(div) v(p3) v(p2) v(p1) v(p0) v(s1) v(s0)
+* serves. The counters' dynamic nodes float at the operating point, where the
+* converter holds clk at a rail; 10 Gohm shunts on every node let it solve at
+* ff and -40 C.
+.option method=trap xtrtol=7 rshunt=1e10
+.save {saved}
 .control
 set num_threads=1
 tran 5p {stop} 0 5p
-write divider.raw v(lp) v(ln) v(div) v(p3) v(p2) v(p1) v(p0) v(s1) v(s0)
+write {name}.raw {saved}
 .endc
 .end
 """
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, stop=STOP)
-    (folder / "divider.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "divider.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "divider.log").write_text(done.stdout + done.stderr)
+# Logic outputs go through kit buffers, as the modulator drives the counters.
+STEPS = """* RATIO STEPS
+.model steps d_cosim(simulation="{root}/build/cosim/ratio_steps_cosim.so")
+adiv [div] [ddiv] tobits
+.model tobits adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+asteps [ddiv] [q3 q2 q1 q0 r1 r0] steps
+aout [q3 q2 q1 q0 r1 r0] [a3 a2 a1 a0 b1 b0] tovolts
+.model tovolts dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
+"""
+
+PATTERN = """* RATIO 28, THEN S ALTERNATING BETWEEN 0 AND 3
+* S starts to toggle once alternate rises, and moves on div's falling edge as
+* the modulator's output does.
+adiv [div alternate] [ddiv denable] tobits
+.model tobits adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+valternate alternate 0 pwl(0 0 {alternate} 0 {alternate_on} {{vdd}})
+ainvert ddiv ddivb inverter
+.model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+anext [denable dq] dnext exclusive
+.model exclusive d_xor(rise_delay=1e-12 fall_delay=1e-12)
+atoggle dnext ddivb NULL NULL dq NULL toggle
+.model toggle d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+aout [dq] [sq] tovolts
+.model tovolts dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
+* P = 7
+va3 a3 0 0
+va2 a2 0 {{vdd}}
+va1 a1 0 {{vdd}}
+va0 a0 0 {{vdd}}
+vb1 b1 sq 0
+vb0 b0 sq 0
+"""
+
+BITS = ("p3", "p2", "p1", "p0", "s1", "s0")
+
+
+def simulate(folder, name, source, stop, saved):
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                       source=source, stop=stop, name=name, saved=" ".join(saved))
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     failed = [line for line in (done.stdout + done.stderr).splitlines()
               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
     if done.returncode or failed:
-        sys.exit(f"ngspice failed: {failed[:2]}, see {folder / 'divider.log'}")
-    waves = raw.read(folder / "divider.raw")
-    time = waves["time"]
+        sys.exit(f"ngspice failed: {failed[:2]}, see {folder / f'{name}.log'}")
+    return raw.read(folder / f"{name}.raw")
 
+
+def counts(waves, vdd):
+    """Divider edges after start-up, ratios loaded at them, and miscounted periods."""
+    time = waves["time"]
     clock = lock.rising_edges(time, waves["v(lp)"] - waves["v(ln)"], 0.0)
     div = lock.rising_edges(time, waves["v(div)"], vdd / 2)
-    div = div[div > START_UP]
-    bits = [waves[f"v({name})"] for name in ("p3", "p2", "p1", "p0", "s1", "s0")]
+    div = div[(div > START_UP) & (div < time[-1] - 1e-9)]
+    bits = [waves[f"v({name})"] for name in BITS]
     counted = divider.period_counts(div, clock)
     wanted = divider.ratios_at(time, bits, div[:-1], vdd)
-    errors = divider.miscounts(counted, wanted)
+    return div, wanted, divider.miscounts(counted, wanted), clock
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # RATIO STEPS
+    saved = ["v(lp)", "v(ln)", "v(div)"] + [f"v({name})" for name in BITS]
+    waves = simulate(folder, "divider", STEPS.format(root=ROOT), STOP, saved)
+    div, wanted, errors, clock = counts(waves, vdd)
+    periods = wanted.size
 
     # a ratio seen fewer than twice counts as an error of its own
     unseen = sum(1 for ratio in RATIOS if np.count_nonzero(wanted == ratio) < 2)
     top = clock[clock > START_UP]
-    print(f"ratio_errors = {errors + unseen}")
+    f_in = (top.size - 1) / (top[-1] - top[0])
+
+    # PATTERN
+    pattern = PATTERN.format(alternate=ALTERNATE, alternate_on=ALTERNATE + 10e-12)
+    saved += ["v(ckp)", "v(ckn)", "v(xdivider.clk)"]
+    waves = simulate(folder, "pattern", pattern, PATTERN_STOP, saved)
+    div, wanted, pattern_errors, _ = counts(waves, vdd)
+    time = waves["time"]
+    clock = lock.rising_edges(time, waves["v(ckp)"] - waves["v(ckn)"], 0.0)
+    converted = lock.rising_edges(time, waves["v(xdivider.clk)"], vdd / 2)
+
+    # The clock edge that launches div is the converter's last rising edge
+    # before it.
+    launch = converted[np.searchsorted(converted, div) - 1]
+    labels = divider.modulus_history(wanted, depth=2)
+    labels = [label if edge > SETTLED else None for label, edge in zip(labels, div)]
+    div_spread, means = divider.delay_spread(divider.edge_delays(div, clock), labels)
+    c2c_spread, _ = divider.delay_spread(divider.edge_delays(launch, clock), labels)
+
+    # floor of the method: the steady edges split into two groups by turn
+    steady = [index for index, label in enumerate(labels) if label == (28, 28)]
+    floor, _ = divider.delay_spread(divider.edge_delays(div, clock)[steady],
+                                    [index % 2 for index in range(len(steady))])
+    for label, mean in sorted(means.items()):
+        print(f"# history {label[0]} {label[1]}: {sum(1 for x in labels if x == label)} edges, "
+              f"{mean * 1e12:.2f} ps past a clock edge", file=sys.stderr)
+
+    print(f"ratio_errors = {errors + unseen + pattern_errors}")
     print(f"miscounted = {errors}")
     print(f"ratios_unseen = {unseen}")
-    print(f"periods_checked = {counted.size}")
-    print(f"f_in_ghz = {(top.size - 1) / (top[-1] - top[0]) / 1e9:.4f}")
+    print(f"periods_checked = {periods}")
+    print(f"f_in_ghz = {f_in / 1e9:.4f}")
+    print(f"pattern_miscounted = {pattern_errors}")
+    print(f"pattern_periods_checked = {wanted.size}")
+    print(f"div_delay_spread_ps = {div_spread * 1e12:.3f}")
+    print(f"c2c_delay_spread_ps = {c2c_spread * 1e12:.3f}")
+    print(f"delay_floor_ps = {floor * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
+import argparse
 import os
-import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,9 +26,11 @@ SOURCE_OHM = 300
 SETTLE = 3e-9              # AC coupling and start-up allowance
 CHECKED_CYCLES = 16        # prescaler output cycles checked in each fixed-modulus run
 MC_EDGE = 50e-12           # edge of the pulse into the mc driver
-SEARCH_RUNS = 7            # bisections for each bound of the mc window
-SEARCH_SPAN = 4.5          # input periods searched either side of the output edge
+SEARCH_RUNS = 8            # bisections for each bound of the mc window
 HOLD_CYCLES = 2            # cycles that must keep the new modulus after a switch
+SWEEP_STEP_GHZ = 0.25      # steps above the top frequency, for the highest working one
+SWEEP_STEPS = 14
+WORKERS = 4                # ngspice runs at once
 
 DECK = """prescaler and cml2cmos, {title}
 .include {header}
@@ -95,6 +99,7 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = 0.0
         self.runs = 0
+        self.lock = threading.Lock()
 
     def mc_source(self, mc, switch=None):
         """Source into the inverting mc driver: level for mc, or a step to the other level at switch."""
@@ -112,16 +117,19 @@ class Bench:
             title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
             common=self.vdd - COMMON_DROP, amplitude=AMPLITUDE, frequency=frequency, source_ohm=SOURCE_OHM,
             mc_source=mc_source, step=1 / frequency / 50, stop=stop, data=data.name))
-        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        # runs go side by side in threads, so each child's own usage is read
         with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
-                                    stderr=subprocess.STDOUT)
-        self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-        self.runs += 1
+            child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
+                                     stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu += usage.ru_utime
+            self.runs += 1
         text = log.read_text()
         trouble = [line for line in text.splitlines() if "error" in line.lower() or "aborted" in line.lower()]
-        if result.returncode != 0 or trouble or not data.is_file():
-            raise SystemExit(f"prescaler bench: {name} failed (exit {result.returncode}): {trouble[:3]}")
+        if child.returncode != 0 or trouble or not data.is_file():
+            raise SystemExit(f"prescaler bench: {name} failed (exit {child.returncode}): {trouble[:3]}")
         waves = read_wrdata(data, VECTORS)
         time = waves["time"]
         return {
@@ -140,7 +148,7 @@ class Bench:
         """One run at a fixed modulus; the waveforms, the ratios after SETTLE and their errors."""
         expected = 5 if mc else 4
         stop = SETTLE + (CHECKED_CYCLES + 1.5) * expected / frequency
-        name = f"f{frequency / 1e9:.1f}_mc{mc}".replace(".", "p")
+        name = f"f{frequency / 1e9:.2f}_mc{mc}".replace(".", "p")
         waves = self.simulate(name, f"{frequency / 1e9:.2f} GHz, mc = {mc}", frequency, self.mc_source(mc), stop)
         edges = waves["rise"][waves["rise"] > SETTLE]
         ratios = prescaler.cycle_ratios(waves["clock"], edges) if edges.size >= 2 else np.array([], dtype=int)
@@ -193,29 +201,63 @@ class Window:
         print(f"prescaler bench: {name}: mc at {arrival * 1e12:7.1f} ps: {result}", file=sys.stderr)
         return result
 
-    def bound(self, outside):
-        """Arrival time, from the output edge, of the last run that still gave the new modulus in time."""
-        span = outside / self.frequency
-        for offset, wanted in ((0.0, "in"), (span, "late" if outside > 0 else "early")):
+    def bound(self, side):
+        """Arrival time, from the output edge, of the last run on one side that still gave the new modulus in time."""
+        probes = dict(zip(("early", "late"), prescaler.window_probes(self.old)))
+        span = probes[side] / self.frequency
+        for offset, wanted in ((0.0, "in"), (span, side)):
             if self.outcome(offset) != wanted:
                 raise SystemExit(f"prescaler bench: mc switched at {offset * 1e12:.0f} ps did not give '{wanted}'")
         inside, _ = prescaler.find_boundary(self.outcome, 0.0, span, "in", SEARCH_RUNS)
         return self.outcomes[inside][1]
 
 
+def sweep(bench, counted, pool):
+    """Both moduli at steps above the top frequency until one miscounts.
+
+    Returns the highest frequency that counted right, and whether a miss
+    above it was seen (else the sweep ran out first).
+    """
+    top = max(counted)
+    for step in range(1, SWEEP_STEPS + 1):
+        if not all(counted.values()):
+            break
+        ghz = top + step * SWEEP_STEP_GHZ
+        jobs = [pool.submit(bench.fixed, ghz * 1e9, mc) for mc in (1, 0)]
+        counted[ghz] = all(job.result()[3] == 0 for job in jobs)
+    return prescaler.highest_working(counted), not all(counted.values())
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ratios-only", action="store_true",
+                        help="fixed moduli at the top and at 3.0 GHz alone, for mismatch samples")
+    options = parser.parse_args()
     bench = Bench()
     top = TOP_GHZ[bench.process] * 1e9
     errors, checked = 0, 0
     ps = 1e12
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
 
     # FIXED MODULI AT THE TOP AND AT THE LOW END
-    runs = {}
-    for frequency in (top, LOW_GHZ * 1e9):
+    jobs = {(frequency, mc): pool.submit(bench.fixed, frequency, mc)
+            for frequency in (top, LOW_GHZ * 1e9) for mc in (0, 1)}
+    runs = {key: job.result() for key, job in jobs.items()}
+    for ratios, run_errors in ((run[2], run[3]) for run in runs.values()):
+        errors += run_errors
+        checked += ratios.size
+
+    print(f"fin_ghz = {top / 1e9:.2f}")
+    for frequency, label in ((top, ""), (LOW_GHZ * 1e9, "_3ghz")):
         for mc in (0, 1):
-            runs[frequency, mc] = bench.fixed(frequency, mc)
-            errors += runs[frequency, mc][3]
-            checked += runs[frequency, mc][2].size
+            ratios = runs[frequency, mc][2]
+            if ratios.size:
+                print(f"ratio_mc{mc}{label} = {np.mean(ratios):.3f}")
+    print(f"cycles_checked = {checked}")
+    if options.ratios_only:
+        print(f"errors = {errors}")
+        print(f"prescaler bench: {bench.runs} ngspice runs, {bench.cpu:.0f} s cpu", file=sys.stderr)
+        return
 
     # DELAY, DUTY CYCLE AND CURRENT AT THE TOP, DIVIDING BY 4
     waves, edges, ratios, _ = runs[top, 0]
@@ -228,21 +270,22 @@ def main():
     i_c2c = window_mean(waves["time"], waves["i_c2c"], start, stop)
 
     # MC WINDOW AT THE TOP, BOTH DIRECTIONS
+    windows = {old_mc: Window(bench, top, old_mc, runs[top, old_mc][1]) for old_mc in (0, 1)}
+    bounds = {old_mc: pool.submit(lambda window: (window.bound("late"), window.bound("early")), window)
+              for old_mc, window in windows.items()}
     latest, earliest = {}, {}
-    for old_mc in (0, 1):
-        window = Window(bench, top, old_mc, runs[top, old_mc][1])
-        latest[1 - old_mc] = window.bound(SEARCH_SPAN)
-        earliest[1 - old_mc] = window.bound(-SEARCH_SPAN)
-        errors += window.errors
+    for old_mc, job in bounds.items():
+        latest[1 - old_mc], earliest[1 - old_mc] = job.result()
+        errors += windows[old_mc].errors
 
-    print(f"fin_ghz = {top / 1e9:.2f}")
-    for frequency, label in ((top, ""), (LOW_GHZ * 1e9, "_3ghz")):
-        for mc in (0, 1):
-            ratios = runs[frequency, mc][2]
-            if ratios.size:
-                print(f"ratio_mc{mc}{label} = {np.mean(ratios):.3f}")
+    # HIGHEST WORKING FREQUENCY
+    counted = {frequency / 1e9: all(runs[frequency, mc][3] == 0 for mc in (0, 1)) for frequency in (top, LOW_GHZ * 1e9)}
+    highest, missed = sweep(bench, counted, pool)
+    pool.shutdown()
+
     print(f"errors = {errors}")
-    print(f"cycles_checked = {checked}")
+    print(f"top_ghz = {highest:.2f}")
+    print(f"top_missed_above = {int(missed)}")
     print(f"clk_to_q_ps = {ps * np.max(clock_to_q):.1f}")
     print(f"c2c_delay_ps = {ps * np.max(q_to_out):.1f}")
     print(f"delay_ps = {ps * (np.max(clock_to_q) + np.max(q_to_out)):.1f}")

@@ -13,12 +13,28 @@ C {devices/ipin.sym} -1000 200 0 0 {name=p6 lab=ib}
 C {devices/iopin.sym} -1000 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -1000 280 0 0 {name=p8 lab=vss}
 T {BIAS AND CLOCK COUPLING} -1060 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 560 0 0 {name=MB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -980 530 0 1 {name=l1 lab=ib}
-C {devices/lab_pin.sym} -1020 560 0 0 {name=l2 lab=ib}
-C {devices/lab_pin.sym} -980 590 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} -980 560 0 1 {name=l4 lab=vss}
-T {unit finger, 10 uA sets the rest current of every clocked tail} -1040 615 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 560 0 0 {name=MB1 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -980 530 0 1 {name=lb1 lab=ib}
+C {devices/lab_pin.sym} -1020 560 0 0 {name=lb2 lab=ib}
+C {devices/lab_pin.sym} -980 590 0 1 {name=lb3 lab=nb1}
+C {devices/lab_pin.sym} -980 560 0 1 {name=lb4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 560 0 0 {name=MB2 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1280 530 0 1 {name=lb5 lab=nb1}
+C {devices/lab_pin.sym} -1320 560 0 0 {name=lb6 lab=ib}
+C {devices/lab_pin.sym} -1280 590 0 1 {name=lb7 lab=nb2}
+C {devices/lab_pin.sym} -1280 560 0 1 {name=lb8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 560 0 0 {name=MB3 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1580 530 0 1 {name=lb9 lab=nb2}
+C {devices/lab_pin.sym} -1620 560 0 0 {name=lb10 lab=ib}
+C {devices/lab_pin.sym} -1580 590 0 1 {name=lb11 lab=nb3}
+C {devices/lab_pin.sym} -1580 560 0 1 {name=lb12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1900 560 0 0 {name=MB4 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1880 530 0 1 {name=lb13 lab=nb3}
+C {devices/lab_pin.sym} -1920 560 0 0 {name=lb14 lab=ib}
+C {devices/lab_pin.sym} -1880 590 0 1 {name=lb15 lab=vss}
+C {devices/lab_pin.sym} -1880 560 0 1 {name=lb16 lab=vss}
+T {reference diode, four in series of 5 unit fingers: 2.5u by 0.52u of gate, threshold mismatch 4.5x below one finger} -1940 615 0 0 0.2 0.2 {}
+T {unit fingers keep the tails' current over corners, and the fifth finger offsets the upper three's body effect (10 uA to 24 fingers)} -1940 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -700 560 0 0 {name=CB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 530 0 1 {name=l5 lab=ib}
 C {devices/lab_pin.sym} -700 590 0 1 {name=l6 lab=vss}
@@ -39,14 +55,6 @@ C {sg13g2_pr/rppd.sym} -700 1000 0 0 {name=RBN w=0.5e-6 l=20e-6 model=rppd spice
 C {devices/lab_pin.sym} -700 970 0 1 {name=l13 lab=ckn}
 C {devices/lab_pin.sym} -700 1030 0 1 {name=l14 lab=ib}
 T {10.5 kohm to the tail bias, high-pass corner about 25 MHz} -740 925 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1000 1200 0 0 {name=CWP m=1 value=10f}
-C {devices/lab_pin.sym} -1000 1170 0 1 {name=l15 lab=ckp}
-C {devices/lab_pin.sym} -1000 1230 0 1 {name=l16 lab=vss}
-T {wire estimate, clock to six latches} -1040 1125 0 0 0.2 0.2 {}
-C {devices/capa.sym} -700 1200 0 0 {name=CWN m=1 value=10f}
-C {devices/lab_pin.sym} -700 1170 0 1 {name=l17 lab=ckn}
-C {devices/lab_pin.sym} -700 1230 0 1 {name=l18 lab=vss}
-T {wire estimate, clock to six latches} -740 1125 0 0 0.2 0.2 {}
 T {MERGED-GATE REFERENCE} -1060 1420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -1000 1560 0 0 {name=RR w=0.5e-6 l=15e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} -1000 1530 0 1 {name=l19 lab=vdd}
@@ -63,18 +71,18 @@ C {devices/lab_pin.sym} -700 1730 0 1 {name=l25 lab=vref}
 C {devices/lab_pin.sym} -700 1790 0 1 {name=l26 lab=vss}
 T {150 fF, holds vref against kickback} -740 1685 0 0 0.2 0.2 {}
 T {MC INVERTER} -1060 2020 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 2160 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 2160 0 0 {name=MIP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -980 2190 0 1 {name=l27 lab=mcb}
 C {devices/lab_pin.sym} -1020 2160 0 0 {name=l28 lab=mc}
 C {devices/lab_pin.sym} -980 2130 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} -980 2160 0 1 {name=l30 lab=vdd}
 T {2x the nmos for a balanced edge} -1040 2215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 2360 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 2360 0 0 {name=MIN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -980 2330 0 1 {name=l31 lab=mcb}
 C {devices/lab_pin.sym} -1020 2360 0 0 {name=l32 lab=mc}
 C {devices/lab_pin.sym} -980 2390 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} -980 2360 0 1 {name=l34 lab=vss}
-T {drives one 5u gate in FF3} -1040 2415 0 0 0.2 0.2 {}
+T {2u: one 5u gate in FF3 and 30 fF of track; a steep mcb narrows FF3's metastable aperture} -1040 2415 0 0 0.2 0.2 {}
 T {FF1 MASTER, D1 = NOR(Q2, Q3)} -60 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1MP w=1e-6 l=3.5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l35 lab=vdd}

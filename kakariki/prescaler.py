@@ -76,6 +76,20 @@ def window_outcome(ratios, first, old, new, hold=2):
     return "in" if start == first else "late"
 
 
+def window_probes(old):
+    """Offsets from the reference output edge, in input periods, that must give 'early' and 'late'.
+
+    Whatever its place, the window of mc arrival times that changes the cycle
+    starting at the edge is one old output period wide and ends after the edge.
+    A whole old period and one input period before the edge lies ahead of it.
+    Half an input period short of a whole old period after the edge lies past
+    its end, yet ahead of the end of the next cycle's window.
+    """
+    if old not in (4, 5):
+        raise ValueError(f"no modulus {old!r} of a 4/5 prescaler")
+    return -(old + 1.0), old - 0.5
+
+
 def find_boundary(outcome, inside, outside, target, runs):
     """Bisect between an offset that gives 'target' and one that does not.
 
@@ -91,3 +105,22 @@ def find_boundary(outcome, inside, outside, target, runs):
         else:
             outside = middle
     return inside, outside
+
+
+# HIGHEST WORKING FREQUENCY
+def highest_working(counted):
+    """Highest frequency below which every frequency tried counted right.
+
+    counted maps each frequency tried to whether both moduli counted right
+    there. Returns 0.0 when the lowest frequency already miscounted.
+    """
+    if not counted:
+        raise ValueError("no frequencies tried")
+    highest = 0.0
+    for frequency in sorted(counted):
+        if counted[frequency] not in (True, False):
+            raise ValueError(f"no verdict at {frequency}")
+        if not counted[frequency]:
+            break
+        highest = frequency
+    return highest

@@ -101,6 +101,43 @@ def test_window_outcome_rejects_other_patterns(ratios):
         prescaler.window_outcome(ratios, 2, 4, 5)
 
 
+def switched_ratios(old, new, decision, arrival, cycles=8, first=2):
+    """Ratios of a prescaler that takes each cycle's modulus from mc at 'decision' after the cycle's
+    first edge, with mc changed 'arrival' after output edge 'first' of the unswitched sequence.
+    Times in input periods."""
+    switch = first * old + arrival
+    edge, ratios = 0.0, []
+    for _ in range(cycles):
+        ratios.append(new if edge + decision > switch else old)
+        edge += ratios[-1]
+    return ratios
+
+
+@pytest.mark.parametrize("old, new", [(4, 5), (5, 4)])
+@pytest.mark.parametrize("decision", [0.5, 0.65, 1.6, 3.0])
+def test_window_probes_fall_outside_the_window_on_each_side(old, new, decision):
+    driver = 0.35
+
+    def outcome(offset):
+        return prescaler.window_outcome(switched_ratios(old, new, decision, offset + driver), 2, old, new)
+
+    early, late = prescaler.window_probes(old)
+    assert outcome(0.0) == "in"
+    assert outcome(early) == "early"
+    assert outcome(late) == "late"
+
+
+def test_window_probes_known_values():
+    assert prescaler.window_probes(4) == (-5.0, 3.5)
+    assert prescaler.window_probes(5) == (-6.0, 4.5)
+
+
+@pytest.mark.parametrize("old", [3, 6, None, "5"])
+def test_window_probes_reject_other_moduli(old):
+    with pytest.raises(ValueError):
+        prescaler.window_probes(old)
+
+
 @pytest.mark.parametrize("inside, outside, edge", [(0.0, 10.0, 6.3), (0.0, -10.0, -2.7)])
 def test_find_boundary_brackets_the_edge(inside, outside, edge):
     calls = []
@@ -113,3 +150,22 @@ def test_find_boundary_brackets_the_edge(inside, outside, edge):
     assert len(calls) == 8
     assert abs(last) < abs(edge) <= abs(first)
     assert abs(first - last) == pytest.approx(10.0 / 256)
+
+
+# HIGHEST WORKING FREQUENCY
+
+@pytest.mark.parametrize("counted, highest", [
+    ({3.0: True, 4.2: True, 4.45: True, 4.7: False}, 4.45),
+    ({4.7: False, 4.45: True, 3.0: True, 4.2: True}, 4.45),
+    ({3.0: True, 4.2: False, 4.45: True}, 3.0),
+    ({3.0: True, 4.5: True, 4.75: True, 5.0: True}, 5.0),
+    ({3.0: False, 4.5: True}, 0.0),
+])
+def test_highest_working_stops_at_the_first_miss(counted, highest):
+    assert prescaler.highest_working(counted) == highest
+
+
+@pytest.mark.parametrize("counted", [{}, {3.0: True, 4.2: None}, {3.0: True, 4.2: 1.0e-3}])
+def test_highest_working_rejects_missing_verdicts(counted):
+    with pytest.raises(ValueError):
+        prescaler.highest_working(counted)
