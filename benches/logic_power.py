@@ -1,4 +1,7 @@
-"""Power of the whole synthesised logic from OpenSTA, with activity from a gate-level run in lock.
+"""Power of the whole logic from OpenSTA, with activity from a gate-level run in lock.
+
+The netlist is the routed one of `make flow` with its extracted wires where
+that run is present, and else a synthesis of the RTL made here.
 
     build/venv/bin/python benches/logic_power.py FOLDER
 """
@@ -20,6 +23,7 @@ SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in
            ("dsm3", "regs", "monitor", "band_search", "icp_trim", "lock_detect", "sequencer", "synth_logic")]
 TOP = "synth_logic"
 TABLES = ROOT / "tests/cases"
+ROUTED = ROOT / "build/flow/results/ihp-sg13g2/kakariki/base"
 
 SYNTH = """read_slang {sources}
 synth -top {top} -flatten
@@ -31,9 +35,9 @@ write_verilog -noattr {top}_synth.v
 """
 
 STA = """read_liberty {liberty}
-read_verilog {top}_synth.v
+read_verilog {netlist}
 link_design {top}
-create_clock -name ref -period 8 [get_ports ref_clk]
+{parasitics}create_clock -name ref -period 8 [get_ports ref_clk]
 create_clock -name ref_late -period 8 [get_ports ref_late]
 create_clock -name div -period 8 [get_ports div]
 create_clock -name div_late -period 8 [get_ports div_late]
@@ -53,21 +57,35 @@ def run(command, folder, log):
     return done.stdout
 
 
-def logic_power(folder):
-    """Total power of the synthesised logic in W, at the typical Liberty corner."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def netlist(folder):
+    """The routed netlist and its parasitics, or else a fresh synthesis and none."""
+    routed, parasitics = ROUTED / "6_final.v", ROUTED / "6_final.spef"
+    if routed.is_file():
+        if not parasitics.is_file():
+            raise RuntimeError(f"{routed} has no {parasitics.name} beside it")
+        print(f"logic_netlist: routed, {routed}")
+        return routed, parasitics
     sources = " ".join(str(path) for path in SOURCES)
     (folder / "synth.ys").write_text(SYNTH.format(sources=sources, top=TOP, liberty=LIBERTY))
     run(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys.log")
+    print("logic_netlist: synthesised here, no routed run in build/flow")
+    return folder / f"{TOP}_synth.v", None
+
+
+def logic_power(folder):
+    """Total power of the logic in W, at the typical Liberty corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    gates, parasitics = netlist(folder)
 
     # Gate-level run through calibration into lock at the loop's fraction, so
     # every net carries its own activity.
     run(["iverilog", "-g2012", "-o", "activity", str(CELLS / "verilog/sg13g2_udp.v"), str(CELLS / "verilog/sg13g2_stdcell.v"),
-         f"{TOP}_synth.v", str(ROOT / "tb/logic_plant.sv"), str(ROOT / "tb/logic_activity_tb.sv")], folder, "iverilog.log")
+         str(gates), str(ROOT / "tb/logic_plant.sv"), str(ROOT / "tb/logic_activity_tb.sv")], folder, "iverilog.log")
     run(["vvp", "-n", "activity", f"+tables={TABLES}"], folder, "vvp.log")
 
-    (folder / "power.tcl").write_text(STA.format(liberty=LIBERTY, top=TOP))
+    spef = f"read_spef {parasitics}\n" if parasitics else ""
+    (folder / "power.tcl").write_text(STA.format(liberty=LIBERTY, top=TOP, netlist=gates, parasitics=spef))
     report = run(["sta", "-no_init", "-exit", "power.tcl"], folder, "sta.log")
     unannotated = re.search(r"^unannotated\s+(\d+)", report, re.M)
     if not unannotated or int(unannotated[1]):

@@ -1,0 +1,80 @@
+"""The logic through the kit's stock OpenROAD flow, and its slack and routing figures.
+
+    build/venv/bin/python benches/flow.py [FOLDER]       runs flow/run.sh in FOLDER/flow
+    build/venv/bin/python benches/flow.py --read WORK    reads the reports of a finished run
+
+FOLDER defaults to $SIGNOFF_DIR. Exits non-zero when the flow fails or a
+report is missing or unreadable, and then prints no figure.
+"""
+
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kakariki import flow  # noqa: E402
+
+RUN = "ihp-sg13g2/kakariki/base"
+CORNERS = ("slow", "fast")
+
+
+def read(work):
+    """Figures of a finished run in WORK, by name."""
+    reports, logs = work / "reports" / RUN, work / "logs" / RUN
+    texts = {}
+    for path in (reports / "6_corner_slack.rpt", reports / "5_route_drc.rpt", logs / "5_2_route.log"):
+        if not path.is_file():
+            raise ValueError(f"missing {path}")
+        texts[path.name] = path.read_text()
+
+    figures = {}
+    for corner in CORNERS:
+        setup, hold = flow.corner_slack(texts["6_corner_slack.rpt"], corner)
+        figures[f"slack_{corner}_setup_ns"] = setup
+        figures[f"slack_{corner}_hold_ns"] = hold
+        figures[f"slack_{corner}_ns"] = min(setup, hold)
+    figures["route_violations"] = flow.route_violations(texts["5_route_drc.rpt"], texts["5_2_route.log"])
+    return figures
+
+
+def run(folder):
+    work = folder / "flow"
+    work.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    with open(folder / "flow.log", "w") as log:
+        done = subprocess.run([str(ROOT / "flow/run.sh"), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    wall = time.monotonic() - start
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if done.returncode:
+        sys.exit(f"the flow failed (exit {done.returncode}), see {folder / 'flow.log'}")
+    return work, wall, used.ru_utime + used.ru_stime
+
+
+def main():
+    if sys.argv[1:2] == ["--read"]:
+        if len(sys.argv) != 3:
+            sys.exit("usage: flow.py --read WORK")
+        work, times = Path(sys.argv[2]).resolve(), None
+    else:
+        folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]).resolve()
+        work, *times = run(folder)
+
+    try:
+        figures = read(work)
+    except ValueError as error:
+        sys.exit(f"flow reports in {work}: {error}")
+
+    if times:
+        print(f"flow_wall_min = {times[0] / 60:.1f}")
+        print(f"flow_cpu_min = {times[1] / 60:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "route_violations" else f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,32 @@
+# SLACK BY CORNER
+# The stock final report gives the worst slack over both corners only, so
+# each corner's own slack and worst paths are written here from the routed
+# and extracted design.
+set report_file $::env(REPORTS_DIR)/6_corner_slack.rpt
+close [open $report_file w]
+
+proc section { report_file title } {
+  set stream [open $report_file a]
+  puts $stream "\n=========================================================================="
+  puts $stream $title
+  puts $stream "--------------------------------------------------------------------------"
+  close $stream
+}
+
+section $report_file "report_parasitic_annotation"
+report_parasitic_annotation -report_unannotated >> $report_file
+
+foreach corner $::env(CORNERS) {
+  foreach delay {max min} {
+    section $report_file "$corner report_checks -path_delay $delay slack"
+    report_checks -scenes $corner -path_delay $delay -format slack_only -digits 4 >> $report_file
+  }
+}
+
+foreach corner $::env(CORNERS) {
+  foreach delay {max min} {
+    section $report_file "$corner report_checks -path_delay $delay paths"
+    report_checks -scenes $corner -path_delay $delay -group_path_count 3 -format full_clock_expanded \
+      -fields {slew cap fanout} -digits 3 >> $report_file
+  }
+}
