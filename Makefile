@@ -8,9 +8,9 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
 CORNER ?= tt
 
-.PHONY: all netlists cosim venv test test-python test-rtl signoff lock loop-full plots clean
+.PHONY: all netlists cosim venv test test-python test-rtl signoff lock loop-full plots datasheet clean
 
-all: netlists cosim osdi
+all: netlists cosim osdi layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -19,6 +19,24 @@ $(BUILD)/cells/%.spice: cells/%.sch xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# LAYOUT
+# The prescaler from the kit's PCells, through KLayout's Python module.
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+layout: $(BUILD)/layout/prescaler.gds $(BUILD)/layout/prescaler_extracted.spice
+
+$(BUILD)/layout/prescaler.gds: layout/prescaler.py
+	@mkdir -p $(@D)
+	PDK_ROOT=$${PDK_ROOT:-/opt/pdk} $(PYTHON_EXE) layout/prescaler.py $@
+
+# Magic keeps every finger as its own device, which runs each deck about ten
+# times slower, so the benches simulate the extraction with its parallel
+# fingers merged. signoff matches it against the schematic again.
+$(BUILD)/layout/prescaler_extracted.spice: $(BUILD)/layout/prescaler.gds layout/merge_fingers.py $(BUILD)/cells/prescaler.spice
+	signoff extract layout/magic.toml prescaler
+	python3 layout/merge_fingers.py $(BUILD)/extracted/prescaler.spice $@
 
 # VERILOG-A FOR THE MODEL
 VERILOG_A := $(wildcard model/*.va)
@@ -85,14 +103,27 @@ test-rtl: venv
 # SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, so the prescaler's short one overlaps
+# the synthesizer's long loop bench; each log is printed whole once it ends.
 signoff: all venv
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || status=1; done; exit $$status
+	@mkdir -p $(BUILD)/logs; pids=; for config in $(CONFIGS); do \
+	  log=$(BUILD)/logs/$$(basename $$config .toml).log; \
+	  signoff run $$config -j $$(nproc) >$$log 2>&1 & pids="$$pids $$!:$$log"; done; \
+	status=0; for entry in $$pids; do wait $${entry%%:*} || status=1; cat $${entry#*:}; done; exit $$status
+
+# TABLES OF RESULTS
+# README.md's and doc/datasheet.md's tables, from the values.csv of the last
+# `make signoff`.
+datasheet: venv
+	$(PYTHON) doc/results.py --run $(BUILD)/signoff
 
 # PLOTS
-# The oscillator's tuning curves at tt, from a fresh run of the vco bench.
-plots: all venv
-	signoff sim signoff/kakariki.toml vco --corner tt --out $(BUILD)/plots
-	$(PYTHON) benches/plot_tuning.py $(BUILD)/plots/spec/vco/tt/bands.csv doc/plots/tuning_tt.png
+# The oscillator's tuning curves at every corner, from the vco bench's runs
+# in the last `make signoff`.
+plots: venv
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/plot_tuning.py $(BUILD)/signoff/kakariki/spec/vco/$$corner/bands.csv \
+	    doc/plots/tuning_$$corner.png $$corner || exit 1; done
 
 # MAIN JOB
 # The model's cold start at tt through calibration to lock, about 20 minutes
@@ -138,6 +169,16 @@ crossings: all venv
 	    || { echo "  $$bench at $$corner did not pass (exit $$?), see $$out.txt"; status=1; }; \
 	  grep -E '^row |^$$bench ' $$out.txt | sed 's/^/  /'; \
 	done; done; exit $$status
+
+# LOGIC FLOW
+# The logic through the kit's stock OpenROAD flow into build/flow, from
+# scratch. The loop bench takes the logic's power from the routed netlist
+# that this run leaves.
+.PHONY: flow
+flow: venv
+	rm -rf $(BUILD)/flow
+	flow/run.sh $(BUILD)/flow >$(BUILD)/flow.log 2>&1 || { tail -30 $(BUILD)/flow.log; exit 1; }
+	$(PYTHON) benches/flow.py --read $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

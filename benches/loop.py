@@ -4,7 +4,9 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kakariki import correction, divider, lock, power, raw, step  # noqa: E402
+from kakariki.oscillator import RAMP_STOP, ramp_source, varactor_capacitance  # noqa: E402
+from kakariki.oscillator import deck_lines as oscillator_lines  # noqa: E402
 from kakariki.waves import window_mean  # noqa: E402
 from logic_power import logic_power  # noqa: E402
 
@@ -32,6 +36,8 @@ AVERAGED = 6                        # divider periods that place the reference
 CHECKED = 10                        # reference cycles of the transistor run
 HALF = CHECKED // 2
 HOLD = 30e-9                        # detector idle in the settling run while bias and pump settle
+START = 40e-9                       # the full run's start-state runs, pump off
+TAILGATE = "xsynth.xvco.tailgate"   # the oscillator's filtered tail gate
 PARTS = ["spice/divider.spice", "spice/monitor_div.spice", "spice/synth.spice", "model/logic.spice",
          "model/standins.spice"]
 PS_PINS = ("p3", "p2", "p1", "p0", "s1", "s0")
@@ -54,6 +60,19 @@ def logic_drivers(supply):
     return lines
 
 
+# With the pump off, vcp and vtune have no DC path: 10 Gohm shunts on every
+# node (0.9 s on the filter, 60 pA at vtune) let the operating point solve.
+# In the whole transistor deck the DC-coupled converter also drives the
+# counters' clock to a rail, so one stage of each flop floats, and which
+# shunt lets its operating point solve at ff depends on the .ic values:
+# 100 Mohm (9 ms on the filter, 6 nA at vtune, 0.3 ps of detector error
+# against the pump) is tried first and 1 Gohm after it. The oscillator decks
+# keep 10 Gohm, because at ff one of them loses its step with 100 Mohm.
+SHUNTS = (1e10,)
+WHOLE_DECK_SHUNTS = (1e8, 1e9)
+OPERATING_POINT_FAILED = ("Transient op failed", "operating point could not be simulated")
+
+
 class Corner:
     def __init__(self):
         self.name = os.environ["SIGNOFF_CORNER"]
@@ -62,6 +81,7 @@ class Corner:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.cpu, self.wall = {}, {}
+        self.lock = threading.Lock()
 
     def preamble(self, title):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
@@ -69,27 +89,50 @@ class Corner:
         lines += [f'.model dsm3_model d_cosim(simulation="{ROOT}/build/cosim/dsm3_cosim.so")', "vdd vdd 0 {vdd}"]
         return lines
 
-    def simulate(self, name, lines, vectors, control, run="oscillator", waves=True):
-        """Run a deck; control holds the analysis commands. Returns the vectors (if waves) and the log."""
+    def simulate(self, name, lines, vectors, control, run="oscillator", waves=True, shunts=SHUNTS):
+        """Run a deck; control holds the analysis commands. Returns the vectors (if waves) and the log.
+
+        shunts are the resistances from every node to ground (ohm) to try in
+        turn where the operating point fails: SHUNTS, or WHOLE_DECK_SHUNTS.
+        """
+        for shunt in shunts:
+            try:
+                result = self.run_deck(name, lines, vectors, control, run, waves, shunt)
+            except RuntimeError as error:
+                if shunt == shunts[-1] or not any(text in str(error) for text in OPERATING_POINT_FAILED):
+                    raise
+                (self.folder / f"{name}.log").rename(self.folder / f"{name}_shunt_{shunt:.0e}.log")
+                continue
+            if len(shunts) > 1:
+                print(f"{name}_shunt_ohm = {shunt:.0e}")
+            return result
+
+    def run_deck(self, name, lines, vectors, control, run, waves, shunt):
         # ngspice cuts trtol to 1 wherever XSPICE devices are present, which
         # doubles the time points. The bridges here only clock the modulator
-        # and latch its ratio, so the usual trtol serves. With the pump off,
-        # vcp and vtune have no DC path; 10 Gohm shunts on every node (0.9 s
-        # on the filter, 60 pA at vtune) let the operating point solve at
-        # every corner.
-        lines = lines + [".option method=trap xtrtol=7 rshunt=1e10", f".save {' '.join(vectors)}", ".control",
+        # and latch its ratio, so the usual trtol serves.
+        lines = lines + [f".option method=trap xtrtol=7 rshunt={shunt:.0e}", f".save {' '.join(vectors)}", ".control",
                          "set num_threads=1", *control, *([f"write {name}.raw {' '.join(vectors)}"] if waves else []),
                          ".endc", ".end"]
         (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-        before, started = children_cpu(), clock.monotonic()
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        self.cpu[run] = self.cpu.get(run, 0.0) + children_cpu() - before
-        self.wall[run] = self.wall.get(run, 0.0) + clock.monotonic() - started
-        text = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(text)
+        started = clock.monotonic()
+        # Decks run side by side in threads, so each child's own usage is read.
+        # stdout and stderr go to files of their own, because ngspice's notes
+        # on stderr would land inside the echoed lines.
+        output, errors = self.folder / f"{name}.log", self.folder / f"{name}.err"
+        with open(output, "w") as out, open(errors, "w") as err:
+            child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=out, stderr=err)
+            _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu[run] = self.cpu.get(run, 0.0) + usage.ru_utime + usage.ru_stime
+            self.wall[run] = self.wall.get(run, 0.0) + clock.monotonic() - started
+        text = output.read_text(errors="replace") + errors.read_text(errors="replace")
+        output.write_text(text)
+        errors.unlink()
         failed = [line for line in text.splitlines()
                   if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-        if done.returncode or failed or (waves and not (self.folder / f"{name}.raw").exists()):
+        if child.returncode or failed or (waves and not (self.folder / f"{name}.raw").exists()):
             raise RuntimeError(f"ngspice failed in {name}: {failed[:2]}, see {self.folder / name}.log")
         return (raw.read(self.folder / f"{name}.raw") if waves else None), text
 
@@ -112,51 +155,43 @@ def children_cpu():
 
 
 # OSCILLATOR AT THIS CORNER
-def oscillator_deck(corner, title, band, vtune_source):
-    lines = corner.preamble(title)
-    lines += [
-        vtune_source,
-        "vserial vserial 0 {vdd}",
-        "xbias vdd ib_vco ib_vcobuf ib_pre ib_c2c ib_div32 ib_out ib_cp vdd 0 bias",
-        f"xvco lp ln vtune {tie(bits(band, 5))} ib_vco vdd 0 vco",
-        "xcoil lp ln 0 coil",
-        "xvcobuf lp ln ckp ckn ib_vcobuf vdd 0 vcobuf",
-        "xoutbuf lp ln clk_p clk_n ib_out vdd 0 outbuf",
-        "xserial clk_p clk_n vserial 0 serializer_input",
-        # the prescaler's and div32's clock inputs, about 120 fF a side, and 30 fF of wire
-        "clp lp 0 16f", "cln ln 0 16f", "cckp ckp 0 150f", "cckn ckn 0 150f",
-        ".ic v(lp)=0.8 v(ln)=0.4",
-    ]
-    return lines
+# The bench's own readings load vcobuf with the real dividers, as the whole
+# deck does. The model's characterisation keeps the 150 fF stand-ins
+# (dividers=False).
+def oscillator_deck(corner, title, band, vtune_source, tailgate=None, dividers=True):
+    """The oscillator with its buffers; tailgate, if given, presets its filtered tail gate (V)."""
+    return corner.preamble(title) + oscillator_lines(tie(bits(band, 5)), vtune_source, tailgate, dividers)
 
 
-def oscillator(corner, band, vtune):
+def oscillator(corner, band, vtune, tailgate=None, dividers=True):
     """Frequency of the transistor oscillator with its buffers, at a held vtune."""
-    lines = oscillator_deck(corner, "oscillator with its buffers", band, f"vtune vtune 0 {vtune}")
-    waves, _ = corner.simulate(f"vco_b{band}_v{vtune:.2f}", lines, ["v(lp)", "v(ln)"], tran(20e-9, "5p"))
+    lines = oscillator_deck(corner, "oscillator with its buffers", band, f"vtune vtune 0 {vtune}", tailgate, dividers)
+    name = f"{'osc' if dividers else 'vco'}_b{band}_v{vtune:.2f}"
+    waves, _ = corner.simulate(name, lines, ["v(lp)", "v(ln)"], tran(20e-9, "5p"))
     return frequency(waves, 10e-9)
 
 
-def varactor(corner, band, vtune):
+def settled_tailgate(corner, band):
+    """The oscillator's tail gate preset that starts it as it runs once its tail filter has settled.
+
+    The gate's filter holds it for microseconds, so a run from an operating point
+    starts with the gate lifted by the tank's start (see start_state); the preset
+    is the operating point less that lift, read over START at mid-window.
+    """
+    lines = oscillator_deck(corner, "oscillator tail gate at start", band, "vtune vtune 0 0.6")
+    waves, _ = corner.simulate("tailgate_lift", lines, ["v(lp)", "v(ln)", "v(xvco.tailgate)"], tran(START, "5p"),
+                               run="start")
+    gate = waves["v(xvco.tailgate)"]
+    return 2 * gate[0] - window_mean(waves["time"], gate, START - 5e-9, START)
+
+
+def varactor(corner, band, vtune, dividers=True):
     """Capacitance on vtune of the running oscillator, as charge over swing of a slow ramp."""
-    low, high = vtune - RAMP / 2, vtune + RAMP / 2
-    source = f"vtune vtune 0 pwl(0 {low:.4f} 10n {low:.4f} 24n {high:.4f})"
-    lines = oscillator_deck(corner, "varactor capacitance on vtune", band, source)
-    waves, _ = corner.simulate("varactor", lines, ["v(lp)", "v(ln)", "v(vtune)", "i(vtune)"], tran(24e-9, "5p"))
-    # whole oscillator cycles inside the ramp, so the ripple at twice the
-    # oscillator's frequency averages out
-    cycles = lock.rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
-    cycles = cycles[(cycles > 11e-9) & (cycles < 23.5e-9)]
-    if cycles.size < 20:
-        raise RuntimeError("the varactor run gave too few oscillator cycles")
-    start, stop = cycles[0], cycles[-1]
-    grid = np.union1d(waves["time"][(waves["time"] > start) & (waves["time"] < stop)], [start, stop])
-    charge = -np.trapezoid(np.interp(grid, waves["time"], waves["i(vtune)"]), grid)
-    swing = float(np.diff(np.interp([start, stop], waves["time"], waves["v(vtune)"]))[0])
-    capacitance = charge / swing
-    if not 0.05e-12 < capacitance < 5e-12:
-        raise RuntimeError(f"the varactor run reads {capacitance * 1e15:.1f} fF on vtune")
-    return capacitance
+    source = ramp_source(vtune - RAMP / 2, vtune + RAMP / 2)
+    lines = oscillator_deck(corner, "varactor capacitance on vtune", band, source, dividers=dividers)
+    waves, _ = corner.simulate("varactor" if dividers else "varactor_standin", lines,
+                               ["v(lp)", "v(ln)", "v(vtune)", "i(vtune)"], tran(RAMP_STOP, "5p"))
+    return varactor_capacitance(waves["time"], waves["v(lp)"] - waves["v(ln)"], waves["v(vtune)"], waves["i(vtune)"])
 
 
 def filter_capacitance(corner):
@@ -200,23 +235,23 @@ def frequency(waves, start, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def choose_band(corner):
+def choose_band(corner, tailgate=None):
     """The band whose mid-window frequency is nearest the target, by successive approximation."""
     code, measured = 0, {}
     for bit in reversed(range(5)):
         trial = code | (1 << bit)
-        measured[trial] = oscillator(corner, trial, 0.6)
+        measured[trial] = oscillator(corner, trial, 0.6, tailgate)
         if measured[trial] <= TARGET:
             code = trial
     for band in (code, code + 1):
         if band <= 31 and band not in measured:
-            measured[band] = oscillator(corner, band, 0.6)
+            measured[band] = oscillator(corner, band, 0.6, tailgate)
     band = min((b for b in (code, code + 1) if b in measured), key=lambda b: abs(measured[b] - TARGET))
     return band, measured[band]
 
 
-def fit_band(corner, band, at_mid):
-    points = {vtune: at_mid if vtune == 0.6 else oscillator(corner, band, vtune) for vtune in FIT_POINTS}
+def fit_band(corner, band, at_mid, tailgate=None):
+    points = {vtune: at_mid if vtune == 0.6 else oscillator(corner, band, vtune, tailgate) for vtune in FIT_POINTS}
     volts = np.array(sorted(points))
     hertz = np.array([points[v] for v in volts])
     if np.any(np.diff(hertz) <= 0):
@@ -234,7 +269,8 @@ def solve(fit, frequency_wanted, vdd):
 
 
 # TRANSISTOR LOOP
-def transistor_deck(corner, band, vlock):
+def transistor_deck(corner, band, vlock, tailgate=None):
+    """The whole loop on transistors; tailgate, if given, presets the oscillator's filtered tail gate (V)."""
     lines = corner.preamble("transistor loop")
     lines += [
         "vlogic vlogic 0 {vdd}",
@@ -249,10 +285,44 @@ def transistor_deck(corner, band, vlock):
         "xserial clk_p clk_n vserial 0 serializer_input",
         *logic_drivers("vlogic"),
         f".ic v(lp)=0.8 v(ln)=0.4 v(xsynth.vcp)={vlock:.4f} v(xsynth.vtune)={vlock:.4f} v(xsynth.xlpf.n1)={vlock:.4f}",
+        *([f".ic v({TAILGATE})={tailgate:.6f}"] if tailgate is not None else []),
     ]
     vectors = ["v(ref_in)", "v(ref)", "v(div)", "v(lp)", "v(ln)", *(f"v({pin})" for pin in PS_PINS),
-               *FILTER_NODES.values(), "i(vdd)"]
+               *FILTER_NODES.values(), f"v({TAILGATE})", "i(vdd)"]
     return lines, vectors
+
+
+def start_state(corner, band, vlock, kvco):
+    """Tail gate and vtune at which the whole deck starts as it runs once settled.
+
+    The oscillator's tail gate sits behind a filter of about 6 us. A run from an
+    operating point starts the tank from rest, its swing lifts the tail's mean
+    voltage, and M6's gate-drain capacitance lifts the filtered gate by a few mV,
+    which then decays over microseconds: the oscillator starts some 10 MHz low and
+    drifts up by about 1.7 MHz/us at tt. A powered chip has run far longer than
+    that before its loop closes. The first run, pump off, reads the lift over
+    START; the second starts the gate that much below its operating point, so it
+    starts where it settles, and reads the deck's own frequency at vlock, from
+    which vtune is moved by Kvco onto the target. Returns (tailgate, vtune).
+    """
+    control = [f"tran 5p {START:.6e} 0 5p"]
+    lines, vectors = transistor_deck(corner, band, vlock)
+    waves, _ = corner.simulate("start_lift", lines, vectors, control, run="start", shunts=WHOLE_DECK_SHUNTS)
+    gate = waves[f"v({TAILGATE})"]
+    lift = window_mean(waves["time"], gate, START - 5e-9, START) - gate[0]
+    tailgate = gate[0] - lift
+    lines, vectors = transistor_deck(corner, band, vlock, tailgate)
+    waves, _ = corner.simulate("start_settled", lines, vectors, control, run="start",
+                               shunts=WHOLE_DECK_SHUNTS)
+    gate = waves[f"v({TAILGATE})"]
+    held = window_mean(waves["time"], gate, START - 5e-9, START) - (tailgate + lift)
+    measured = frequency(waves, START / 2)
+    vtune = vlock - (measured - TARGET) / kvco
+    print(f"full_tailgate_lift_mv = {lift * 1e3:.3f}")
+    print(f"full_tailgate_residue_mv = {held * 1e3:.3f}")
+    print(f"full_start_offset_mhz = {(measured - TARGET) / 1e6:.3f}")
+    print(f"full_vpreset_v = {vtune:.4f}")
+    return tailgate, vtune
 
 
 def place_reference(vdd, pause):
@@ -337,7 +407,7 @@ def move_reference(vdd):
     return lines
 
 
-def transistor(corner, band, vlock, stop, name, both_halves=True):
+def transistor(corner, band, vlock, stop, name, both_halves=True, tailgate=None):
     """Every block as transistors, with the pump off until the reference is placed.
 
     The run pauses once the divider has run AVERAGED periods after start-up
@@ -346,11 +416,12 @@ def transistor(corner, band, vlock, stop, name, both_halves=True):
     reference so that the divider leads it by as much.
     """
     pause = ENABLE + AVERAGED / FREF + 1e-9
-    lines, vectors = transistor_deck(corner, band, vlock)
+    lines, vectors = transistor_deck(corner, band, vlock, tailgate)
     control = [f"stop when time > {pause:.6e}", f"tran 5p {stop:.6e} 0 5p", *place_reference(corner.vdd, pause),
                "delete all"]
     control += move_reference(corner.vdd) if both_halves else ["resume"]
-    return corner.simulate(name, lines, vectors, control, run="full" if name == "full" else "transistor")
+    return corner.simulate(name, lines, vectors, control, run="full" if name == "full" else "transistor",
+                           shunts=WHOLE_DECK_SHUNTS)
 
 
 def edges(waves, name, vdd):
@@ -489,8 +560,7 @@ def plot_lock(waves, times, errors, path, corner):
 
 
 # MODEL AGAINST THE SETTLING RUN
-def model_step(corner, band, settling_errors):
-    """The model characterised at this corner, from the same 300 ps step at its own lock vtune."""
+def model_package():
     # benches/model.py shadows the model package, so benches/ leaves the path
     # while the package is imported.
     saved = list(sys.path)
@@ -499,7 +569,22 @@ def model_step(corner, band, settling_errors):
         from model import characterise, runs
     finally:
         sys.path[:] = saved
-    params = characterise.characterise(corner)
+    return characterise, runs
+
+
+def model_step(corner, params, band, settling_errors, settling_vlock):
+    """The model characterised at this corner, from the same 300 ps step.
+
+    The model's tank comes from the oscillator with stand-in loads, so its
+    fixed capacitance is moved until the band reaches the target at the
+    settling run's vtune, and both lock at the same vtune.
+    """
+    _, runs = model_package()
+    reached = runs.frequency(runs.blocks(params), band, settling_vlock)
+    moved = (1 / (2 * np.pi * TARGET) ** 2 - 1 / (2 * np.pi * reached) ** 2) / params["tank_l_h"]
+    params = dict(params, tank_c_fixed_f=params["tank_c_fixed_f"] + moved)
+    print(f"model_offset_mhz = {(TARGET - reached) / 1e6:.3f}")
+    print(f"model_tank_moved_ff = {moved * 1e15:.3f}")
     blocks = runs.blocks(params)
     vlock = runs.vtune_for(blocks, band, TARGET)
     before, started = children_cpu(), clock.monotonic()
@@ -530,15 +615,20 @@ def main():
     vdd = corner.vdd
 
     # PRESET BAND AND VTUNE
-    band, at_mid = choose_band(corner)
-    fit = fit_band(corner, band, at_mid)
+    # The whole loop runs long enough to see the oscillator's tail filter
+    # settle, so its band and fit are read with the tail gate preset.
+    tailgate = settled_tailgate(corner, 16) if args.full else None
+    band, at_mid = choose_band(corner, tailgate)
+    fit = fit_band(corner, band, at_mid, tailgate)
     vlock = solve(fit, TARGET, vdd)
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {(fit['kv'] + 2 * fit['kv2'] * (vlock - 0.6)) / 1e6:.2f}")
 
     if args.full:
-        waves, log = transistor(corner, band, vlock, args.stop, "full", both_halves=False)
+        kvco = fit["kv"] + 2 * fit["kv2"] * (vlock - 0.6)
+        tailgate, vstart = start_state(corner, band, vlock, kvco)
+        waves, log = transistor(corner, band, vstart, args.stop, "full", both_halves=False, tailgate=tailgate)
         enable = logged(log, "enable_time")
         ref, div = edges(waves, "ref", vdd), edges(waves, "div", vdd)
         div = div[div > enable - 0.5 * PERIOD]
@@ -562,9 +652,24 @@ def main():
     print(f"filter_c2_pf = {capacitance['vcp'] * 1e12:.3f}")
     print(f"filter_c3_pf = {(capacitance['vtune'] - cvar) * 1e12:.3f}")
 
-    # TRANSISTOR RUN
+    # The model's characterisation, the logic's power, the transistor run and
+    # the settling run go side by side.
     stop = ENABLE + (AVERAGED + CHECKED + 4) / FREF
-    waves, log = transistor(corner, band, vlock, stop, "transistor")
+    pool = ThreadPoolExecutor(max_workers=4)
+    characterised = pool.submit(lambda: model_package()[0].characterise(corner))
+    logic = pool.submit(logic_power, corner.folder / "logic") if corner.name == "tt" else None
+    running = pool.submit(transistor, corner, band, vlock, stop, "transistor")
+
+    # SETTLING RUN
+    # The stand-in takes the fit of the oscillator alone, with the real
+    # dividers on vcobuf. The whole deck's oscillator runs faster, mostly
+    # because of its 100 Mohm shunts (the oscillator deck alone at tt runs
+    # 8 MHz faster with them than with 10 Gohm), so its frequency is printed
+    # and not used.
+    stand_in = settling(corner, fit, vlock, cvar, HOLD + args.stop)
+
+    # TRANSISTOR RUN
+    waves, log = running.result()
     enable = logged(log, "enable_time")
     halves, end = correction_check(waves, log, capacitance, vdd)
     miscounted, periods = count_check(waves, enable, vdd)
@@ -580,23 +685,22 @@ def main():
     correction_ok = int(all(half.ok for half, _, _ in halves.values()))
     print(f"correction_ok = {correction_ok}")
 
+    # The specification states power at tt only, and the logic's gate-level
+    # run takes minutes, so the other corners print the analog part alone.
     analog = power.supply_power(waves["time"], waves["i(vdd)"], vdd, enable, waves["time"][-1])
-    logic = logic_power(corner.folder / "logic")
     print(f"transistor_analog_mw = {analog * 1e3:.3f}")
-    print(f"transistor_logic_mw = {logic * 1e3:.3f}")
-    print(f"power_mw = {(analog + logic) * 1e3:.3f}")
+    if logic is not None:
+        logic_watts = logic.result()
+        print(f"transistor_logic_mw = {logic_watts * 1e3:.3f}")
+        print(f"power_mw = {(analog + logic_watts) * 1e3:.3f}")
 
-    # SETTLING RUN
-    # The stand-in takes the whole deck's own oscillator frequency at vlock,
-    # measured before the pump was enabled.
-    offset = frequency(waves, ENABLE, enable) - (fit["f0"] + fit["kv"] * (vlock - 0.6) + fit["kv2"] * (vlock - 0.6) ** 2)
-    print(f"settling_fit_offset_mhz = {offset / 1e6:.3f}")
-    shifted = dict(fit, f0=fit["f0"] + offset)
-    vpreset = solve(shifted, TARGET, vdd)
-    stand_in = settling(corner, shifted, vpreset, cvar, HOLD + args.stop)
+    # SETTLING FIGURES
+    fitted = fit["f0"] + fit["kv"] * (vlock - 0.6) + fit["kv2"] * (vlock - 0.6) ** 2
+    offset = frequency(waves, ENABLE, enable) - fitted
+    print(f"whole_deck_offset_mhz = {offset / 1e6:.3f}")
     ref, div = edges(stand_in, "ref", vdd), edges(stand_in, "div", vdd)
     held = stand_in["time"] < ref[0]
-    print(f"settling_vtune_hold_mv = {np.abs(stand_in['v(vtune)'][held] - vpreset).max() * 1e3:.2f}")
+    print(f"settling_vtune_hold_mv = {np.abs(stand_in['v(vtune)'][held] - vlock).max() * 1e3:.2f}")
     cycles = lock.cycles_at(stand_in["time"], stand_in["v(xvco.freq)"], div)
     times, errors = lock.time_errors(ref, div, PERIOD)
     settle_locked = report_lock(times, errors, cycles, "settling_")
@@ -604,7 +708,8 @@ def main():
     print(f"locked = {int(locked)}")
 
     # MODEL AGAINST THE SETTLING RUN
-    error_pct, model_first, model_vlock = model_step(corner, band, errors)
+    error_pct, model_first, model_vlock = model_step(corner, characterised.result(), band, errors, vlock)
+    pool.shutdown()
     print(f"model_vlock_v = {model_vlock:.4f}")
     print(f"model_first_error_ps = {model_first * 1e12:.1f}")
     print(f"step_error_pct = {error_pct:.2f}")

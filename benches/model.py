@@ -146,7 +146,10 @@ def steps(n, k):
     again = second + 0.9 * WINDOW
     third = again + 0.5 * WINDOW
     stop = third + 2.2 * WINDOW
-    case = runs.Case("steps", stop, ratio=low, step=2e-9,
+    # A 1 ns largest step adds a floor of white frequency noise of some
+    # 500 Hz^2/Hz, which moves the running mean by about 15 kHz rms after a
+    # step; at 0.7 ns the floor is gone and the deck still runs through.
+    case = runs.Case("steps", stop, ratio=low, step=2e-9, maximum=0.7e-9,
                      centres=[(first, high), (second, low), (third, high)],
                      writes=[(0.5e-6, 1, ratio_word(n, k)), (rewrite, 1, ratio_word(n, k)),
                              (first, 1, ratio_word(n, up)), (second, 1, ratio_word(n, k)),

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kakariki import pfdcp, raw  # noqa: E402
+from kakariki import oscillator, pfdcp, raw  # noqa: E402
 from kakariki.waves import crossings  # noqa: E402
 
 FREF = 125e6
@@ -97,20 +97,7 @@ oscillator with its buffers
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
-{source}
-vserial vserial 0 {{vdd}}
-xbias vdd ib_vco ib_vcobuf ib_pre ib_c2c ib_div32 ib_out ib_cp vdd 0 bias
-xvco lp ln vtune {band} ib_vco vdd 0 vco
-xcoil lp ln 0 coil
-xvcobuf lp ln ckp ckn ib_vcobuf vdd 0 vcobuf
-xoutbuf lp ln clk_p clk_n ib_out vdd 0 outbuf
-xserial clk_p clk_n vserial 0 serializer_input
-* the prescaler's and div32's clock inputs, about 120 fF a side, and 30 fF of wire
-clp lp 0 16f
-cln ln 0 16f
-cckp ckp 0 150f
-cckn ckn 0 150f
-.ic v(lp)=0.8 v(ln)=0.4
+{blocks}
 .options method=trap
 .control
 set num_threads=1
@@ -156,8 +143,8 @@ class Bench:
 
     # OSCILLATOR
     def oscillator(self, name, band, source, stop):
-        text = OSCILLATOR.format(header=self.header, netlist=self.netlist, source=source, band=tie(band, 5),
-                                 stop=stop, name=name)
+        blocks = "\n".join(oscillator.deck_lines(tie(band, 5), source))
+        text = OSCILLATOR.format(header=self.header, netlist=self.netlist, blocks=blocks, stop=stop, name=name)
         return self.simulate(name, text)
 
     def frequency(self, band, vtune):
@@ -169,21 +156,9 @@ class Bench:
 
     def varactor(self, band, low, high):
         """Capacitance on vtune of the running oscillator, as charge over swing of a slow ramp."""
-        source = f"vtune vtune 0 pwl(0 {low} 10n {low} 24n {high})"
-        waves = self.oscillator(f"varactor_b{band}", band, source, 24e-9)
-        # whole oscillator cycles inside the ramp, so the ripple at twice the
-        # oscillator's frequency averages out
-        cycles = crossings(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0, start=11e-9, repeated_times=True)
-        cycles = cycles[cycles < 23.5e-9]
-        if cycles.size < 20:
-            raise RuntimeError("the varactor run gave too few oscillator cycles")
-        start, stop = cycles[0], cycles[-1]
-        charge = -pfdcp.net_charge(waves["time"], waves["i(vtune)"], start, stop)
-        swing = float(np.diff(np.interp([start, stop], waves["time"], waves["v(vtune)"]))[0])
-        capacitance = charge / swing
-        if not 0.05e-12 < capacitance < 5e-12:
-            raise RuntimeError(f"the varactor run reads {capacitance * 1e15:.1f} fF on vtune")
-        return capacitance
+        waves = self.oscillator(f"varactor_b{band}", band, oscillator.ramp_source(low, high), oscillator.RAMP_STOP)
+        return oscillator.varactor_capacitance(waves["time"], waves["v(lp)"] - waves["v(ln)"], waves["v(vtune)"],
+                                               waves["i(vtune)"])
 
     # DETECTOR AND PUMP
     def detector(self, name, vcp, delay, varactor, stop):

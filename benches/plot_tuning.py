@@ -1,6 +1,6 @@
 """Tuning curves from the bands.csv of a vco bench run.
 
-    build/venv/bin/python benches/plot_tuning.py BANDS_CSV PNG
+    build/venv/bin/python benches/plot_tuning.py BANDS_CSV PNG CORNER
 """
 
 import csv
@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(table, picture):
+def main(table, picture, corner):
     with open(table) as handle:
         rows = list(csv.DictReader(handle))
     if len(rows) != 32:
@@ -23,7 +23,8 @@ def main(table, picture):
     axes.axhspan(3.60, 3.75, color="tab:orange", alpha=0.2, label="output range 3.60 to 3.75 GHz")
     axes.set_xlabel("vtune (V), ends of the tuning window")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Oscillator bands 0 to 31, tt (schematic, vco bench)")
+    axes.set_title(f"Oscillator bands 0 to 31, {corner} (vco bench, schematic, extracted prescaler as load)",
+                   fontsize=10)
     axes.legend(loc="upper left")
     figure.tight_layout()
     figure.savefig(picture, dpi=100)

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,7 @@ PUSH = 0.5e-6           # test current into ib_vco, about 5 % of the bias output
 KICK = 0.01             # half the differential .ic step, V
 COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(vtune_pin)", "i(vsense)")
 TAIL_CURRENT = "@n.xdut.xm6.nsg13_lv_nmos[ids]"
+PARTS = 4               # ngspice runs at once
 
 DECK = """\
 oscillator bench: {title}
@@ -154,12 +156,13 @@ def common_mode(work):
 
 
 def sweep(work, name, cases, cm, tail=False):
+    """Every case from its own operating point; the cases go in PARTS decks side by side."""
     initial = (f".ic v(outp)={spice_number(cm + KICK)} v(outn)={spice_number(cm - KICK)}")
-    runs = []
+    parts = [[] for _ in range(min(PARTS, len(cases)))]
     for index, (band, vt, ramp, push) in enumerate(cases):
-        runs += [f"alterparam band={band}", f"alterparam vt={spice_number(vt)}",
-                 f"alterparam ramp={spice_number(ramp)}", f"alterparam push={spice_number(push)}",
-                 "reset"]
+        runs = [f"alterparam band={band}", f"alterparam vt={spice_number(vt)}",
+                f"alterparam ramp={spice_number(ramp)}", f"alterparam push={spice_number(push)}",
+                "reset"]
         # The kit's device current is read at the operating point only, because
         # a saved copy stays at its first value through the transient.
         if tail:
@@ -167,7 +170,12 @@ def sweep(work, name, cases, cm, tail=False):
         runs += [f"tran {spice_number(STEP)} {spice_number(STOP)} 0 {spice_number(STEP)}",
                  f"wrdata {name}_{index:03d}.txt {' '.join(COLUMNS[1:])}",
                  "destroy all"]
-    log = ngspice(work, name, deck(name, initial, runs))
+        parts[index % len(parts)] += runs
+    names = [name if len(parts) == 1 else f"{name}_part{part}" for part in range(len(parts))]
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        logs = list(pool.map(lambda part: ngspice(work, names[part], deck(name, initial, parts[part])),
+                             range(len(parts))))
+    log = "\n".join(logs)
     waves = []
     for index in range(len(cases)):
         data = read_wrdata(work / f"{name}_{index:03d}.txt", COLUMNS)
@@ -180,7 +188,7 @@ def sweep(work, name, cases, cm, tail=False):
     for match in re.finditer(r"^tail (\d+) = (\S+)\s*$", log, re.MULTILINE):
         currents[int(match.group(1))] = float(match.group(2))
     if sorted(currents) != list(range(len(cases))):
-        sys.exit(f"{name}: tail current not printed for every case, see {work / (name + '.log')}")
+        sys.exit(f"{name}: tail current not printed for every case, see the logs of {work / name}*")
     return waves, [currents[index] for index in range(len(cases))]
 
 

@@ -7,7 +7,7 @@ E {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vcp}
 C {devices/iopin.sym} -300 -60 0 0 {name=p2 lab=vtune}
 C {devices/iopin.sym} -300 -20 0 0 {name=p3 lab=vss}
-T {Loop filter: zero 0.11 MHz, poles near 6.5 and 12 MHz} -300 -200 0 0 0.3 0.3 {}
+T {Loop filter: zero 0.11 MHz, poles near 4 and 12 MHz} -300 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1 w=1e-6 l=62e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 T {16 kohm: sets the zero with C1 and the loop's damping} 20 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l1 lab=vcp}
@@ -20,8 +20,8 @@ C {sg13g2_pr/cap_cmim.sym} 200 -40 0 0 {name=C2 model=cap_cmim w=23.8e-6 l=23.8e
 T {0.85 pF: second pole near 12 MHz} 220 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l5 lab=vcp}
 C {devices/lab_pin.sym} 200 -10 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R3 w=1e-6 l=66e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-T {17 kohm: third pole with C3 and the varactor} 420 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R3 w=1e-6 l=105e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {27 kohm: third pole near 4 MHz with C3 and the varactor, so the modulator's noise is filtered at ff} 420 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l7 lab=vcp}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l8 lab=vtune}
 C {sg13g2_pr/cap_cmim.sym} 600 -40 0 0 {name=C3 model=cap_cmim w=25.1e-6 l=25.1e-6 m=1 spiceprefix=X}

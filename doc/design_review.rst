@@ -150,7 +150,7 @@ Review of the first transistor loop
 The first closed loop on transistors was read at a design review: the leaf
 netlists, the benches, the loop bench's two runs at tt, ss and ff from a CI
 run, and the design notes. Sizes were checked by hand from the device lines.
-L4 and L6 belong to the divider and come with the prescaler's layout.
+L4 and L6 belong to the divider and were built with the prescaler's layout.
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +194,13 @@ L4 and L6 belong to the divider and come with the prescaler's layout.
      - The converter's delay follows the modulus pattern through its
        AC-coupled self-biased inverter.
      - medium
-     - DC-coupled converter unless a run shows the delay moving under 1 ps.
-     - Later, with the prescaler's layout: the divider bench with an
-       alternating S pattern.
+     - DC-coupled converter: the input pair steers its tail into two PMOS
+       diodes, which are copied onto one node by a PMOS and an NMOS mirror,
+       and two inverters follow.
+     - Built: the ``divider`` bench's pattern run (ratio 28, then S
+       alternating between 0 and 3) prints ``div_delay_spread_ps``. It was
+       8.72 ps with the AC-coupled converter at tt and is 0.56 ps at tt,
+       0.42 ps at ss and 0.56 ps at ff with the DC-coupled one.
    * - L5
      - The oscillator bench loaded vcobuf with 4u gates and fed an ideal
        bias current, flattering range and gain.
@@ -208,8 +212,14 @@ L4 and L6 belong to the divider and come with the prescaler's layout.
      - One minimum-size reference diode sets the prescaler's clock devices at
        50:1.
      - medium
-     - Reference diodes of at least 2u by 0.5u.
-     - Later, with the prescaler's layout: ten mismatch samples at ss.
+     - Reference diodes of at least 2u by 0.5u. The prescaler's diode is
+       four devices in series, each five 0.5u by 0.13u fingers of the tails'
+       own unit (2.5u by 0.52u of gate); the converter's is four 0.5u by 0.5u
+       fingers and its tail 128 of the same.
+     - Built: the ``prescaler_mismatch`` row, ten samples at ss on the
+       extracted prescaler, all counting right at 4.2 and 3.0 GHz
+       (``signoff sim``, extracted); the converter: the ``divider`` bench
+       counts every ratio at tt, ss and ff.
    * - L7
      - Lock judged on phase alone passes a loop locked at the wrong ratio.
      - high
@@ -286,6 +296,9 @@ L4 and L6 belong to the divider and come with the prescaler's layout.
        (``doc/notes/cp-enable-transient.md``).
      - Built: the ``cp_enable`` bench and its rows at every corner.
        ``make loop-full`` at tt and ss, recorded in ``doc/notes/loop-full.md``:
-       the stall and overshoot are gone, but the loop settles to a static
-       error of -212 ps (tt) and -132 ps (ss), so it is still not locked and
-       stays listed.
+       the stall and overshoot are gone. The error left at 1.6 us (first
+       -212 and -132 ps, then -150 and -96 ps once the run starts the
+       oscillator's tail gate and vtune where the deck settles) is mostly
+       the loop filter's integrator tail from a preset vtune that misses the
+       settled one, not a static offset of a block. The loop is still not
+       shown locked and stays listed.

@@ -60,16 +60,26 @@ def coil_inductance(corner):
 def measure(corner, band, vtune, refined):
     """The loop bench's oscillator reading, rerun with a finer step where ngspice loses its step."""
     try:
-        return oscillator(corner, band, vtune)
+        return oscillator(corner, band, vtune, dividers=False)
     except RuntimeError as error:
         if "Timestep too small" not in str(error):
             raise
-    # At ff, band 0 and vtune 0.2 V the 5 ps run stops on a node of the
-    # varactor's coupling capacitor, and the same deck at 4 ps goes through.
-    lines = oscillator_deck(corner, "oscillator with its buffers, finer step", band, f"vtune vtune 0 {vtune}")
-    waves, _ = corner.simulate(f"vco_b{band}_v{vtune:.2f}_fine", lines, ["v(lp)", "v(ln)"], tran(20e-9, "4p"))
-    refined.append([band, vtune])
-    return oscillator_frequency(waves, 10e-9)
+    # At ff, vtune 0.2 V, some 5 ps runs stop on a node of the varactor's
+    # coupling capacitor; the same deck goes through at 4 ps or at 3 ps.
+    # The trapezoidal rule's phase error reads 3.6 GHz about 2.5 MHz lower at
+    # 5 ps than at 3 ps, so a refined point is listed in band_refined.
+    lines = oscillator_deck(corner, "oscillator with its buffers, finer step", band, f"vtune vtune 0 {vtune}",
+                           dividers=False)
+    for step, suffix in (("4p", "fine"), ("3p", "finer")):
+        try:
+            waves, _ = corner.simulate(f"vco_b{band}_v{vtune:.2f}_{suffix}", lines, ["v(lp)", "v(ln)"],
+                                       tran(20e-9, step))
+        except RuntimeError as error:
+            if step == "3p" or "Timestep too small" not in str(error):
+                raise
+            continue
+        refined.append([band, vtune])
+        return oscillator_frequency(waves, 10e-9)
 
 
 def band_table(corner):
@@ -251,7 +261,8 @@ def vtune_capacitance(corner):
     running figure is the loop bench's charge over swing of a slow ramp at the
     window centre, with the core oscillating.
     """
-    lines = oscillator_deck(corner, "capacitance on vtune", VARACTOR_BAND, f"vtune vtune 0 dc {CENTRE} ac 1")
+    lines = oscillator_deck(corner, "capacitance on vtune", VARACTOR_BAND, f"vtune vtune 0 dc {CENTRE} ac 1",
+                           dividers=False)
     control = []
     for index, vtune in enumerate(VARACTOR_VTUNE):
         control += [f"alter vtune dc = {vtune}", f"ac lin 1 {VARACTOR_FREQUENCY:.0f} {VARACTOR_FREQUENCY:.0f}",
@@ -268,7 +279,7 @@ def vtune_capacitance(corner):
             raise RuntimeError(f"vtune is lossy at {vtune} V: {conductance:.3e} S beside {farad:.3e} F")
         capacitance.append(farad)
     return {"c_vtune_v": list(VARACTOR_VTUNE), "c_vtune_f": capacitance,
-            "c_vtune_running_f": running_capacitance(corner, VARACTOR_BAND, CENTRE)}
+            "c_vtune_running_f": running_capacitance(corner, VARACTOR_BAND, CENTRE, dividers=False)}
 
 
 def c_vtune(params, vtune):

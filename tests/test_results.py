@@ -1,0 +1,82 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import results  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "results_values.csv"
+BANDWIDTH = {"name": "bandwidth", "figure": "model.bw_mhz", "min": 1.5, "max": 3.0, "unit": "MHz",
+             "about": "Loop bandwidth after trim"}
+STATIC = {"name": "static_phase", "figure": "pfdcp.static_phase_ps", "max": 50, "unit": "ps"}
+MINIMUM = {"name": "swing", "figure": "buffers.swing_v", "min": 0.4, "unit": "V"}
+
+
+def test_worst_sample_of_a_maximum():
+    values = results.read_values(CASE)
+    assert results.cell(STATIC, values["static_phase"], "ss") == (57.7, "schematic", 3)
+
+
+@pytest.mark.parametrize("order", [(0.35, 0.5), (0.5, 0.35)])
+def test_worst_of_a_minimum_in_both_orders(order):
+    places = {"tt sample 1": (order[0], "schematic"), "tt sample 2": (order[1], "schematic")}
+    assert results.cell(MINIMUM, places, "tt")[0] == 0.35
+
+
+def test_unmet_and_source():
+    values = results.read_values(CASE)
+    lines = results.table([BANDWIDTH, STATIC], values, {"kakariki:spec:static_phase"}, "kakariki")
+    assert lines[2] == "| Loop bandwidth after trim | 2.12 | 2.13 | 3.40 (unmet) | 1.5 to 3.0 MHz | model |"
+    assert "57.7, worst of 3 samples (unmet)" in lines[3]
+    assert lines[3].startswith("| static_phase |  | 57.7")
+
+
+def test_row_without_values_says_so():
+    lines = results.table([MINIMUM], {}, {"kakariki:spec:swing"}, "kakariki")
+    assert "not measured, listed" in lines[2]
+
+
+def test_extracted_source_is_named():
+    values = results.read_values(CASE)
+    spec = {"name": "prescaler_ratios", "figure": "prescaler.errors", "max": 0}
+    assert results.table([spec], values, set(), "prescaler")[2].endswith("| extracted layout |")
+
+
+def test_bench_with_a_drawn_cell_says_so():
+    values = {"divider_ratios": {"tt": (0.0, "schematic")}}
+    spec = {"name": "divider_ratios", "figure": "divider.errors", "max": 0}
+    lines = results.table([spec], values, set(), "kakariki", {"divider": ["prescaler"], "vco": []})
+    assert lines[2].endswith("| schematic, extracted prescaler |")
+    spec = {"name": "range_low", "figure": "vco.low_ghz", "max": 3.6}
+    assert results.table([spec], {"range_low": {"tt": (3.4, "schematic")}}, set(), "kakariki",
+                         {"vco": []})[2].endswith("| schematic |")
+
+
+def test_drawn_cells_of_the_configuration():
+    drawn = results.drawn_cells(ROOT / "signoff" / "kakariki.toml")
+    assert drawn["divider"] == ["prescaler"]
+    assert drawn["logic"] == []
+
+
+def test_garbled_values_fail(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\nbandwidth,tt,fast,MHz,schematic\n")
+    with pytest.raises(ValueError):
+        results.read_values(garbled)
+    headless = tmp_path / "other.csv"
+    headless.write_text("a,b\n1,2\n")
+    with pytest.raises(ValueError):
+        results.read_values(headless)
+
+
+def test_splice_needs_markers(tmp_path):
+    page = tmp_path / "page.md"
+    page.write_text("no markers\n")
+    with pytest.raises(ValueError):
+        results.splice(page, ["x"])
+    page.write_text(f"a\n{results.BEGIN}\nold\n{results.END}\nb\n")
+    results.splice(page, ["new"])
+    assert page.read_text() == f"a\n{results.BEGIN}\nnew\n{results.END}\nb\n"

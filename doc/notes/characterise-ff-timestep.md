@@ -20,3 +20,30 @@ time step once with a 4 ps maximum step. Each point rerun this way is listed in 
 parameters as band_refined and counted in the printed figure band_refined_points, so the
 bench shows when it happens. The loop bench's own fit of the oscillator (vtune 0.3 to 0.9 V,
 the chosen band) has no such rerun.
+
+## Again with 100 Mohm shunts
+
+When the loop bench's decks took 100 Mohm shunts on every node (commit
+409b297, for the whole transistor deck's operating point at ff), the same
+setting reached the oscillator decks of the characterisation, which share the
+loop bench's deck runner. In CI's run of commit 477bab0 the point at band 16,
+vtune 0.2 V lost its step at ff at 274 ps, at 4 ps as well, on the same
+coupling capacitor (xvco.xc3), so the `loop` bench stopped at ff. The `model`
+bench at tt printed no settle_us in the same run (its log was not kept), and
+at tt, ss and ff every model row gave no value.
+
+The runner now takes the shunt per deck: 100 Mohm on the whole transistor
+deck, and 10 Gohm, as before, on every other deck. With that the `model`
+bench at tt (`signoff sim signoff/kakariki.toml model --corner tt`,
+schematic) again gave bandwidth 2.103 MHz, peaking 1.042 dB, jitter estimate
+1.079 ps and settling 5.53 us, the figures of the run before the change.
+
+## Again at 4 ps
+
+With vcobuf's tail at 3.2 mA, the point at band 16, vtune 0.2 V lost its step
+at ff at 5 ps and again at 4 ps (at 14.9 ns, on xvco.xc2), with 10 Gohm
+shunts, in the `loop` bench's run at ff. Copies of that deck went through
+with a 3 ps trapezoidal step (3623.7 MHz) and with gear integration at 5 ps
+(3612.9 MHz) and 4 ps (3617.0 MHz). The characterisation now tries 4 ps and
+then 3 ps, trapezoidal as every other point, and lists the point in
+band_refined.

@@ -1,54 +1,149 @@
-# Whole transistor loop after the pump's enable fix
+# Whole transistor loop
 
-## What was run
+`make loop-full CORNER=C LOOP_STOP=1.6e-6` runs every analog block as
+transistors from the schematics, with the modulator through d_cosim, from a
+preset band and vtune with the pump off. It places the reference about 300 ps
+ahead of the divider's mean phase at a pause, enables the pump and runs to
+1.6 us. It reads `locked = 1` only if the mean detector error of the last 128
+cycles is within 50 ps, the means of their halves lie under 10 ps apart and
+the counted mean ratio is within 0.02 of N + K/2^17.
 
-`make loop-full CORNER=tt LOOP_STOP=1.6e-6` and the same at ss, at commit
-04b654e (the pump keeps its bias while disabled, and the oscillator's tail
-gate is filtered), with the stop time taken from the target's `LOOP_STOP`
-variable. Every analog block is transistors from the schematics and the
-modulator runs through d_cosim. The runs start from the preset band and
-vtune with the pump off, place the reference about 300 ps ahead of the
-divider's mean phase at a pause and enable the pump, then run to 1.6 us.
-Both ran side by side on a shared machine, one core each.
+## First runs: a slow tail read as a static error
 
-| Figure | tt | ss |
-|---|---|---|
-| Band, preset vtune (V), Kvco at it (MHz/V) | 16, 0.557, 85.3 | 17, 0.539, 86.5 |
-| First detector error after enable (ps) | 430.4 | 424.2 |
-| Mean error of the last 128 cycles (ps) | -212.0 | -132.2 |
-| Difference of their halves' means (ps) | 55.8 | 31.6 |
-| locked | 0 | 0 |
-| CPU time per simulated us (s) | 7,131 | 6,843 |
-| CPU time of the run, wall time (h) | 3.2, 3.4 | 3.1, 3.3 |
+The runs at commit 04b654e, after the pump's enable fix, settled vtune within
+about 0.4 us but ended at 1.6 us with a mean detector error of -212 ps at tt and
+-132 ps at ss (drift between the halves 56 and 32 ps), so both read
+`locked = 0`. vtune stayed flat near 0.45 V at tt, about 0.11 V below its
+preset of 0.557 V.
 
-The lock transients are `doc/plots/lock_transient_tt.png` and
-`doc/plots/lock_transient_ss.png`.
+The error was not static. Two things in the run's start, not in any block,
+explain it.
 
-## What they show
+- **The preset was 0.11 V off.** The band and the preset vtune come from
+  oscillator transients that start from an operating point. The oscillator's
+  tail gate sits behind a 250 kohm, 20 pF filter (5.8 us). When the tank starts,
+  its swing lifts the tail's mean voltage by about 130 mV, and M6's gate-drain
+  capacitance lifts the filtered gate by 3.7 mV at tt (2.2 mV at ss, 5.0 mV at
+  ff), which then decays over microseconds. Every such transient reads the
+  oscillator 10 to 20 MHz low, so the preset vtune lay some 0.11 V above the
+  one the loop needed. The loop filter's integrating capacitor (C1, 87 pF) then
+  has to discharge through R1 (16 kohm): a tail with a time constant of about
+  R1 C1 = 1.4 us, during which the detector must hold a mean error of
+  (n1 - vcp) / R1 x T / Icp.
+- **The oscillator drifted up.** The same lift decaying over 5.8 us moves the
+  oscillator up by about 1.7 MHz/us at the start. A type-II loop tracks a
+  frequency ramp with a constant phase error: vtune must fall at 0.02 V/us,
+  C1 needs 1.7 uA for that, and the pump gives it at an error of about
+  1.7 uA / 160 uA x 8 ns = 87 ps.
 
-- The stall and the overshoot that the first loop showed are gone. At tt vtune
-  moves at once after enable, settles within about 0.4 us and then stays flat
-  near 0.45 V, about 0.1 V below the preset.
-- The loop does not lock by the criterion, because it settles to a mean
-  detector error of about -210 ps at tt and -130 ps at ss (the divider
-  leading), not to zero. With vtune flat, the pump's net charge is zero at that
-  offset, so something takes about Icp x 210 ps / 8 ns, some 4 uA, from the
-  filter at tt, or the divider's mean phase at the detector differs from what
-  the pump sees. The ten-cycle transistor run and the settling run in the `loop`
-  bench are too short or too idealised to show a static offset of this kind.
-- The first error is about 430 ps, not 300 ps. The oscillator starts about
-  10 MHz below its settled frequency because its filtered tail gate is lifted
-  by the tank's start from the operating point (see the note on the tail
-  filter), and the reference is placed from the divider's phase before that
-  drift is over.
+A linear phase-domain integration of the loop equations (filter values of the
+lpf cell at tt, Icp 160 uA, Kvco 85 MHz/V, a 0.107 V preset error, first error
+430 ps; an exploratory script, not kept) gives -361 ps at 0.4 us, -209 ps at
+1.0 us and -129 ps at 1.6 us from the tail alone. With the ramp's 87 ps the
+sum at 1.6 us is about -216 ps, against -212 ps measured at tt. The lock
+transient of the first run at tt shows the same shape: the error bottoms out
+near -350 ps and then decays slowly. The tail dies away within 5 to 7 us, so
+that run would have locked, at some 10 h of CPU.
 
-## Still open
+A powered chip runs its oscillator for tens of microseconds of calibration
+before the loop closes, so its tail gate has settled by then, and the
+calibration lands vtune from the monitor's counts of the running oscillator.
+Neither effect is a fault of a block; both are the simulation's start.
 
-The cause of the static offset is not found. Candidates to check, cheapest
-first: DC current into vtune from the varactors with the tank swinging (the
-MOS varactor with rfmode on an AC-coupled gate), leakage of the preset's
-transmission gates and of the pump's output with the real swing on vcp, and a
-mean delay of div that depends on the modulus pattern (review finding L4). The
-first is a short transient of the vco cell with vtune held by a source,
-reading its mean current. The whole loop stays listed as not locked at tt and
-ss in `signoff/pending`.
+## Fix
+
+The run now starts as a settled chip would (benches/loop.py, `--full`):
+
+1. One oscillator transient at band 16 and vtune 0.6 V reads the tail gate's
+   lift, and every later oscillator run starts its gate that much below the
+   operating point (`.ic`), so it starts where it settles. The band and the
+   vtune fit are read this way.
+2. Two short runs of the whole deck with the pump off read the lift again and
+   the deck's own frequency at the fitted vtune, and the preset vtune is moved
+   by Kvco onto the target.
+3. The whole run starts with both presets.
+
+| Start state | tt | ss | ff |
+|---|---|---|---|
+| Tail gate lift, oscillator alone (mV) | 3.70 | 2.15 | 4.98 |
+| Band, fitted vtune (V) | 15, 0.687 | 17, 0.495 | 16, 0.656 |
+| Whole deck's offset from the target at the fitted vtune (MHz) | 3.77 | 0.41 | 4.33 |
+| Preset vtune (V) | 0.646 | 0.490 | 0.607 |
+| Residue of the tail gate over 40 ns (mV) | 0.22 | 0.08 | 0.43 |
+
+## Runs with the settled start
+
+Runs of `make loop-full CORNER=C LOOP_STOP=1.6e-6` at commit bdc4eeb (loop
+filter with R3 at 17 kohm, the prescaler's schematic and the AC-coupled
+converter, since changed), tt, ss and ff side by side, one core each, on a
+machine shared with other runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| First detector error after enable (ps) | 406.3 | 412.7 | stopped |
+| Mean error of the last 128 cycles (ps) | -150.3 | -96.3 | stopped |
+| Difference of their halves' means (ps) | 57.1 | 27.5 | stopped |
+| Counted mean ratio less N + K/2^17 | 0.0000 | 0.0000 | stopped |
+| locked | 0 | 0 | stopped |
+| CPU time per simulated us (s) | 6,797 | 6,275 | |
+| CPU time and wall time of the bench (h) | 3.20, 3.69 | 2.96, 3.40 | |
+
+The ff run was stopped at about 80 % of its CPU time to leave the machine to
+CI, so it has no figures.
+
+At ss the mean error at 1.6 us fell from -132 to -96 ps, but the run still
+reads `locked = 0`. vtune settled at about 0.455 V, 35 mV below the preset of
+0.490 V, so the deck's oscillator ran some 3 MHz faster in the loop than in the
+start runs with the pump off, and the first error was 413 ps instead of
+300 ps. The same linear integration as above, with ss values (R1 17.6 kohm,
+C1 95.4 pF, Icp about 140 uA, Kvco 88 MHz/V), that preset miss and that first
+error gives -165 ps at 0.4 us, -92 ps at 1.0 us and -63 ps at 1.6 us, near the
+measured shape (lock transient `doc/plots/lock_transient_ss.png`), so what is
+left at 1.6 us is again the integrator's tail and not a static offset of a
+block. A run that shows lock needs either a preset within about 10 mV, read
+from the whole deck with its pump running, or 3.5 to 4 us of simulated time
+(6 to 7 h of CPU a corner).
+
+At tt the mean error at 1.6 us fell from -212 to -150 ps, and vtune settled at
+about 0.572 V, 74 mV below the preset of 0.646 V (some 7 MHz). The linear
+integration with tt values, that preset miss and a first error of 406 ps gives
+-262 ps at 0.4 us, -147 ps at 1.0 us and -91 ps at 1.6 us, so the tail
+explains most of the shape (`doc/plots/lock_transient_tt.png`), but the
+measured error decays more slowly, and some 40 to 60 ps at 1.6 us are not
+explained by it. A slow upward drift of the oscillator that the start runs
+do not see, or the pump's offset at that vcp, would give such a remainder.
+
+Still open, and listed in `signoff/pending`:
+
+- why the whole deck's oscillator runs 3 to 7 MHz faster in the loop than in
+  the start runs with the pump off, which sets the preset miss;
+- the 40 to 60 ps at tt that the tail does not explain;
+- a run long enough, or started close enough, to show `locked = 1`.
+
+The oscillator benches (`vco`, `model`'s characterisation, the `loop` bench's
+fit) still start from an operating point, so their frequencies read 10 to 20 MHz
+below the settled ones. The shift is common to every band, so overlap, Kvco and
+the band tables' steps hold, and both range rows keep margins of more than
+180 MHz. The `loop` bench's settling run takes the whole deck's own frequency
+before the pump is enabled, as before.
+
+## ff with the extracted prescaler
+
+A run of `make loop-full CORNER=ff LOOP_STOP=1.6e-6` at commit c7adf0e
+(extracted prescaler, DC-coupled converter, R3 27 kohm, 100 Mohm shunts on
+the whole deck) stopped after 18 minutes: the second start run, with the
+tail gate preset, found no operating point ("Transient op failed"). Copies
+of that deck solved it with 1 Gohm by dynamic gmin stepping, while with
+10 Mohm and 30 Mohm gmin stepping failed and source stepping had not ended
+when they were stopped, so the whole deck now tries 1 Gohm where 100 Mohm
+fails. The run was started again at
+commit 3b660c6, where that fallback is in place: its first start run solved
+with 100 Mohm, its second, with the tail gate preset, with 1 Gohm (preset
+vtune 0.487 V from a start offset of 15.1 MHz), and the whole run then solved
+with 100 Mohm. Since the shunts move the oscillator by several MHz
+(doc/notes/loop-whole-deck-shunt.md), the preset came from a deck that runs
+at another frequency than the whole run, which is the preset miss that
+keeps the integrator's tail going. The run was stopped after 48 minutes of
+CPU time, before its end, to leave the machine to CI, and has no figures. A
+run that can show lock needs the start runs and the whole run on one shunt,
+or no shunt, which is still open.

@@ -50,7 +50,7 @@ time:
 | Run | Result |
 |-----|--------|
 | Modulator alone from a preset lock, +0.25 move of the mean ratio, data-like edges 4 ns before the write, start phase moved by 61229 cycles so that the nodes hold their values at 0.49 ms | ran through, 2 s of CPU |
-| The same with the reference 0.97, 1.3 and -1.3 cycles ahead of the ramp, so that the lead sits near or on the point where the cycle wraps | all three ran through |
+| The same with the reference 0.97, 1.3 and -1.3 cycles ahead of the ramp, so that the reference sits near or on the point where the cycle wraps | all three ran through |
 | The same with the oscillator fixed 0.12 % low, so that wrap moves all the time (30 us) | ran through |
 | Steps deck with `.option method=gear` | stopped at 0.196258 ms, in the band search, on `implicit_equation_6` |
 | Steps deck, both nested derivatives taken per divider period (`fdiv * ddt(x / fdiv)`) | ran through to 0.5636 ms, 4.8 minutes of CPU |
