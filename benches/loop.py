@@ -292,7 +292,7 @@ def transistor_deck(corner, band, vlock, tailgate=None):
     return lines, vectors
 
 
-def start_state(corner, band, vlock, kvco):
+def start_state(corner, band, vlock, kvco, shunts=WHOLE_DECK_SHUNTS):
     """Tail gate and vtune at which the whole deck starts as it runs once settled.
 
     The oscillator's tail gate sits behind a filter of about 6 us. A run from an
@@ -307,13 +307,12 @@ def start_state(corner, band, vlock, kvco):
     """
     control = [f"tran 5p {START:.6e} 0 5p"]
     lines, vectors = transistor_deck(corner, band, vlock)
-    waves, _ = corner.simulate("start_lift", lines, vectors, control, run="start", shunts=WHOLE_DECK_SHUNTS)
+    waves, _ = corner.simulate("start_lift", lines, vectors, control, run="start", shunts=shunts)
     gate = waves[f"v({TAILGATE})"]
     lift = window_mean(waves["time"], gate, START - 5e-9, START) - gate[0]
     tailgate = gate[0] - lift
     lines, vectors = transistor_deck(corner, band, vlock, tailgate)
-    waves, _ = corner.simulate("start_settled", lines, vectors, control, run="start",
-                               shunts=WHOLE_DECK_SHUNTS)
+    waves, _ = corner.simulate("start_settled", lines, vectors, control, run="start", shunts=shunts)
     gate = waves[f"v({TAILGATE})"]
     held = window_mean(waves["time"], gate, START - 5e-9, START) - (tailgate + lift)
     measured = frequency(waves, START / 2)
@@ -407,7 +406,7 @@ def move_reference(vdd):
     return lines
 
 
-def transistor(corner, band, vlock, stop, name, both_halves=True, tailgate=None):
+def transistor(corner, band, vlock, stop, name, both_halves=True, tailgate=None, shunts=WHOLE_DECK_SHUNTS):
     """Every block as transistors, with the pump off until the reference is placed.
 
     The run pauses once the divider has run AVERAGED periods after start-up
@@ -421,7 +420,7 @@ def transistor(corner, band, vlock, stop, name, both_halves=True, tailgate=None)
                "delete all"]
     control += move_reference(corner.vdd) if both_halves else ["resume"]
     return corner.simulate(name, lines, vectors, control, run="full" if name == "full" else "transistor",
-                           shunts=WHOLE_DECK_SHUNTS)
+                           shunts=shunts)
 
 
 def edges(waves, name, vdd):
@@ -627,8 +626,20 @@ def main():
 
     if args.full:
         kvco = fit["kv"] + 2 * fit["kv2"] * (vlock - 0.6)
-        tailgate, vstart = start_state(corner, band, vlock, kvco)
-        waves, log = transistor(corner, band, vstart, args.stop, "full", both_halves=False, tailgate=tailgate)
+        # The shunts move the oscillator by several MHz, so the start runs
+        # and the whole run share one: where any of them finds no operating
+        # point, all three run again on the next.
+        for shunt in WHOLE_DECK_SHUNTS:
+            try:
+                tailgate, vstart = start_state(corner, band, vlock, kvco, shunts=(shunt,))
+                waves, log = transistor(corner, band, vstart, args.stop, "full", both_halves=False,
+                                        tailgate=tailgate, shunts=(shunt,))
+                break
+            except RuntimeError as error:
+                if shunt == WHOLE_DECK_SHUNTS[-1] or not any(text in str(error) for text in OPERATING_POINT_FAILED):
+                    raise
+                print(f"full_no_operating_point_at_shunt_ohm = {shunt:.0e}")
+        print(f"full_shunt_ohm = {shunt:.0e}")
         enable = logged(log, "enable_time")
         ref, div = edges(waves, "ref", vdd), edges(waves, "div", vdd)
         div = div[div > enable - 0.5 * PERIOD]

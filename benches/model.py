@@ -28,6 +28,7 @@ FREF = runs.FREF
 N, K = 29, 45056
 WINDOW = runs.WINDOW
 STEP = 0.25                             # ratio step of the settling row
+WINDOW_VTUNE = (0.35, 0.6, 0.85)        # lock points of the window rows, V (design review, finding 4)
 SETTLE_TOLERANCE = 50e3                 # Hz
 SETTLE_SPAN = 128 / FREF                # running mean that takes out the modulator's wander
 OFFSET = 100e-12                        # open-loop phase offset read back
@@ -220,6 +221,33 @@ def step_figures(figures, waves, plan, vdd, band):
     figures.put("steps_monitor_flags", rises_within(time, waves["v(mon_flag)"], vdd / 2, plan["rewrite"], plan["stop"]))
 
 
+def window_response(figures, pool, params, model, band, icode, folder):
+    """Bandwidth and peaking with lock moved across the window by ratio writes.
+
+    A write whose predicted vtune stays within 1/4 to 3/4 of VDD keeps the band
+    and the trimmed pump code, so the loop runs on at the Kvco of wherever it
+    locks. Each point's ratio is the one that puts the model's band on
+    WINDOW_VTUNE there.
+    """
+    jobs = {}
+    for vtune in WINDOW_VTUNE:
+        ratio = float(runs.frequency(model, band, vtune)) / FREF
+        jobs[vtune] = pool.submit(runs.ac_response, params, band, icode, vtune, ratio,
+                                  folder / f"ac_{vtune * 100:03.0f}")
+    widths, peaks = [], []
+    for vtune, job in jobs.items():
+        frequency, response = job.result()
+        tag = f"{vtune * 100:03.0f}"
+        widths.append(bandwidth(frequency, response) / 1e6)
+        peaks.append(peaking_db(frequency, response))
+        figures.put(f"kvco_v{tag}_mhz_per_v", runs.kvco(model, band, vtune) / 1e6, 2)
+        figures.put(f"bw_v{tag}_mhz", widths[-1], 3)
+        figures.put(f"peaking_v{tag}_db", peaks[-1], 3)
+    figures.put("bw_window_min_mhz", min(widths), 3)
+    figures.put("bw_window_max_mhz", max(widths), 3)
+    figures.put("peaking_window_db", max(peaks), 3)
+
+
 def jitter_budget(params, model, band, icode, vlock, ratio):
     corner = noise.Corner.from_environment()
     found = noise.sources(corner, band, vlock, vlock)
@@ -330,8 +358,9 @@ def main():
             figures.fail(["settle_us"], error)
 
         # bandwidth and peaking after trim
+        window = ["bw_window_min_mhz", "bw_window_max_mhz", "peaking_window_db"]
         if lock_point is None:
-            figures.fail(["bw_mhz", "peaking_db"], RuntimeError("no calibrated lock"))
+            figures.fail(["bw_mhz", "peaking_db", *window], RuntimeError("no calibrated lock"))
         else:
             band, icode, vlock = lock_point
             try:
@@ -343,6 +372,10 @@ def main():
                 figures.put("peaking_db", peaking_db(frequency, response), 3)
             except (RuntimeError, ValueError) as error:
                 figures.fail(["bw_mhz", "peaking_db"], error)
+            try:
+                window_response(figures, pool, params, model, band, icode, folder)
+            except (RuntimeError, ValueError) as error:
+                figures.fail(window, error)
 
         # jitter budget and fractional spur
         if budget_job is None:

@@ -56,8 +56,11 @@ and the item stands in ``signoff/pending`` until then.
      - Pump unit current from 0.2 VDD across rppd, eight monitor windows a
        tap, band search centring vtune, Kvco taken at the lock vtune.
      - Built: ``model.bw_mhz`` and ``model.peaking_db`` after trim at every
-       corner. Later: lock placed at vtune 0.35 and 0.85 V, and the
-       crossings.
+       corner, and the rows ``bandwidth_window_low``, ``bandwidth_window_high``
+       and ``peaking_window``: the same trim with lock moved by ratio writes
+       to vtune 0.35, 0.6 and 0.85 V (``model.bw_window_min_mhz``,
+       ``bw_window_max_mhz``, ``peaking_window_db``). Later: the same at the
+       slow-cold and fast-hot crossings.
    * - 5
      - A model stepping at the reference rate passes divider edges through an
        adc_bridge and so makes them up to 8 ns late.
