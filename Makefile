@@ -156,7 +156,9 @@ loop-full: all venv
 # what it printed stays beside it in BENCH.txt. The commit and the state of
 # cells/ go into state.txt first, because the cells may be edited meanwhile.
 CROSSINGS := slow_cold fast_hot ss_passive ff_passive
-CROSSING_BENCHES := bias cp vpreset pfd buffers prescaler swallow div32 vco
+# The model bench reads the loop's bandwidth and peaking after trim with lock
+# at vtune 0.35, 0.6 and 0.85 V (design review, finding 4).
+CROSSING_BENCHES := bias cp vpreset pfd buffers prescaler swallow div32 model vco
 
 .PHONY: crossings
 crossings: all venv

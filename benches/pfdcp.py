@@ -21,6 +21,7 @@ STEPS = 2                         # secant steps after the run at zero offset
 TOLERANCE = 2e-12                 # residual charge allowed at the end, in s of pump current
 TARGET = 3.75e9                   # top of the output range, where Kvco is largest
 PROBE_BANDS = (8, 24)
+SAMPLE_BAND = 20                  # the varactor's band in a mismatch sample, the one tt's probes choose
 TUNE = (0.55, 0.65)               # vtune of the two Kvco runs, around the lock point
 FIRST = 1e-9                      # first reference edge at the source
 ENABLE = 3e-9                     # pump enabled, between the first cycle's pulses and the measured cycle
@@ -174,22 +175,34 @@ class Bench:
         return found[0]
 
 
+def mismatch_sample(header):
+    """True where the corner's model sections carry mismatch: a run of the static phase row's samples."""
+    return "_mismatch" in Path(header).read_text()
+
+
 def main():
     bench = Bench()
     started = children_cpu()
+    # The reference spur is judged at the corners alone, and the samples judge
+    # the static phase, so a sample measures only the varactor that loads
+    # vtune, on one band (its capacitance moves by about 1 % from band to band).
+    sample = mismatch_sample(bench.header)
 
     # OSCILLATOR GAIN AND VARACTOR
-    probes = [(band, bench.frequency(band, 0.6)) for band in PROBE_BANDS]
-    band = pfdcp.band_for(TARGET, *probes)
-    low, high = ((vtune, bench.frequency(band, vtune)) for vtune in TUNE)
-    kvco = pfdcp.oscillator_gain(low, high)
+    if sample:
+        band, kvco = SAMPLE_BAND, None
+    else:
+        probes = [(band, bench.frequency(band, 0.6)) for band in PROBE_BANDS]
+        band = pfdcp.band_for(TARGET, *probes)
+        low, high = ((vtune, bench.frequency(band, vtune)) for vtune in TUNE)
+        kvco = pfdcp.oscillator_gain(low, high)
+        for probe, hertz in probes:
+            print(f"f_band{probe}_ghz = {hertz / 1e9:.4f}")
+        print(f"f_low_ghz = {low[1] / 1e9:.4f}")
+        print(f"f_high_ghz = {high[1] / 1e9:.4f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     varactor = bench.varactor(band, *TUNE)
-    for probe, hertz in probes:
-        print(f"f_band{probe}_ghz = {hertz / 1e9:.4f}")
     print(f"band = {band}")
-    print(f"f_low_ghz = {low[1] / 1e9:.4f}")
-    print(f"f_high_ghz = {high[1] / 1e9:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"varactor_ff = {varactor * 1e15:.1f}")
 
     # DELAY BETWEEN THE SOURCES AND THE DETECTOR'S INPUTS
@@ -239,7 +252,8 @@ def main():
     waves = last_waves[SPUR_VCP]
     amplitude = pfdcp.fourier_amplitude(waves["time"], waves["v(vtune)"], FREF, WINDOW[0])
     print(f"vtune_ripple_uv = {amplitude * 1e6:.3f}")
-    print(f"ref_spur_dbc = {pfdcp.fm_spur_dbc(kvco, amplitude, FREF):.2f}")
+    if kvco is not None:
+        print(f"ref_spur_dbc = {pfdcp.fm_spur_dbc(kvco, amplitude, FREF):.2f}")
     print(f"runs = {bench.runs}")
     print(f"cpu_s = {children_cpu() - started:.1f}")
 

@@ -1,7 +1,7 @@
 import os
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +16,7 @@ CLOCK_GHZ = {"tt": 1.125, "ff": 1.125, "ss": 1.05}
 CLOCK_START = 1.5e-9       # after the supply ramp
 CHECKED_PERIODS = 4        # fixed ratios, after the start-up allowance
 SEQUENCE_PERIODS = 9       # all eight ratios and one more
+WORKERS = 4                # ngspice runs at once
 
 DECK = """swallow counter, {title}
 .include {header}
@@ -114,14 +115,16 @@ def simulate(folder, name, title, program, cycles, period):
         program=program, clock_start=f"{CLOCK_START:.4g}", period=f"{period:.6g}",
         width=f"{period / 2 - 50e-12:.6g}", step=f"{period / 50:.4g}",
         stop=f"{CLOCK_START + cycles * period:.6g}", data=data.name))
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    # The runs go side by side in threads, so each child's own usage is read.
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime
     text = log.read_text()
     trouble = [line for line in text.splitlines() if "error" in line.lower() or "aborted" in line.lower()]
-    if result.returncode != 0 or trouble or not data.is_file():
-        raise SystemExit(f"swallow bench: {name} failed (exit {result.returncode}): {trouble[:3]}")
+    if returncode != 0 or trouble or not data.is_file():
+        raise SystemExit(f"swallow bench: {name} failed (exit {returncode}): {trouble[:3]}")
     waves = read_wrdata(data)
     renamed = {"time": waves["time"], "vdut": waves["i(vdut)"], "vclk": waves["i(vclk)"]}
     for net in ("clk", "mc", "div", "p3", "p2", "p1", "p0", "s1", "s0"):
@@ -165,18 +168,28 @@ def main():
                "i_ma": [], "clk_cap_ff": []}
     cpu = 0.0
 
-    # FIXED RATIOS FROM POWER-UP
+    # The nine runs go WORKERS at a time, the longest (the sequence) first,
+    # and are measured in a fixed order.
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    sequence_job = pool.submit(simulate, folder, "sequence", "ratio stepped on every div fall", SEQUENCER,
+                               cycles=(2 + SEQUENCE_PERIODS + 1) * 8 + 2, period=period)
+    fixed_jobs = {}
     for ratio in range(26, 34):
         p, s = divmod(ratio, 4)
-        waves, seconds = simulate(folder, f"n{ratio}", f"N = {ratio}", fixed_sources(p, s, vdd),
-                                  cycles=(2 + CHECKED_PERIODS + 1) * p + 2, period=period)
+        fixed_jobs[ratio] = pool.submit(simulate, folder, f"n{ratio}", f"N = {ratio}", fixed_sources(p, s, vdd),
+                                        cycles=(2 + CHECKED_PERIODS + 1) * p + 2, period=period)
+
+    # FIXED RATIOS FROM POWER-UP
+    for ratio, job in fixed_jobs.items():
+        p = ratio // 4
+        waves, seconds = job.result()
         cpu += seconds
         found, current = measure(waves, vdd, period, 2 * p, CHECKED_PERIODS, results)
         report(f"N = {ratio}", found, current, seconds)
 
     # P AND S CHANGED AFTER EVERY DIV FALL
-    waves, seconds = simulate(folder, "sequence", "ratio stepped on every div fall", SEQUENCER,
-                              cycles=(2 + SEQUENCE_PERIODS + 1) * 8 + 2, period=period)
+    waves, seconds = sequence_job.result()
+    pool.shutdown()
     cpu += seconds
     sequence, current = measure(waves, vdd, period, 2 * 8, SEQUENCE_PERIODS, results)
     report("sequence", sequence, current, seconds)

@@ -59,8 +59,10 @@ and the item stands in ``signoff/pending`` until then.
        corner, and the rows ``bandwidth_window_low``, ``bandwidth_window_high``
        and ``peaking_window``: the same trim with lock moved by ratio writes
        to vtune 0.35, 0.6 and 0.85 V (``model.bw_window_min_mhz``,
-       ``bw_window_max_mhz``, ``peaking_window_db``). Later: the same at the
-       slow-cold and fast-hot crossings.
+       ``bw_window_max_mhz``, ``peaking_window_db``), unmet at every corner
+       (least 0.95 to 1.48 MHz, doc/notes/bandwidth-window.md), and the
+       model bench in ``make crossings`` (1.10 MHz at slow-cold, met at
+       fast-hot).
    * - 5
      - A model stepping at the reference rate passes divider edges through an
        adc_bridge and so makes them up to 8 ns late.

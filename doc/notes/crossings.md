@@ -167,3 +167,23 @@ not in these figures.
 - div32 through its bench at every crossing (it stops, as above), and the exploratory copy
   at slow_cold, fast_hot and ff_passive.
 - pfd at slow_cold with a start that solves, so pfd_linearity has no figure there.
+
+## Model bench at slow_cold and fast_hot
+
+`signoff sim benches/crossings.toml model --corner C` at commit 8de37b6
+(schematics, extracted prescaler), run once each outside `make crossings`
+beside a CI run, about 2 h of wall time each. It is now one of the
+benches of `make crossings`.
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| Band, icode, vtune at the cold start's lock (V) | 13, 15, 0.568 | 23, 18, 0.639 |
+| Bandwidth, peaking after trim | 2.07 MHz, 1.07 dB | 2.30 MHz, 0.95 dB |
+| Bandwidth with lock at vtune 0.35, 0.6, 0.85 V (MHz) | 1.76, 2.05, 1.10 | 1.78, 2.30, 1.74 |
+| Random jitter, estimate (ps) | 0.88 | 1.27 |
+| Settling (us) | 6.42 | 4.66 |
+| Monitor flags, +-0.5 % and in lock | 2, 0 | 2, 0 |
+| Fractional spur (dBc) | -63.5 | -60.9 |
+
+Every model row holds at both crossings but `bandwidth_window_low` at
+slow_cold, where Kvco at 0.85 V falls to 61 MHz/V (doc/notes/bandwidth-window.md).
