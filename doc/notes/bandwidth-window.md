@@ -35,6 +35,21 @@ past the step. The trim sets Icp so that Icp Kvco is right at the
 calibration point, which lands within 1/3 to 2/3 of VDD; a later write
 within one band moves lock along the curve with the same Icp.
 
+## What icode would hold it
+
+The same exploratory use of `runs.ac_response` on those characterisations,
+with the pump code raised at the window's ends (bandwidth / peaking):
+
+| Corner, lock vtune | at the trimmed code | two codes up | four codes up | at code 27 (ss: 28) |
+|---|---|---|---|---|
+| tt, 0.35 V (code 17) | 1.41 MHz / 1.03 dB | 1.57 / 0.99 | 1.72 / 1.00 | 2.13 / 1.30 |
+| ss, 0.85 V (code 18) | 1.48 / 0.81 | 1.64 / 0.80 | 1.79 / 0.84 | 2.20 / 1.23 |
+| ff, 0.35 V (code 17) | 0.95 / 1.48 | 1.06 / 1.38 | 1.18 / 1.30 | 1.52 / 1.13 |
+
+So a code that follows Kvco at the lock point holds both bounds and the
+peaking within the 5-bit range at every corner, with ff at 0.35 V needing
+code 27 or more.
+
 ## Still open
 
 No attempt at a fix has been made yet. What would hold the row:
