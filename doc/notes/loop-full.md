@@ -147,3 +147,28 @@ keeps the integrator's tail going. The run was stopped after 48 minutes of
 CPU time, before its end, to leave the machine to CI, and has no figures. A
 run that can show lock needs the start runs and the whole run on one shunt,
 or no shunt, which is still open.
+
+## ff with one shunt for the start runs and the whole run
+
+`make loop-full` now runs its two start runs and its whole run on one shunt,
+the first of 100 Mohm and 1 Gohm on which all three find an operating point.
+A run of `make loop-full CORNER=ff LOOP_STOP=1.6e-6` at commit 8de37b6
+(schematics, extracted prescaler), started at 12:31 on one core, read:
+
+| Figure | ff |
+|---|---|
+| Band, fitted lock vtune (V), Kvco (MHz/V) | 16, 0.658, 88.7 |
+| Tail gate lift, residue over 40 ns (mV) | 5.17, 0.45 |
+| Shunt of all three runs | 100 Mohm |
+| Whole deck's offset from the target at the fitted vtune (MHz) | 15.3 |
+| Preset vtune (V) | 0.484 |
+
+Its whole run started at 13:15. It was held (SIGSTOP) from 14:58 to 15:43
+so that a CI run could be timed alone, and then shared the machine with
+that run.
+
+At 17:08 the whole run had used 2 h 19 min of CPU time and had not ended
+when the machine was given up, so this run too has no lock figures. Its
+start state is the first at ff with one shunt throughout; what it leaves
+open is the same as above: a preset within about 10 mV or 3.5 to 4 us of
+simulated time.
