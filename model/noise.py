@@ -117,7 +117,9 @@ def oscillator_lines(band, vtune, held=False):
         "xserial clk_p clk_n vserial 0 serializer_input",
         # the prescaler's and div32's clock inputs, about 120 fF a side, and 30 fF of wire
         "clp lp 0 16f", "cln ln 0 16f", "cckp ckp 0 150f", "cckn ckn 0 150f",
-        "bcm cm 0 v=(v(xvco.gp)+v(xvco.gn))/2",
+        # the varactor's gate bias seen by vtune: its two halves (23 and 15 fingers a side)
+        # weighted by their share of the varactor
+        "bcm cm 0 v=(23*(v(xvco.gp)+v(xvco.gn))+15*(v(xvco.gpl)+v(xvco.gnl)))/76",
     ]
     if held:
         lines += ["cblock lp lpc 1", "xcoil lpc ln 0 coil",

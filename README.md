@@ -120,7 +120,8 @@ still discharging. `doc/notes/loop-full.md` keeps the runs and the analysis.
 ## Design notes
 
 - The varactor is an `sg13_lv_nmos` with `rfmode=1` wired as a MOS capacitor,
-  AC-coupled to the tank and biased at 0.875 vdd. The kit's accumulation
+  AC-coupled to the tank, in two halves whose gates sit at vdd and 0.6 vdd
+  so that Kvco stays flatter over the window. The kit's accumulation
   varicap (`sg13_hv_svaricap`) is a 3.3 V device and halts ngspice transients
   above 50 °C, and the specification's range reaches 125 °C.
 - The coil (1.2 nH differential, Q of the corner's `coil_q`) and the

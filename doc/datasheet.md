@@ -127,9 +127,11 @@ band 15, vtune 0.6 V (same run). An RC filter on the tail gate (5.8 us) cuts
 the tail's noise at 1 MHz from 0.38 to 0.075 nA/√Hz (exploratory .noise of the
 tail mirror at tt, schematic). The
 varactor is an sg13_lv_nmos with rfmode=1, source and drain on vtune, gate
-AC-coupled to the tank through 1.35 pF and biased at 0.875 vdd, which centres
-its C-V step on the window; it puts about 0.5 pF on vtune, which the filter's
-C3 takes into account. The kit's accumulation varicap is a 3.3 V device that
+AC-coupled to the tank, in two halves: 23 fingers a side with the gates
+biased at vdd and 15 with the gates at 0.6 vdd, so that their C-V steps lie
+apart and Kvco at vtune 0.35 and 0.85 V stays near 0.7 of mid-window at tt,
+ss and ff (doc/notes/bandwidth-window.md). It puts 0.4 to 0.7 pF on vtune,
+measured at each corner, which the model adds to the filter's C3. The kit's accumulation varicap is a 3.3 V device that
 halts transients above 50 °C, so it is not used.
 
 ## Loop

@@ -50,12 +50,77 @@ So a code that follows Kvco at the lock point holds both bounds and the
 peaking within the 5-bit range at every corner, with ff at 0.35 V needing
 code 27 or more.
 
-## Still open
+## Why the logic alone could not hold it
 
-No attempt at a fix has been made yet. What would hold the row:
+A code that follows Kvco needs Kvco at the predicted lock point. The preset
+taps lie at 0.4 to 0.7 of VDD, so the trim can read the curve only between
+0.48 and 0.84 V at tt, and at ff the curve falls off below 0.5 V. A fixed
+table of gains (scale the code by a stored ratio at the window's ends) does
+not serve every corner either: at 0.85 V ff needs almost no boost
+(Kvco 92.6 against 92.0 at mid-window) while ss needs 1.5, and at 0.35 V ff
+needs 2.3 where tt needs 1.6. The cause lies in the varactor's curve, so the
+attempts below change the oscillator.
 
-- the sequencer scaling icode on each accepted write by the ratio of the
-  band's Kvco at the predicted vtune to that at the calibration point, from a
-  table the trim fills (the logic already predicts vtune on every write);
-- or a varactor with a flatter C-V slope over 0.3 to 0.9 V (two MOS
-  capacitors with their steps offset), at the cost of Kvco at mid-window.
+## Attempts: a varactor in two halves
+
+The varactor is split into two halves on the same vtune, each AC coupled to
+the tank, with their gates biased apart so that their C-V steps lie apart
+and their sum is flatter. Every variant below was read by exploratory
+transients of the oscillator alone at band 16, vtune 0.25 to 0.95 V in
+0.05 V steps, tt, ss and ff (schematic netlist edited in a scratch copy;
+not bench runs). The figures are Kvco at 0.35 and 0.85 V over the trim's
+secant between 0.4 and 0.6 VDD, the ratio that sets the bandwidth at the
+window's ends after trim (the bandwidth goes about as that ratio to the
+power 0.94, so about 0.68 or more holds 1.5 MHz).
+
+| Attempt | Halves (fingers a side), gate bias | tt 0.35 / 0.85 V | ss 0.35 / 0.85 V | ff 0.35 / 0.85 V |
+|---|---|---|---|---|
+| before | one varactor, 38, 0.875 vdd | 0.62 / 0.81 | 0.77 / 0.64 | 0.44 / 0.99 |
+| 1 | 19 at vdd, 19 at 0.667 vdd | 0.80 / 0.75 | 0.92 / 0.64 | 0.70 / 0.86 |
+| 1 | 19 at vdd, 19 at 0.6 vdd | 0.87 / 0.73 | 0.99 / 0.64 | 0.82 / 0.82 |
+| 2 | 24 at vdd, 14 at 0.6 vdd (couplings equal) | 0.74 / 0.82 | 0.87 / 0.71 | 0.63 / 0.93 |
+| 2 | 21 at vdd, 17 at 0.6 vdd | 0.82 / 0.77 | 0.95 / 0.67 | 0.71 / 0.87 |
+| 2 | 22 at vdd, 16 at 0.6 vdd | 0.80 / 0.79 | 0.93 / 0.69 | 0.85 / 0.89 (a refined point) |
+| 2 | 23 at vdd, 15 at 0.6 vdd | 0.78 / 0.81 | 0.92 / 0.71 | 0.72 / 0.91 |
+| 2 | 22 at vdd, 16 at 0.633 vdd | 0.77 / 0.80 | 0.90 / 0.68 | 0.74 / 0.91 |
+| 2 | 24 at vdd, 14 at 0.55 vdd | 0.79 / 0.85 | 0.91 / 0.75 | 0.65 / 0.93 |
+| 2 | 23 at vdd, 15 at 0.55 vdd | 0.82 / 0.83 | 0.93 / 0.73 | 0.68 / 0.91 |
+
+Attempt 1, equal halves: the low end rises at every corner, but at ss the
+high end stays at 0.64. The curve's centre moves with the corner (about
+0.575 V at ss, 0.625 V at tt and 0.725 V at ff for the single varactor),
+half of it because the gate bias follows VDD; the upper half's gate already
+sits at vdd, so it cannot be raised further for ss.
+
+Attempt 2, unequal halves: more fingers on the upper half lift the high end
+at ss and lower the low end at ff. 23 and 15 fingers balance the two at
+about 0.71. Below 0.35 V at ff some points needed the finer time step
+(the note on the ff time step), which reads about 2.5 MHz lower, so the ff
+low-end figures carry a few hundredths of noise.
+
+## Attempt 3: the split varactor in the cell
+
+`cells/vco.sch` now holds the 23-and-15 split: the upper half's gates are
+biased at vdd through the 42 kohm resistors, the lower half's at vbl,
+0.6 vdd, from the same 100 kohm string that keeps vbank at 0.625 vdd; each
+half's coupling capacitor keeps 35 fF a finger. The `vco` bench at tt
+(`signoff sim signoff/kakariki.toml vco --corner tt`, schematic, before the
+commit) reads 3.386 to 4.023 GHz, overlap 96.6 % and Kvco 86.3 MHz/V.
+
+The window rows were estimated on the new characterisations at tt, ss and
+ff (`signoff sim benches/characterise.toml characterise`), with the trim's
+code taken as the nearest to its aim for the count difference between 0.4
+and 0.6 VDD that the characterised band gives (an exploratory use of
+`runs.ac_response`, not the model bench, whose cold start sets the code
+through the logic):
+
+| Corner | Band, code | Kvco at 0.35, 0.6, 0.85 V (MHz/V) | Bandwidth at 0.35, 0.6, 0.85 V (MHz) | Worst peaking (dB) |
+|---|---|---|---|---|
+| tt | 16, 21 | 64.1, 79.8, 66.7 | 1.76, 2.14, 1.83 | 1.07 |
+| ss | 17, 22 | 71.1, 78.2, 56.9 | 1.90, 2.07, 1.58 | 1.45 (at the cold lock, 0.51 V) |
+| ff | 17, 20 | 55.7, 76.5, 72.7 | 1.55, 2.11, 2.00 | 1.10 |
+
+So the estimate holds every window row at every corner, with about 3 % of
+margin at ff (0.35 V) and at ss (0.85 V); one code less at ff would read
+about 1.48 MHz. The model bench at tt, ss and ff in CI gives the figures
+that count; see signoff/pending and the README's table of results.

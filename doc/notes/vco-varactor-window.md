@@ -26,3 +26,11 @@ the window.
 
 The bias string (vdd to vb to vbank to vss, 100 kOhm) also provides the off-state bias for
 the band switches.
+
+## Later: two halves
+
+The single varactor's gain still fell to 0.44 to 0.64 of mid-window at vtune
+0.35 or 0.85 V at some corner, which broke the bandwidth after trim at the
+window's ends. The varactor is now two halves whose gates are biased at vdd
+and 0.6 vdd; the note "Bandwidth after trim with lock at the window's ends"
+keeps the attempts and figures.
