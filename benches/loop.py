@@ -1,8 +1,6 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
 import threading
 import time as clock
@@ -16,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kakariki import correction, divider, lock, power, raw, step  # noqa: E402
+from kakariki.ngspice import children_cpu  # noqa: E402
+from kakariki.ngspice import run as run_ngspice  # noqa: E402
 from kakariki.oscillator import RAMP_STOP, ramp_source, varactor_capacitance  # noqa: E402
 from kakariki.oscillator import deck_lines as oscillator_lines  # noqa: E402
 from kakariki.waves import window_mean  # noqa: E402
@@ -121,18 +121,16 @@ class Corner:
         # on stderr would land inside the echoed lines.
         output, errors = self.folder / f"{name}.log", self.folder / f"{name}.err"
         with open(output, "w") as out, open(errors, "w") as err:
-            child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=out, stderr=err)
-            _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
+            code, cpu = run_ngspice(self.folder, f"{name}.sp", out, err)
         with self.lock:
-            self.cpu[run] = self.cpu.get(run, 0.0) + usage.ru_utime + usage.ru_stime
+            self.cpu[run] = self.cpu.get(run, 0.0) + cpu
             self.wall[run] = self.wall.get(run, 0.0) + clock.monotonic() - started
         text = output.read_text(errors="replace") + errors.read_text(errors="replace")
         output.write_text(text)
         errors.unlink()
         failed = [line for line in text.splitlines()
                   if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-        if child.returncode or failed or (waves and not (self.folder / f"{name}.raw").exists()):
+        if code or failed or (waves and not (self.folder / f"{name}.raw").exists()):
             raise RuntimeError(f"ngspice failed in {name}: {failed[:2]}, see {self.folder / name}.log")
         return (raw.read(self.folder / f"{name}.raw") if waves else None), text
 
@@ -147,11 +145,6 @@ def logged(text, name):
     if len(found) != 1:
         raise RuntimeError(f"the deck did not report {name} once")
     return float(found[0])
-
-
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 # OSCILLATOR AT THIS CORNER

@@ -1,5 +1,4 @@
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kakariki import oscillator, pfdcp, raw  # noqa: E402
+from kakariki.ngspice import children_cpu  # noqa: E402
 from kakariki.waves import crossings  # noqa: E402
 
 FREF = 125e6
@@ -115,11 +115,6 @@ def tie(value, count):
 
 def label(vcp):
     return f"{vcp:.1f}".replace(".", "v")
-
-
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 class Bench:

@@ -1,6 +1,5 @@
 import argparse
 import os
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kakariki import prescaler  # noqa: E402
+from kakariki.ngspice import run as run_ngspice  # noqa: E402
 from kakariki.waves import crossings, read_wrdata, window_mean  # noqa: E402
 
 # HIGHEST INPUT FREQUENCY OF EACH PROCESS CORNER, AND THE LOW END
@@ -117,19 +117,15 @@ class Bench:
             title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
             common=self.vdd - COMMON_DROP, amplitude=AMPLITUDE, frequency=frequency, source_ohm=SOURCE_OHM,
             mc_source=mc_source, step=1 / frequency / 50, stop=stop, data=data.name))
-        # runs go side by side in threads, so each child's own usage is read
         with open(log, "w") as out:
-            child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
-                                     stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
+            returncode, cpu = run_ngspice(self.folder, deck.name, out)
         with self.lock:
-            self.cpu += usage.ru_utime
+            self.cpu += cpu
             self.runs += 1
         text = log.read_text()
         trouble = [line for line in text.splitlines() if "error" in line.lower() or "aborted" in line.lower()]
-        if child.returncode != 0 or trouble or not data.is_file():
-            raise SystemExit(f"prescaler bench: {name} failed (exit {child.returncode}): {trouble[:3]}")
+        if returncode != 0 or trouble or not data.is_file():
+            raise SystemExit(f"prescaler bench: {name} failed (exit {returncode}): {trouble[:3]}")
         waves = read_wrdata(data, VECTORS)
         time = waves["time"]
         return {

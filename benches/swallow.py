@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kakariki import swallow  # noqa: E402
+from kakariki.ngspice import run as run_ngspice  # noqa: E402
 from kakariki.waves import crossings, read_wrdata, window_mean  # noqa: E402
 
 # TOP CLOCK FREQUENCY OF EACH PROCESS CORNER (oscillator maximum / 4)
@@ -115,12 +115,8 @@ def simulate(folder, name, title, program, cycles, period):
         program=program, clock_start=f"{CLOCK_START:.4g}", period=f"{period:.6g}",
         width=f"{period / 2 - 50e-12:.6g}", step=f"{period / 50:.4g}",
         stop=f"{CLOCK_START + cycles * period:.6g}", data=data.name))
-    # The runs go side by side in threads, so each child's own usage is read.
     with open(log, "w") as out:
-        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(child.pid, 0)
-    returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime
+        returncode, cpu = run_ngspice(folder, deck.name, out)
     text = log.read_text()
     trouble = [line for line in text.splitlines() if "error" in line.lower() or "aborted" in line.lower()]
     if returncode != 0 or trouble or not data.is_file():

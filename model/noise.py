@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kakariki import raw  # noqa: E402
+from kakariki.ngspice import children_cpu  # noqa: E402
 from kakariki.waves import crossings  # noqa: E402
 from model import budget  # noqa: E402
 
@@ -54,11 +54,6 @@ def bits(value, count):
 
 def tie(values):
     return " ".join("vdd" if value else "0" for value in values)
-
-
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 class Corner:

@@ -1,5 +1,3 @@
-import os
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -11,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kakariki import raw  # noqa: E402
+from kakariki.ngspice import run  # noqa: E402
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -304,11 +303,6 @@ def modulator_lines(case, vdd):
 
 
 # RUNS
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def run_ngspice(folder, name):
     """ngspice on name.sp in folder, its output in name.log; returns the exit code and its own CPU seconds.
 
@@ -316,11 +310,7 @@ def run_ngspice(folder, name):
     side in threads each report their own.
     """
     with open(Path(folder) / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+        return run(folder, f"{name}.sp", log)
 
 
 def simulate(folder, case, blocks_):
