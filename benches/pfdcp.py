@@ -170,9 +170,10 @@ class Bench:
         return found[0]
 
 
-def mismatch_sample(header):
-    """True where the corner's model sections carry mismatch: a run of the static phase row's samples."""
-    return "_mismatch" in Path(header).read_text()
+def mismatch_sample():
+    """True in a run of the static phase row's mismatch samples, where signoff sets SIGNOFF_SEED
+    to the sample's seed; it leaves it empty at a corner."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
 def main():
@@ -181,7 +182,7 @@ def main():
     # The reference spur is judged at the corners alone, and the samples judge
     # the static phase, so a sample measures only the varactor that loads
     # vtune, on one band (its capacitance moves by about 1 % from band to band).
-    sample = mismatch_sample(bench.header)
+    sample = mismatch_sample()
 
     # OSCILLATOR GAIN AND VARACTOR
     if sample:
