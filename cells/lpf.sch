@@ -24,7 +24,7 @@ C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R3 w=1e-6 l=105e-6 model=rppd spicepre
 T {27 kohm: third pole near 4 MHz with C3 and the varactor, so the modulator's noise is filtered at ff} 420 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l7 lab=vcp}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l8 lab=vtune}
-C {sg13g2_pr/cap_cmim.sym} 600 -40 0 0 {name=C3 model=cap_cmim w=25.1e-6 l=25.1e-6 m=1 spiceprefix=X}
-T {0.95 pF: with the 0.5 pF the varactors put on vtune makes 1.45 pF} 620 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -40 0 0 {name=C3 model=cap_cmim w=21.7e-6 l=21.7e-6 m=1 spiceprefix=X}
+T {0.71 pF: with the 0.6 to 0.8 pF that the two-half varactor puts on vtune it keeps the third pole near 4 MHz} 620 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l9 lab=vtune}
 C {devices/lab_pin.sym} 600 -10 0 0 {name=l10 lab=vss}

@@ -97,21 +97,21 @@ C {devices/lab_pin.sym} 450 -330 0 1 {name=l41 lab=outp}
 C {devices/lab_pin.sym} 450 -270 0 1 {name=l42 lab=outn}
 T {350 fF places band 0 near 3.39 GHz and band 31 near 4.05 GHz} 580 -310 0 0 0.2 0.2 {}
 T {VARACTOR} 1000 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=C2 model=cap_cmim w=23.3u l=23.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=C2 model=cap_cmim w=26.6u l=26.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -330 0 1 {name=l43 lab=outp}
 C {devices/lab_pin.sym} 1000 -270 0 1 {name=l44 lab=gp}
-T {0.81 pF, 35 fF a finger as before, over five times the half's maximum} 1130 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=C3 model=cap_cmim w=23.3u l=23.3u m=1 spiceprefix=X}
+T {1.06 pF, 35 fF a finger as before, over five times the half's maximum} 1130 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=C3 model=cap_cmim w=26.6u l=26.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -130 0 1 {name=l45 lab=outn}
 C {devices/lab_pin.sym} 1000 -70 0 1 {name=l46 lab=gn}
 T {matches C2} 1130 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 150 0 0 {name=M11 l=0.2u w=2u ng=1 m=23 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 150 0 0 {name=M11 l=0.2u w=2u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {devices/lab_pin.sym} 1020 120 0 1 {name=l47 lab=vtune}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l48 lab=gp}
 C {devices/lab_pin.sym} 1020 180 0 1 {name=l49 lab=vtune}
 C {devices/lab_pin.sym} 1020 150 0 1 {name=l50 lab=vss}
-T {upper half, 46u with its gate at vdd: its C-V step lies 0.15 V above the former single varactor's. L 0.2u for Q above 30, m not ng for low gate resistance} 1120 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 350 0 0 {name=M12 l=0.2u w=2u ng=1 m=23 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
+T {upper half, 60u with its gate at vdd: its C-V step lies 0.15 V above the former single varactor's. L 0.2u for Q above 30, m not ng for low gate resistance} 1120 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 350 0 0 {name=M12 l=0.2u w=2u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {devices/lab_pin.sym} 1020 320 0 1 {name=l51 lab=vtune}
 C {devices/lab_pin.sym} 980 350 0 0 {name=l52 lab=gn}
 C {devices/lab_pin.sym} 1020 380 0 1 {name=l53 lab=vtune}
@@ -126,21 +126,21 @@ C {devices/lab_pin.sym} 1000 720 0 1 {name=l57 lab=gn}
 C {devices/lab_pin.sym} 1000 780 0 1 {name=l58 lab=vdd}
 T {matches R1} 1130 740 0 0 0.2 0.2 {}
 T {LOWER HALF} 1500 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=C17 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=C17 model=cap_cmim w=21.8u l=21.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -330 0 1 {name=l209 lab=outp}
 C {devices/lab_pin.sym} 1500 -270 0 1 {name=l210 lab=gpl}
-T {0.54 pF, 35 fF a finger like C2} 1630 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=C18 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
+T {0.71 pF, 35 fF a finger like C2} 1630 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=C18 model=cap_cmim w=21.8u l=21.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -130 0 1 {name=l211 lab=outn}
 C {devices/lab_pin.sym} 1500 -70 0 1 {name=l212 lab=gnl}
 T {matches C17} 1630 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 150 0 0 {name=M38 l=0.2u w=2u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 150 0 0 {name=M38 l=0.2u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {devices/lab_pin.sym} 1520 120 0 1 {name=l213 lab=vtune}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l214 lab=gpl}
 C {devices/lab_pin.sym} 1520 180 0 1 {name=l215 lab=vtune}
 C {devices/lab_pin.sym} 1520 150 0 1 {name=l216 lab=vss}
-T {lower half, 30u with its gate at vbl, 0.6 vdd: its step lies below the upper half's, so the two widen the curve. Kvco at vtune 0.35 and 0.85 V stays near 0.7 of mid-window at tt, ss and ff} 1620 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 350 0 0 {name=M39 l=0.2u w=2u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
+T {lower half, 40u with its gate at vbl, 0.6 vdd: its step lies below the upper half's, so the two widen the curve. Kvco at vtune 0.35 and 0.85 V stays near 0.7 of mid-window at tt, ss and ff. 100 fingers in all for about 100 MHz/V mid-window, so a 0.25 step fits the upper half of the window} 1620 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 350 0 0 {name=M39 l=0.2u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {devices/lab_pin.sym} 1520 320 0 1 {name=l217 lab=vtune}
 C {devices/lab_pin.sym} 1480 350 0 0 {name=l218 lab=gnl}
 C {devices/lab_pin.sym} 1520 380 0 1 {name=l219 lab=vtune}

@@ -112,9 +112,9 @@ def oscillator_lines(band, vtune, held=False):
         "xserial clk_p clk_n vserial 0 serializer_input",
         # the prescaler's and div32's clock inputs, about 120 fF a side, and 30 fF of wire
         "clp lp 0 16f", "cln ln 0 16f", "cckp ckp 0 150f", "cckn ckn 0 150f",
-        # the varactor's gate bias seen by vtune: its two halves (23 and 15 fingers a side)
+        # the varactor's gate bias seen by vtune: its two halves (30 and 20 fingers a side)
         # weighted by their share of the varactor
-        "bcm cm 0 v=(23*(v(xvco.gp)+v(xvco.gn))+15*(v(xvco.gpl)+v(xvco.gnl)))/76",
+        "bcm cm 0 v=(30*(v(xvco.gp)+v(xvco.gn))+20*(v(xvco.gpl)+v(xvco.gnl)))/100",
     ]
     if held:
         lines += ["cblock lp lpc 1", "xcoil lpc ln 0 coil",

@@ -122,5 +122,24 @@ through the logic):
 
 So the estimate holds every window row at every corner, with about 3 % of
 margin at ff (0.35 V) and at ss (0.85 V); one code less at ff would read
-about 1.48 MHz. The model bench at tt, ss and ff in CI gives the figures
-that count; see signoff/pending and the README's table of results.
+about 1.48 MHz.
+
+`signoff sim signoff/kakariki.toml model --corner ss` and `--corner ff` on
+this cell (commit 838e459, schematics) read the same window figures through
+the logic's own trim (ss: 1.90, 2.07, 1.58 MHz, peaking 1.36 dB, at lock
+1.45 dB; ff: 1.55, 2.11, 2.00 MHz, 1.10 dB) and lower jitter (0.92 and
+1.29 ps), but the settling row broke: settle_us read 36.0 us at both
+corners against 10. The settling case starts low in a band (0.477 V at ss,
+0.554 V at ff) and steps the ratio up by 0.25, 31.25 MHz; with Kvco about
+78 MHz/V at mid-window and 57 MHz/V at 0.85 V the predicted vtune lands at
+0.93 and 0.98 V, beyond 3/4 of VDD, so the sequencer recalibrates and the
+loop opens for about 0.4 ms. The split had taken a fifth off the mid-window
+Kvco, and the upper half of the window no longer holds a 0.25 step.
+
+## Attempt 4: a larger split varactor and a smaller C3
+
+Each half gets a third more fingers (30 and 20 a side, 100 in all), which
+brings Kvco at mid-window back near 100 MHz/V, as the plan has it, so a
+0.25 step fits between a low landing and 3/4 of VDD again. The larger
+varactor puts more capacitance on vtune, so the lpf cell's C3 falls from
+0.95 to 0.71 pF to keep the third pole near 4 MHz.

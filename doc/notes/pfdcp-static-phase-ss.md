@@ -72,7 +72,10 @@ made.
 
 ## Still open
 
-The row is not met at ss yet. What remains to try:
+Three changes to the circuit (the second to fourth rows of the table of
+attempts) have not held the row at ss; the best figure stays 57.7 ps
+(sample 7, vcp 0.9 V) with the pump at its earlier sizes, and the row stays
+listed in signoff/pending. What remains to try:
 
 - The wider UP switches (third row), on the schematic and at every vcp, with the detector's
   bench rerun, because the switch gates are the detector's load.
