@@ -31,6 +31,14 @@ WINDOW = runs.WINDOW
 STEP = 0.25                             # ratio step of the settling row
 WINDOW_VTUNE = (0.35, 0.6, 0.85)        # lock points of the window rows, V (design review, finding 4)
 SETTLE_TOLERANCE = 50e3                 # Hz
+# Shifts of the steps deck's writes after calibration, in the order tried.
+# Just before a write, Newton can fail to close one of phase_vco's implicit
+# unknowns at a breakpoint of the write bus ("Timestep too small"), at one
+# instant of the loop's phase and not at another a few nanoseconds away
+# (doc/notes/model-steps-time-step.md), so a run that stops there is run
+# again with every write moved; each stop is printed. A few nanoseconds are
+# some 2e-4 of the monitor window in which the writes are placed.
+STEPS_OFFSETS = (0.0, 3e-9, 5e-9, 7e-9, 11e-9)
 SETTLE_SPAN = 128 / FREF                # running mean that takes out the modulator's wander
 OFFSET = 100e-12                        # open-loop phase offset read back
 
@@ -133,16 +141,17 @@ def low_start(model, band):
     return n, k, start, end
 
 
-def steps(n, k):
+def steps(n, k, offset=0.0):
     """Steps of 0.25 written 0.1, 0.9 and 0.5 of a monitor window after the last accepted write.
 
     Every accepted write restarts the window, so a rewrite of the same ratio
     comes before the last step, which leaves each step at least 0.9 of a
-    window to settle.
+    window to settle. offset moves every write after calibration by a few
+    nanoseconds (see STEPS_OFFSETS).
     """
     up = k + int(STEP * 2**17)
     low, high = n + k / 2**17, n + up / 2**17
-    rewrite = CALIBRATED + 0.5 * WINDOW
+    rewrite = CALIBRATED + 0.5 * WINDOW + offset
     first = rewrite + 0.1 * WINDOW
     second = first + 0.9 * WINDOW
     again = second + 0.9 * WINDOW
@@ -260,6 +269,21 @@ def jitter_budget(params, model, band, icode, vlock, ratio):
     return budget.describe(budget.budget(found, loop))
 
 
+def steps_run(folder, n, k, model):
+    """The steps deck with the first shift of STEPS_OFFSETS that runs through, and its plan."""
+    for offset in STEPS_OFFSETS:
+        case, plan = steps(n, k, offset)
+        try:
+            result = runs.simulate(folder, case, model)
+        except RuntimeError as error:
+            if "Timestep too small" not in str(error) or offset == STEPS_OFFSETS[-1]:
+                raise
+            print(f"steps deck stopped with its writes moved by {offset * 1e9:.0f} ns: {error}")
+            continue
+        print(f"steps_offset_ns = {offset * 1e9:.0f}")
+        return result, plan
+
+
 def timed(function, *args):
     began = time.monotonic()
     result = function(*args)
@@ -292,7 +316,8 @@ def main():
     decks = {"cold29": cold_start(N, K, cases=True), "steps": steps(step_n, step_k),
              "cold28": cold_start(28, K), "cold30": cold_start(30, K)}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        running = {name: pool.submit(timed, runs.simulate, folder / name, case, model)
+        running = {name: pool.submit(timed, steps_run, folder / name, step_n, step_k, model) if name == "steps"
+                   else pool.submit(timed, runs.simulate, folder / name, case, model)
                    for name, (case, _) in decks.items()}
         running["readback"] = pool.submit(timed, runs.readback_run, params, folder / "readback", OFFSET)
 
@@ -352,9 +377,9 @@ def main():
 
         # ratio steps within one band
         try:
-            (waves, cpu), wall = running["steps"].result()
+            ((waves, cpu), plan), wall = running["steps"].result()
             print(f"steps_cpu_minutes = {cpu / 60:.1f}")
-            step_figures(figures, waves, decks["steps"][1], vdd, band_here)
+            step_figures(figures, waves, plan, vdd, band_here)
         except (RuntimeError, ValueError) as error:
             figures.fail(["settle_us"], error)
 

@@ -11,6 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff")
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
+LOOP_BEGIN = "<!-- loop parameters: begin -->"
+LOOP_END = "<!-- loop parameters: end -->"
+MODEL_BEGIN = "<!-- model figures: begin -->"
+MODEL_END = "<!-- model figures: end -->"
+MIDDLE_VCP = 1                          # index of vcp 0.6 V in the characterisation's pump sweep
 
 
 # SPECIFICATION ROWS
@@ -170,13 +175,101 @@ def run_name(folder):
     return commit, verdict
 
 
-def splice(path, block):
+def splice(path, block, begin=BEGIN, end=END):
     text = path.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise ValueError(f"{path}: needs exactly one {BEGIN} and one {END}")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    path.write_text(head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail)
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ValueError(f"{path}: needs exactly one {begin} and one {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(head + begin + "\n" + "\n".join(block) + "\n" + end + tail)
+
+
+# LOOP PARAMETERS
+def printed(log):
+    """The 'name = number' lines of a bench's log."""
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                continue
+    return found
+
+
+LOOP_ROWS = [
+    ("VDD (V)", lambda p, f: f"{p['vdd_v']:.2f}"),
+    ("Icp at code 16, up and dn at vcp 0.6 V (uA)",
+     lambda p, f: f"{p['icp_up_a'][16][MIDDLE_VCP] * 1e6:.1f}, {p['icp_dn_a'][16][MIDDLE_VCP] * 1e6:.1f}"),
+    ("R1 (kohm), C1 (pF)", lambda p, f: f"{p['lpf_r1_ohm'] / 1e3:.1f}, {p['lpf_c1_f'] * 1e12:.1f}"),
+    ("C2 (pF)", lambda p, f: f"{p['lpf_c2_f'] * 1e12:.3f}"),
+    ("R3 (kohm), C3 (pF)", lambda p, f: f"{p['lpf_r3_ohm'] / 1e3:.1f}, {p['lpf_c3_f'] * 1e12:.3f}"),
+    ("Varactor on vtune, oscillator running (pF)", lambda p, f: f"{p['c_vtune_running_f'] * 1e12:.3f}"),
+    ("Band, icode, vtune at lock (V)",
+     lambda p, f: f"{f['cold_band']:.0f}, {f['cold_icode']:.0f}, {f['cold_vtune_v']:.3f}"),
+    ("Kvco (MHz/V), Icp (uA) at lock", lambda p, f: f"{f['kvco_lock_mhz_per_v']:.1f}, {f['icp_lock_ua']:.0f}"),
+    ("Bandwidth, peaking after trim", lambda p, f: f"{f['bw_mhz']:.2f} MHz, {f['peaking_db']:.2f} dB"),
+]
+
+MODEL_ROWS = [
+    ("Cold start to lock at N = 29, K = 45056 (us)", lambda p, f: f"{f['cold_lock_us']:.1f}"),
+    ("Kvco with lock at vtune 0.35, 0.6 and 0.85 V (MHz/V)",
+     lambda p, f: f"{f['kvco_v035_mhz_per_v']:.1f}, {f['kvco_v060_mhz_per_v']:.1f}, {f['kvco_v085_mhz_per_v']:.1f}"),
+    ("Bandwidth with lock at vtune 0.35, 0.6 and 0.85 V (MHz)",
+     lambda p, f: f"{f['bw_v035_mhz']:.2f}, {f['bw_v060_mhz']:.2f}, {f['bw_v085_mhz']:.2f}"),
+    ("Peaking with lock at vtune 0.35, 0.6 and 0.85 V (dB)",
+     lambda p, f: f"{f['peaking_v035_db']:.2f}, {f['peaking_v060_db']:.2f}, {f['peaking_v085_db']:.2f}"),
+    ("Random jitter, estimate (ps rms)", lambda p, f: f"{f['rj_ps']:.2f}"),
+    ("Oscillator, pump, filter, reference, modulator shares (ps)",
+     lambda p, f: ", ".join(f"{f[f'rj_{name}_ps']:.2f}"
+                            for name in ("oscillator", "pump", "filter", "reference", "modulator"))),
+    ("Fractional spur (dBc)", lambda p, f: f"{f['frac_spur_dbc']:.1f}"),
+    ("Settling of the worst of three 0.25 steps to 50 kHz (us)", lambda p, f: f"{f['settle_us']:.2f}"),
+    ("Lock held and no monitor flag through the steps",
+     lambda p, f: "yes" if f["steps_lock_held"] == 1 and f["steps_monitor_flags"] == 0 else "no"),
+    ("Monitor flags for +0.5 % and -0.5 % with the pump held", lambda p, f: f"{f['monitor_error_flags']:.0f} of 2"),
+    ("Monitor flags in lock at N = 28, 29 and 30", lambda p, f: f"{f['monitor_lock_flags']:.0f}"),
+    ("Lock lost after the reference stops for 5 us (us)", lambda p, f: f"{f['outage_drop_us']:.2f}"),
+    ("Relock after the reference returns (us)", lambda p, f: f"{f['outage_relock_us']:.1f}"),
+    ("Open-loop readback of a set offset, error (ps)", lambda p, f: f"{f['readback_error_ps']:.2f}"),
+    ("CPU time of the bench (min)", lambda p, f: f"{f['cpu_minutes']:.0f}"),
+]
+
+
+def corner_table(model_folder, rows, what):
+    """A table of the model bench's block parameters and figures at each corner."""
+    found = {}
+    for corner in CORNERS:
+        folder = model_folder / corner
+        params_path, log = folder / "characterise.json", folder / "command.log"
+        if not params_path.exists() or not log.exists():
+            raise FileNotFoundError(f"{folder}: no characterise.json or command.log of the model bench")
+        found[corner] = (json.loads(params_path.read_text()), printed(log))
+    lines = [what, "", "| Parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, value in rows:
+        cells = []
+        for corner in CORNERS:
+            try:
+                cells.append(value(*found[corner]))
+            except (KeyError, IndexError, TypeError) as error:
+                raise ValueError(f"model run at {corner}: {name} not found ({error})") from error
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def loop_table(model_folder, commit):
+    return corner_table(model_folder, LOOP_ROWS,
+                        f"Generated by `doc/results.py` from the `model` bench's characterise.json and log at each "
+                        f"corner of the same run (commit {commit}; schematics, the prescaler from its extraction), "
+                        f"with the lock that the model's cold start found at N = 29, K = 45056.")
+
+
+def model_table(model_folder, commit):
+    return corner_table(model_folder, MODEL_ROWS,
+                        f"Generated by `doc/results.py` from the `model` bench's log at each corner of the same run "
+                        f"(commit {commit}): figures of the model, on blocks characterised from the schematics at "
+                        f"that corner (the prescaler from its extraction).")
 
 
 def main():
@@ -204,6 +297,13 @@ def main():
         block.append("")
     for path in args.write:
         splice(Path(path), block[:-1])
+        text = Path(path).read_text()
+        commit, _ = run_name(run / "kakariki")
+        model_folder = run / "kakariki" / "spec" / "model"
+        if LOOP_BEGIN in text:
+            splice(Path(path), loop_table(model_folder, commit), LOOP_BEGIN, LOOP_END)
+        if MODEL_BEGIN in text:
+            splice(Path(path), model_table(model_folder, commit), MODEL_BEGIN, MODEL_END)
     return 0
 
 

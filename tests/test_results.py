@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -80,3 +81,28 @@ def test_splice_needs_markers(tmp_path):
     page.write_text(f"a\n{results.BEGIN}\nold\n{results.END}\nb\n")
     results.splice(page, ["new"])
     assert page.read_text() == f"a\n{results.BEGIN}\nnew\n{results.END}\nb\n"
+
+
+def test_loop_table_reads_each_corner(tmp_path):
+    params = {"vdd_v": 1.2, "icp_up_a": [[0, 0, 0]] * 16 + [[1e-4, 1.6e-4, 2e-4]], "icp_dn_a": [[0, 0, 0]] * 16 + [[1e-4, 1.61e-4, 2e-4]],
+              "lpf_r1_ohm": 16e3, "lpf_c1_f": 87e-12, "lpf_c2_f": 0.865e-12, "lpf_r3_ohm": 27e3, "lpf_c3_f": 0.71e-12,
+              "c_vtune_running_f": 0.8e-12}
+    log = ("cold_band = 17\ncold_icode = 16\ncold_vtune_v = 0.612\nkvco_lock_mhz_per_v = 103.5\n"
+           "icp_lock_ua = 160\nbw_mhz = 2.147\npeaking_db = 0.93\nnot a figure\n")
+    for corner in results.CORNERS:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "characterise.json").write_text(json.dumps(params))
+        (tmp_path / corner / "command.log").write_text(log)
+    lines = results.loop_table(tmp_path, "abc1234")
+    assert "commit abc1234" in lines[0]
+    assert "| Icp at code 16, up and dn at vcp 0.6 V (uA) | 160.0, 161.0 | 160.0, 161.0 | 160.0, 161.0 |" in lines
+    assert "| Band, icode, vtune at lock (V) | 17, 16, 0.612 | 17, 16, 0.612 | 17, 16, 0.612 |" in lines
+
+
+def test_loop_table_fails_without_a_lock(tmp_path):
+    for corner in results.CORNERS:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "characterise.json").write_text(json.dumps({"vdd_v": 1.2}))
+        (tmp_path / corner / "command.log").write_text("bw_mhz = 2\n")
+    with pytest.raises(ValueError):
+        results.loop_table(tmp_path, "abc1234")

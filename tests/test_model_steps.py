@@ -1,0 +1,57 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_offsets_move_every_write_after_calibration():
+    module = bench()
+    case0, plan0 = module.steps(29, 45056)
+    case1, plan1 = module.steps(29, 45056, 3e-9)
+    assert case0.writes[0] == case1.writes[0]
+    assert all(abs(b[0] - a[0] - 3e-9) < 1e-15 for a, b in zip(case0.writes[1:], case1.writes[1:]))
+    assert all(abs(b[0] - a[0] - 3e-9) < 1e-15 for a, b in zip(plan0["steps"], plan1["steps"]))
+
+
+def test_a_stopped_deck_runs_again_with_the_next_offset(monkeypatch, capsys):
+    module = bench()
+    tried = []
+
+    def simulate(folder, case, model):
+        tried.append(case.writes[1][0])
+        if len(tried) < 3:
+            raise RuntimeError("ngspice failed in steps: ['doAnalyses: TRAN:  Timestep too small; time = 0.000489828']")
+        return "waves", 1.0
+
+    monkeypatch.setattr(module.runs, "simulate", simulate)
+    result, plan = module.steps_run("folder", 29, 45056, None)
+    assert result == ("waves", 1.0) and len(tried) == 3
+    assert plan == module.steps(29, 45056, module.STEPS_OFFSETS[2])[1]
+    assert "steps_offset_ns = 5" in capsys.readouterr().out
+
+
+def test_other_failures_and_the_last_offset_fail(monkeypatch):
+    module = bench()
+
+    def broken(folder, case, model):
+        raise RuntimeError("ngspice failed in steps: ['Error: unknown model']")
+
+    monkeypatch.setattr(module.runs, "simulate", broken)
+    with pytest.raises(RuntimeError):
+        module.steps_run("folder", 29, 45056, None)
+
+    def stuck(folder, case, model):
+        raise RuntimeError("ngspice failed in steps: ['Timestep too small']")
+
+    monkeypatch.setattr(module.runs, "simulate", stuck)
+    with pytest.raises(RuntimeError):
+        module.steps_run("folder", 29, 45056, None)

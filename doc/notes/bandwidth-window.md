@@ -143,3 +143,22 @@ brings Kvco at mid-window back near 100 MHz/V, as the plan has it, so a
 0.25 step fits between a low landing and 3/4 of VDD again. The larger
 varactor puts more capacitance on vtune, so the lpf cell's C3 falls from
 0.95 to 0.71 pF to keep the third pole near 4 MHz.
+
+`signoff sim signoff/kakariki.toml model --corner C` at tt, ss and ff on this
+cell (commit 92ac751, schematics, the prescaler from its extraction), the
+window rows through the logic's own trim:
+
+| Corner | Band, code at lock | Kvco at 0.35, 0.6, 0.85 V (MHz/V) | Bandwidth at 0.35, 0.6, 0.85 V (MHz) | Worst peaking in the window, at lock (dB) | settle_us |
+|---|---|---|---|---|---|
+| tt | 17, 16 | 81.7, 103.3, 87.8 | 1.73, 2.14, 1.84 | 0.94, 0.93 | 5.66 (writes 3 ns later) |
+| ss | 18, 17 | 91.6, 101.8, 74.9 | 1.93, 2.12, 1.61 | 1.17, 1.21 | 6.48 (writes 5 ns later) |
+| ff | 19, 16 | 71.1, 98.3, 96.6 | 1.59, 2.17, 2.13 | 1.08, 0.92 | 4.76 |
+
+Every window row is met at every corner, the least bandwidth being 1.59 MHz
+at ff with lock at 0.35 V. The bench's steps deck stopped before a write at
+tt and ss, a solver stop that the note "Model: the steps deck stops before
+a write" describes; the settling figures above come from the same decks run
+with their writes moved by a few nanoseconds (exploratory runs of the decks
+that the bench writes, read by the bench's own step_figures), which the
+bench now does itself. Random jitter reads 1.11, 0.99 and 1.31 ps, and the
+fractional spur -62.3, -63.3 and -61.4 dBc.

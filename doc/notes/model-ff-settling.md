@@ -116,3 +116,7 @@ With that and R3 at 27 kohm, the bench gave settle_us 6.53 at ss and 4.67 at
 ff from the model (`signoff sim signoff/kakariki.toml model --corner ss` and
 `--corner ff`, build/work/me/model_ss and model_ff). tt was not rerun before
 CI.
+
+Later: with the split varactor the steps deck stopped just before a write at
+0.7 ns at tt and ss; a stopped run is run again with its writes moved by a few
+nanoseconds (doc/notes/model-steps-time-step.md).

@@ -1,0 +1,47 @@
+# Model: the steps deck stops before a write
+
+## What failed
+
+After the varactor was split and enlarged (commit 92ac751), the `model`
+bench at tt and ss gave no settling figure: the steps deck stopped with
+"Timestep too small ... trouble with node nvco#implicit_equation_6", at
+527.508 us at tt (5.6 ns before the third 0.25 step is written) and at
+489.828 us at ss (2.4 ns before the first). At ff the same deck ran through
+and read 4.76 us. Every other deck of the bench ran through at every corner.
+
+## Cause
+
+The unknown is one of phase_vco's implicit equations (the idt() and ddt()
+terms of its divider equation), which Newton did not close at the short
+steps after a breakpoint. Exploratory reruns of the same decks (ngspice
+alone on copies of the decks, one core each):
+
+| Deck | Run | Result |
+|---|---|---|
+| ss | largest step 0.5 ns; or method gear | stops at 489.828 us, as before |
+| ss | largest step 0.6 ns | hangs at 489.828 us, d_cosim repeating "XSPICE time is behind vtime"; stopped by hand |
+| tt | largest step 0.6 or 0.5 ns, or gear | runs through |
+| ff | largest step 0.6 ns | runs through |
+| ss | every write after calibration 3 ns later | stops at 489.828 us |
+| ss | every write after calibration 5 ns later | runs through, settle_us 6.48 |
+| tt | writes 3 or 5 ns later | runs through, settle_us 5.66 and 5.61 |
+
+The stop at ss stays at 489.828 us when the writes move by 3 ns, so it is
+not the write bus's own breakpoint; a reference-clock event of the logic
+falls there. Whether Newton closes the equation at that instant depends on
+the loop's state, which the rewrite 8 us before moves slightly. Nothing in
+the loop is out of the ordinary then (vtune 0.50 V, vcp within 20 mV of it,
+at ss). The stop belongs to the solver, not to the blocks.
+
+## Fix
+
+The bench keeps the largest step of 0.7 ns and, where the steps deck stops
+with "Timestep too small", runs it again with every write after calibration
+moved by 3, 5, 7 and then 11 ns, a few ten-thousandths of the monitor window
+in which the writes are placed. Each stop is printed, and the shift that ran
+through is printed as steps_offset_ns. A deck that stops at every shift, or
+stops for any other reason, fails the bench. Tests of this rule are in
+tests/test_model_steps.py.
+
+Still open: a change to phase_vco that lets Newton close the divider
+equation at a breakpoint's first step in every state.
