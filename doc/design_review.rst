@@ -54,15 +54,19 @@ and the item stands in ``signoff/pending`` until then.
        reaches 3.9 MHz, at ff N = 30 it falls to 1.45 MHz.
      - high
      - Pump unit current from 0.2 VDD across rppd, eight monitor windows a
-       tap, band search centring vtune, Kvco taken at the lock vtune.
+       tap, band search centring vtune, Kvco taken at the lock vtune. Later:
+       the varactor in two halves whose gates sit at vdd and 0.6 vdd, so
+       Kvco at vtune 0.35 and 0.85 V stays at 0.7 or more of mid-window.
      - Built: ``model.bw_mhz`` and ``model.peaking_db`` after trim at every
        corner, and the rows ``bandwidth_window_low``, ``bandwidth_window_high``
        and ``peaking_window``: the same trim with lock moved by ratio writes
        to vtune 0.35, 0.6 and 0.85 V (``model.bw_window_min_mhz``,
-       ``bw_window_max_mhz``, ``peaking_window_db``), unmet at every corner
-       (least 0.95 to 1.48 MHz, doc/notes/bandwidth-window.md), and the
-       model bench in ``make crossings`` (1.10 MHz at slow-cold, met at
-       fast-hot).
+       ``bw_window_max_mhz``, ``peaking_window_db``). With the single
+       varactor they were unmet at every corner (least 0.95 to 1.48 MHz);
+       with the split varactor the model bench at tt, ss and ff reads a
+       least bandwidth of 1.59 MHz (doc/notes/bandwidth-window.md). The
+       model bench in ``make crossings`` ran with the single varactor only
+       (1.10 MHz at slow-cold, met at fast-hot).
    * - 5
      - A model stepping at the reference rate passes divider edges through an
        adc_bridge and so makes them up to 8 ns late.

@@ -1,16 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+from bench_module import load
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("model_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("model")
 
 
 def test_offsets_move_every_write_after_calibration():

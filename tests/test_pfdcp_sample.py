@@ -1,14 +1,8 @@
-import importlib.util
-from pathlib import Path
-
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "pfdcp.py"
+from bench_module import load
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("pfdcp_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("pfdcp")
 
 
 def test_sample_run_has_a_seed(monkeypatch):
