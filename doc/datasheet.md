@@ -111,26 +111,28 @@ a synthesised netlist, since no routed run was present).
 
 The tuning curves at tt, ss and ff are in doc/plots/tuning_tt.png,
 tuning_ss.png and tuning_ff.png, drawn by `make plots` (benches/plot_tuning.py)
-from the `vco` bench's band tables in CI's run of commit 1ea5b96 (schematic
+from the `vco` bench's band tables in CI's run of commit d504eda (schematic
 oscillator with the extracted prescaler as its load). The lowest and highest
-frequencies that the bands reach are 3.38 and 4.03 GHz at tt, 3.33 and
-4.03 GHz at ss, and 3.39 and 3.97 GHz at ff (same run).
+frequencies that the bands reach are 3.36 and 4.00 GHz at tt, 3.31 and
+4.00 GHz at ss, and 3.38 and 3.94 GHz at ff (same run).
 
-The bank spans 3.38 to 4.03 GHz over the tuning window vtune 0.3 to 0.9 V at
-tt, with band steps of 15 to 24 MHz and each band covering about 50 to 70 MHz,
-so adjacent bands overlap by 157 % of a step or more (`vco` bench at tt,
+Over the tuning window vtune 0.3 to 0.9 V the band steps are 14.4 to
+23.6 MHz at tt, 15.5 to 26.1 MHz at ss and 12.9 to 20.4 MHz at ff, and
+adjacent bands overlap by at least 158, 130 and 186 % of a step; the bench's
+Kvco between 0.55 and 0.65 V reads 113, 105 and 119 MHz/V (bands 17, 18 and 18), and the
+varactor puts 0.59, 0.57 and 0.60 pF on vtune (same run, `vco` bench,
 schematic, with the bias cell and the real divider inputs on vcobuf). The
 bench starts each run from an operating point, and once the tank oscillates
 the filtered tail gate rises 3.5 mV and settles back over microseconds, so its
-frequencies lie about 10 MHz below the settled ones. The oscillator's pushing is −82 kHz/uA of tail current at
-band 15, vtune 0.6 V (same run). An RC filter on the tail gate (5.8 us) cuts
+frequencies lie about 10 MHz below the settled ones. The oscillator's pushing is −79, −86 and −90 kHz/uA of tail current at
+tt, ss and ff (same run). An RC filter on the tail gate (5.8 us) cuts
 the tail's noise at 1 MHz from 0.38 to 0.075 nA/√Hz (exploratory .noise of the
 tail mirror at tt, schematic). The
 varactor is an sg13_lv_nmos with rfmode=1, source and drain on vtune, gate
 AC-coupled to the tank, in two halves: 30 fingers a side with the gates
 biased at vdd and 20 with the gates at 0.6 vdd, so that their C-V steps lie
-apart and Kvco at vtune 0.35 and 0.85 V stays near 0.7 of mid-window at tt,
-ss and ff (doc/notes/bandwidth-window.md). It puts 0.5 to 0.9 pF on vtune,
+apart and Kvco at vtune 0.35 and 0.85 V stays at 0.72 or more of its value
+at 0.6 V at tt, ss and ff (model bench; doc/notes/bandwidth-window.md). It puts 0.5 to 0.9 pF on vtune,
 measured at each corner, which the model adds to the filter's C3. The kit's accumulation varicap is a 3.3 V device that
 halts transients above 50 °C, so it is not used.
 

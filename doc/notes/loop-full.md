@@ -172,3 +172,23 @@ when the machine was given up, so this run too has no lock figures. Its
 start state is the first at ff with one shunt throughout; what it leaves
 open is the same as above: a preset within about 10 mV or 3.5 to 4 us of
 simulated time.
+
+## tt and ff again with one shunt (commit ca84535)
+
+`make loop-full CORNER=tt LOOP_STOP=1.6e-6` and `CORNER=ff` ran side by side
+from 18:51 at commit ca84535 (schematics with the single varactor, the
+extracted prescaler), one core each, in a clone beside the project, while the
+rest of the machine ran the varactor's exploratory transients, three model
+benches and then a CI run. Their start runs read:
+
+| Figure | tt | ff |
+|---|---|---|
+| Band, fitted lock vtune (V), Kvco (MHz/V) | 15, 0.689, 92.1 | 16, 0.658, 88.7 |
+| Tail gate lift, residue over 40 ns (mV) | 3.85, 0.24 | 5.17, 0.45 |
+| Whole deck's offset from the target at the fitted vtune (MHz) | 12.6 | 15.3 |
+| Preset vtune (V) | 0.552 | 0.484 |
+
+The ff start state is the same as that of the run at commit 8de37b6 to every
+printed digit. Its whole run was stopped at 21:46 after 2 h 03 min of CPU
+time, to leave the machine to CI, so ff again has no lock figures; the
+whole run needs more than 2 h of CPU time for 1.6 us at ff.
