@@ -187,3 +187,10 @@ benches of `make crossings`.
 
 Every model row holds at both crossings but `bandwidth_window_low` at
 slow_cold, where Kvco at 0.85 V falls to 61 MHz/V (doc/notes/bandwidth-window.md).
+
+## After the varactor was split
+
+Every run above used the single varactor. The varactor has since been split
+into two halves and enlarged, and the lpf cell's C3 cut to 0.71 pF
+(doc/notes/bandwidth-window.md); no bench has been run at the crossings
+since, so the vco, pfd and model figures here describe the earlier cells.
