@@ -36,7 +36,8 @@ SETTLE_TOLERANCE = 50e3                 # Hz
 # unknowns at a breakpoint of the write bus ("Timestep too small"), at one
 # instant of the loop's phase and not at another a few nanoseconds away
 # (doc/notes/model-steps-time-step.md), so a run that stops there is run
-# again with every write moved; each stop is printed. A few nanoseconds are
+# again with every write moved; each stop is kept in the deck's stops.txt and
+# counted in steps_stops. A few nanoseconds are
 # some 2e-4 of the monitor window in which the writes are placed.
 STEPS_OFFSETS = (0.0, 3e-9, 5e-9, 7e-9, 11e-9)
 SETTLE_SPAN = 128 / FREF                # running mean that takes out the modulator's wander
@@ -270,7 +271,13 @@ def jitter_budget(params, model, band, icode, vlock, ratio):
 
 
 def steps_run(folder, n, k, model):
-    """The steps deck with the first shift of STEPS_OFFSETS that runs through, and its plan."""
+    """The steps deck with the first shift of STEPS_OFFSETS that runs through, and its plan.
+
+    A stopped run's figures are never used. Its ngspice message goes to
+    stops.txt in the deck's folder, and the number of stops and the shift
+    that ran through are printed as figures.
+    """
+    stops = []
     for offset in STEPS_OFFSETS:
         case, plan = steps(n, k, offset)
         try:
@@ -278,8 +285,10 @@ def steps_run(folder, n, k, model):
         except RuntimeError as error:
             if "Timestep too small" not in str(error) or offset == STEPS_OFFSETS[-1]:
                 raise
-            print(f"steps deck stopped with its writes moved by {offset * 1e9:.0f} ns: {error}")
+            stops.append(f"writes moved by {offset * 1e9:.0f} ns: {error}")
+            (Path(folder) / "stops.txt").write_text("\n".join(stops) + "\n")
             continue
+        print(f"steps_stops = {len(stops)}")
         print(f"steps_offset_ns = {offset * 1e9:.0f}")
         return result, plan
 

@@ -16,7 +16,7 @@ def test_offsets_move_every_write_after_calibration():
     assert all(abs(b[0] - a[0] - 3e-9) < 1e-15 for a, b in zip(plan0["steps"], plan1["steps"]))
 
 
-def test_a_stopped_deck_runs_again_with_the_next_offset(monkeypatch, capsys):
+def test_a_stopped_deck_runs_again_with_the_next_offset(monkeypatch, capsys, tmp_path):
     module = bench()
     tried = []
 
@@ -27,13 +27,17 @@ def test_a_stopped_deck_runs_again_with_the_next_offset(monkeypatch, capsys):
         return "waves", 1.0
 
     monkeypatch.setattr(module.runs, "simulate", simulate)
-    result, plan = module.steps_run("folder", 29, 45056, None)
+    result, plan = module.steps_run(tmp_path, 29, 45056, None)
     assert result == ("waves", 1.0) and len(tried) == 3
     assert plan == module.steps(29, 45056, module.STEPS_OFFSETS[2])[1]
-    assert "steps_offset_ns = 5" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "steps_offset_ns = 5" in out and "steps_stops = 2" in out
+    # the stopped runs' messages stay out of the bench's output
+    assert "Timestep" not in out
+    assert (tmp_path / "stops.txt").read_text().count("Timestep too small") == 2
 
 
-def test_other_failures_and_the_last_offset_fail(monkeypatch):
+def test_other_failures_and_the_last_offset_fail(monkeypatch, tmp_path):
     module = bench()
 
     def broken(folder, case, model):
@@ -41,11 +45,11 @@ def test_other_failures_and_the_last_offset_fail(monkeypatch):
 
     monkeypatch.setattr(module.runs, "simulate", broken)
     with pytest.raises(RuntimeError):
-        module.steps_run("folder", 29, 45056, None)
+        module.steps_run(tmp_path, 29, 45056, None)
 
     def stuck(folder, case, model):
         raise RuntimeError("ngspice failed in steps: ['Timestep too small']")
 
     monkeypatch.setattr(module.runs, "simulate", stuck)
     with pytest.raises(RuntimeError):
-        module.steps_run("folder", 29, 45056, None)
+        module.steps_run(tmp_path, 29, 45056, None)
