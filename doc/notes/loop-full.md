@@ -108,7 +108,7 @@ At tt the mean error at 1.6 us fell from -212 to -150 ps, and vtune settled at
 about 0.572 V, 74 mV below the preset of 0.646 V (some 7 MHz). The linear
 integration with tt values, that preset miss and a first error of 406 ps gives
 -262 ps at 0.4 us, -147 ps at 1.0 us and -91 ps at 1.6 us, so the tail
-explains most of the shape (`doc/plots/lock_transient_tt.png`), but the
+explains most of the shape (its plot has since been replaced by that of the run at ca84535 below), but the
 measured error decays more slowly, and some 40 to 60 ps at 1.6 us are not
 explained by it. A slow upward drift of the oscillator that the start runs
 do not see, or the pump's offset at that vcp, would give such a remainder.
@@ -192,3 +192,24 @@ The ff start state is the same as that of the run at commit 8de37b6 to every
 printed digit. Its whole run was stopped at 21:46 after 2 h 03 min of CPU
 time, to leave the machine to CI, so ff again has no lock figures; the
 whole run needs more than 2 h of CPU time for 1.6 us at ff.
+
+The tt run ended at 22:59 and reads `locked = 0`:
+
+| Figure | tt |
+|---|---|
+| First detector error after enable (ps) | 313.0 |
+| Mean error of the last 128 cycles (ps) | -114.1 |
+| Difference of their halves' means (ps) | 41.1 |
+| Counted mean ratio less N + K/2^17 | 0.0000 |
+| locked | 0 |
+| CPU time per simulated us (s) | 6,175 |
+| CPU time and wall time of the bench's whole run (h) | 2.74, 3.64 |
+
+With one shunt for the start runs and the whole run, the first error is
+313 ps, near the 300 ps that the start aims at, against 406 ps in the run at
+bdc4eeb, and the mean error at 1.6 us fell from -150 to -114 ps. vtune
+settled near 0.50 V, some 50 mV below the preset of 0.552 V (74 mV before),
+so the preset still misses by about 5 MHz and the integrator's tail is
+still what the last 128 cycles read (`doc/plots/lock_transient_tt.png`, from
+this run). The miss is smaller but not within the 10 mV that a 1.6 us run
+needs.
