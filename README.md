@@ -176,8 +176,8 @@ Every other row was measured at every corner and met, apart from static
 phase at ss (57.8 ps, listed); the loop bench read locked = 1 at tt, ss and
 ff, and the three planted faults were caught. The bench now keeps a stopped
 run's message in a file beside the deck; the `model` bench alone at tt and
-ss on that change is recorded in that note, and a whole CI run of it has not
-been made in this checkout.
+ss on that change then gave every model row, all met (recorded in that
+note), and a whole CI run of it has not been made in this checkout.
 
 The CPU time sets CI's length: the machine is saturated until the `loop`
 bench ends, and the flow, the block benches and the planted faults take the

@@ -53,3 +53,16 @@ The messages now go to stops.txt only.
 
 Still open: a change to phase_vco that lets Newton close the divider
 equation at a breakpoint's first step in every state.
+
+## After the change
+
+`signoff sim signoff/kakariki.toml model --corner tt` and `--corner ss` at
+commit 1af5485 (schematics, the prescaler from its extraction), while other
+runs shared the machine: signoff took every model row at both corners, and
+each was met. tt stopped once and ran through with the writes moved by 3 ns
+(steps_stops = 1, settle_us 5.663); ss stopped twice and ran through at
+5 ns (steps_stops = 2, settle_us 6.475). The least bandwidth with lock at
+the window's ends read 1.728 and 1.614 MHz, random jitter 1.115 and
+0.986 ps, the same figures as the bench printed in CI's run of d504eda.
+ff was not rerun: in that CI run its deck ran through at the first try,
+so signoff took its figures there.
