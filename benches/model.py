@@ -32,13 +32,13 @@ STEP = 0.25                             # ratio step of the settling row
 WINDOW_VTUNE = (0.35, 0.6, 0.85)        # lock points of the window rows, V (design review, finding 4)
 SETTLE_TOLERANCE = 50e3                 # Hz
 # Shifts of the steps deck's writes after calibration, in the order tried.
-# Just before a write, Newton can fail to close one of phase_vco's implicit
-# unknowns at a breakpoint of the write bus ("Timestep too small"), at one
-# instant of the loop's phase and not at another a few nanoseconds away
-# (doc/notes/model-steps-time-step.md), so a run that stops there is run
-# again with every write moved; each stop is kept in the deck's stops.txt and
-# counted in steps_stops. A few nanoseconds are
-# some 2e-4 of the monitor window in which the writes are placed.
+# Near a write, Newton can fail to close one of phase_vco's implicit unknowns
+# at the short steps after a breakpoint ("Timestep too small"); whether it
+# does depends on the loop's state, which moving the writes by a few
+# nanoseconds changes (doc/notes/model-steps-time-step.md). A run that stops
+# there is run again with every write moved; each stop is kept in the deck's
+# stops.txt and counted in steps_stops. A few nanoseconds are some 2e-4 of the
+# monitor window in which the writes are placed.
 STEPS_OFFSETS = (0.0, 3e-9, 5e-9, 7e-9, 11e-9)
 SETTLE_SPAN = 128 / FREF                # running mean that takes out the modulator's wander
 OFFSET = 100e-12                        # open-loop phase offset read back
