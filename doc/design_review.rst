@@ -454,9 +454,10 @@ this repository does not hold at the time of writing.
      - Each figure names the run it comes from: settling run, transistor
        run or model. The whole transistor loop stays a make target with its
        record.
-     - Not built yet: the source column by run. ``doc/results.py`` still
-       labels every figure by its bench's cells, and the README and the
-       datasheet read so.
+     - Built: ``doc/results.py`` names the settling run, the transistor
+       run or the model for each of the loop bench's figures in the tables
+       of the README and the datasheet (``RUNS``), and ``step_error_pct``
+       reads as the model against the settling run.
    * - B8
      - The README, ``signoff/pending``, the datasheet and the notes name
        commits that are not in the history, and ``doc/results.py`` names the
@@ -478,10 +479,12 @@ this repository does not hold at the time of writing.
      - medium
      - The plot reads the sources and loop that the ``model`` bench wrote in
        a named run and says which. ``FILTER`` and ``plan_loop`` are removed.
-     - Not built yet: the plot regenerated from CI's run, its figures equal
-       to the bench's. ``FILTER`` and ``plan_loop`` are still in
-       ``model/noise.py``, and the plot's caption still names that script
-       and the nominal filter.
+     - Built: ``benches/plot_phase_noise.py`` draws the plot from the
+       ``noise_sources.json`` and ``loop.json`` that the ``model`` bench
+       writes in its run folder, through the budget that gives the bench's
+       ``rj_ps``, and its caption names the run's corner and commit.
+       ``FILTER`` and ``plan_loop`` are gone from ``model/noise.py``. The
+       committed plot names the run it was drawn from.
    * - B10
      - The model's capacitance on vtune comes from an AC run with the core
        not oscillating (about 0.58 pF at tt), while the running varactor
