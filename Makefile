@@ -163,26 +163,30 @@ loop-full: all venv
 	  grep -q '^locked = 1$$' $$log || { echo "the whole transistor loop did not lock at $(CORNER)"; exit 1; }
 
 # CROSSINGS
-# Each block bench once at every crossing of benches/crossings.toml, one run at
-# a time and outside CI. The oscillator bench goes last because it is the
-# longest. signoff sim empties its --out folder, so every run gets its own, and
-# what it printed stays beside it in BENCH.txt. The commit and the state of
-# cells/ go into state.txt first, because the cells may be edited meanwhile.
+# Each block bench once at every crossing of benches/crossings.toml, outside
+# CI, side by side on CROSSING_JOBS cores with one thread a run and the longest
+# benches first. signoff sim empties its --out folder, so every run gets its
+# own, and what it printed stays beside it in BENCH.txt. The commit and the
+# state of cells/ go into state.txt first, because the cells may be edited
+# meanwhile.
 CROSSINGS := slow_cold fast_hot ss_passive ff_passive
 # The model bench reads the loop's bandwidth and peaking after trim with lock
 # at vtune 0.35, 0.6 and 0.85 V (design review, finding 4).
-CROSSING_BENCHES := bias cp vpreset pfd buffers prescaler swallow div32 model vco
+CROSSING_BENCHES := model vco pfdcp prescaler cp_enable pfd cp buffers swallow div32 vpreset bias
+CROSSING_JOBS ?= $(shell nproc)
 
 .PHONY: crossings
 crossings: all venv
-	@mkdir -p $(BUILD)/crossings
+	@rm -rf $(BUILD)/crossings; mkdir -p $(BUILD)/crossings
 	@{ git rev-parse HEAD; git diff --stat cells/; sha1sum cells/*.sch $(BUILD)/cells/*.spice; } >$(BUILD)/crossings/state.txt
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(CROSSING_JOBS) -L 1 sh -c 'out=$(BUILD)/crossings/$$1/$$0; mkdir -p $$out; \
+	    signoff sim benches/crossings.toml $$0 --corner $$1 --out $$out -j 1 >$$out.txt 2>&1; \
+	    echo "$$? $$0 $$1" >>$(BUILD)/crossings/status.txt; echo "$$(date -u +%H:%M:%S) $$0 at $$1 ended"'
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  out=$(BUILD)/crossings/$$corner/$$bench; mkdir -p $$out; \
-	  echo "$$(date -u +%H:%M:%S) $$bench at $$corner"; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --out $$out -j 1 >$$out.txt 2>&1 \
-	    || { echo "  $$bench at $$corner did not pass (exit $$?), see $$out.txt"; status=1; }; \
-	  grep -E '^row |^$$bench ' $$out.txt | sed 's/^/  /'; \
+	  out=$(BUILD)/crossings/$$corner/$$bench; code=$$(awk -v b=$$bench -v c=$$corner '$$2 == b && $$3 == c {print $$1}' $(BUILD)/crossings/status.txt); \
+	  echo "$$bench at $$corner: exit $${code:-missing}"; grep -E '^row |^$$bench ' $$out.txt | sed 's/^/  /'; \
+	  [ "$$code" = 0 ] || status=1; \
 	done; done; exit $$status
 
 # LOGIC FLOW
