@@ -3,12 +3,12 @@
     build/venv/bin/python benches/flow.py [FOLDER]       runs flow/run.sh in FOLDER/flow
     build/venv/bin/python benches/flow.py --read WORK    reads the reports of a finished run
 
-FOLDER defaults to $SIGNOFF_DIR. Exits non-zero when the flow fails or a
-report is missing or unreadable, and then prints no figure.
+FOLDER defaults to $SIGNOFF_DIR. Exits non-zero when the flow fails, a
+report is missing or unreadable, or the STA finds no path for a bounded
+crossing, and then prints no figure but bench_cpu_s.
 """
 
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kakariki import flow  # noqa: E402
+from kakariki import provenance  # noqa: E402
 
 RUN = "ihp-sg13g2/kakariki/base"
 CORNERS = ("slow", "fast")
@@ -38,6 +39,11 @@ def read(work):
         figures[f"slack_{corner}_setup_ns"] = setup
         figures[f"slack_{corner}_hold_ns"] = hold
         figures[f"slack_{corner}_ns"] = min(setup, hold)
+
+    names = flow.crossing_names((ROOT / "flow/crossings.tcl").read_text())
+    crossings = [flow.crossing_slack(texts["6_corner_slack.rpt"], corner, names) for corner in CORNERS]
+    figures["crossing_slack_ns"] = min(min(slacks.values()) for slacks in crossings)
+
     figures["route_violations"] = flow.route_violations(texts["5_route_drc.rpt"], texts["5_2_route.log"])
     return figures
 
@@ -49,29 +55,28 @@ def run(folder):
     with open(folder / "flow.log", "w") as log:
         done = subprocess.run([str(ROOT / "flow/run.sh"), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     wall = time.monotonic() - start
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     if done.returncode:
         sys.exit(f"the flow failed (exit {done.returncode}), see {folder / 'flow.log'}")
-    return work, wall, used.ru_utime + used.ru_stime
+    return work, wall
 
 
 def main():
     if sys.argv[1:2] == ["--read"]:
         if len(sys.argv) != 3:
             sys.exit("usage: flow.py --read WORK")
-        work, times = Path(sys.argv[2]).resolve(), None
+        work, wall = Path(sys.argv[2]).resolve(), None
     else:
         folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]).resolve()
-        work, *times = run(folder)
+        provenance.record(folder)
+        work, wall = run(folder)
 
     try:
         figures = read(work)
     except ValueError as error:
         sys.exit(f"flow reports in {work}: {error}")
 
-    if times:
-        print(f"flow_wall_min = {times[0] / 60:.1f}")
-        print(f"flow_cpu_min = {times[1] / 60:.1f}")
+    if wall is not None:
+        print(f"flow_wall_min = {wall / 60:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value}" if name == "route_violations" else f"{name} = {value:.4f}")
 

@@ -7,6 +7,7 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(addprefix $(PROJECT)/rtl/,dsm3.sv regs.sv monitor.sv band_search.sv icp_trim.sv \
 	lock_detect.sv sequencer.sv synth_logic.sv)
 export SDC_FILE = $(PROJECT)/flow/synth_logic.sdc
+export CROSSINGS_TCL = $(PROJECT)/flow/crossings.tcl
 export SYNTH_HDL_FRONTEND = slang
 
 # ABC maps for area. The netlist has a tenth fewer cells, and its setup slack
@@ -15,7 +16,10 @@ export ABC_AREA = 1
 
 # CORNERS
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+# The SDC holds the 0.1 ns hold margin as clock uncertainty, so every reported
+# hold slack is already net of it. The repair aims 0.05 ns past that, because
+# detailed routing moved hold slack by up to 8 ps after the last repair.
+export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40

@@ -30,3 +30,23 @@ foreach corner $::env(CORNERS) {
       -fields {slew cap fanout} -digits 3 >> $report_file
   }
 }
+
+# CROSSINGS
+# Worst setup slack of every bounded crossing, or none where the STA finds no
+# path, which the bench takes as a failure.
+source $::env(CROSSINGS_TCL)
+foreach corner $::env(CORNERS) {
+  section $report_file "$corner crossing slack"
+  set stream [open $report_file a]
+  foreach crossing $crossings {
+    lassign $crossing name launch kind endpoints
+    set paths [find_timing_paths -scenes $corner -path_delay max -from [get_clocks $launch] \
+      -to [get_$kind $endpoints]]
+    if {[llength $paths] == 0} {
+      puts $stream "$name none"
+    } else {
+      puts $stream [format "%s %.4f" $name [get_property [lindex $paths 0] slack]]
+    }
+  }
+  close $stream
+}

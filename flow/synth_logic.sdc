@@ -9,10 +9,27 @@ create_clock -name div -period 6.9 [get_ports div]
 create_clock -name div_late -period 6.9 [get_ports div_late]
 create_clock -name mon -period 7.9 [get_ports mon]
 
-# Every crossing between these clocks ends on a two-flop synchroniser: the
-# ratio bus behind its toggle handshake, the monitor's Gray count, the
-# watchdog toggles and the pulse samples of ref_late and div_late.
-set_clock_groups -asynchronous -group {ref} -group {ref_late} -group {div} -group {div_late} -group {mon}
+# HOLD MARGIN
+set_clock_uncertainty -hold 0.1 [all_clocks]
+
+# CROSSINGS
+# The clocks are left related, because this STA reports no path under a
+# set_max_delay between asynchronous groups and has no -datapath_only. Each
+# crossing instead has a max delay without the clock latencies, and no hold
+# check. Single bits get one period of their launch clock. The Gray count and
+# the ratio bus get 2 ns, which holds every bit's skew well inside a period,
+# because this STA has no set_bus_skew. An empty endpoint list stops the read,
+# so that a renamed register cannot leave its crossing timed as synchronous.
+source $::env(CROSSINGS_TCL)
+foreach crossing $crossings {
+  lassign $crossing name launch kind endpoints bound
+  set captures [get_$kind $endpoints]
+  if {[llength $captures] == 0} {
+    error "crossing $name: no $kind match $endpoints"
+  }
+  set_max_delay $bound -ignore_clock_latency -from [get_clocks $launch] -to $captures
+  set_false_path -hold -from [get_clocks $launch] -to $captures
+}
 
 # DERATES
 set_timing_derate -early 0.95

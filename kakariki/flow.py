@@ -2,7 +2,10 @@ import math
 import re
 
 RULE = re.compile(r"^={20,}\n(.+)\n-{20,}\n", re.M)
-SLACK_ROW = re.compile(r"^(\S+)\s+(-?\d+(?:\.\d+)?)\s*$")
+# group names may hold spaces ("path delay")
+SLACK_ROW = re.compile(r"^(\S.*?)\s+(-?\d+(?:\.\d+)?)\s*$")
+CROSSING_ROW = re.compile(r"^(\w+) (none|-?\d+(?:\.\d+)?)$")
+CROSSING_ENTRY = re.compile(r"^\s*\{(\w+)\s", re.M)
 VIOLATION_COUNT = re.compile(r"Number of violations = (\d+)")
 ANTENNA_NETS = re.compile(r"Found (\d+) net violations")
 
@@ -46,6 +49,45 @@ def corner_slack(report, corner):
             raise ValueError(f"no section '{title}'")
         worst[check] = slack_table(found[title])
     return worst["setup"], worst["hold"]
+
+
+def crossing_names(crossings_tcl):
+    """Names of the bounded crossings in the flow's list, in order."""
+    names = CROSSING_ENTRY.findall(crossings_tcl)
+    if not names:
+        raise ValueError("the crossing list holds no crossing")
+    if len(set(names)) != len(names):
+        raise ValueError("a crossing is listed twice")
+    return names
+
+
+def crossing_slack(report, corner, names):
+    """Setup slack in ns of each named crossing at one corner, by name.
+
+    A crossing that the STA found no path for, or that the report leaves
+    out, fails.
+    """
+    title = f"{corner} crossing slack"
+    found = sections(report)
+    if title not in found:
+        raise ValueError(f"no section '{title}'")
+    slacks = {}
+    for line in found[title].splitlines():
+        if not line.strip():
+            continue
+        row = CROSSING_ROW.match(line.strip())
+        if not row:
+            raise ValueError(f"unread line in '{title}': {line!r}")
+        if row[1] in slacks:
+            raise ValueError(f"crossing {row[1]} appears twice in '{title}'")
+        if row[2] == "none":
+            raise ValueError(f"no path found for crossing {row[1]} at {corner}")
+        slacks[row[1]] = float(row[2])
+    if list(slacks) != list(names):
+        missing = [name for name in names if name not in slacks]
+        extra = [name for name in slacks if name not in names]
+        raise ValueError(f"'{title}' does not match the crossing list (missing {missing}, extra {extra})")
+    return slacks
 
 
 def route_violations(drc_report, route_log):
