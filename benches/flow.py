@@ -40,6 +40,9 @@ def read(work):
         figures[f"slack_{corner}_hold_ns"] = hold
         figures[f"slack_{corner}_ns"] = min(setup, hold)
 
+    unbounded = flow.unbounded_crossings(texts["6_corner_slack.rpt"])
+    if unbounded:
+        raise ValueError(f"{len(unbounded)} paths between clocks are not bounded as crossings, first {unbounded[0]}")
     names = flow.crossing_names((ROOT / "flow/crossings.tcl").read_text())
     crossings = [flow.crossing_slack(texts["6_corner_slack.rpt"], corner, names) for corner in CORNERS]
     figures["crossing_slack_ns"] = min(min(slacks.values()) for slacks in crossings)

@@ -50,3 +50,27 @@ foreach corner $::env(CORNERS) {
   }
   close $stream
 }
+
+# Endpoints of paths between two clocks that no crossing bound covers. Such a
+# path is timed as if the clocks were synchronous, so the bench fails on any.
+section $report_file "unbounded crossings"
+set unbounded {}
+foreach launch [all_clocks] {
+  foreach capture [all_clocks] {
+    if {$launch == $capture} {
+      continue
+    }
+    foreach path [find_timing_paths -path_delay max -from $launch -to $capture -group_path_count 1000 \
+        -endpoint_path_count 1] {
+      if {![$path is_path_delay]} {
+        lappend unbounded "[get_name $launch] [get_name $capture] [get_full_name [$path pin]]"
+      }
+    }
+  }
+}
+set stream [open $report_file a]
+puts $stream "count [llength $unbounded]"
+foreach line $unbounded {
+  puts $stream $line
+}
+close $stream

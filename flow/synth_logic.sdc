@@ -18,15 +18,17 @@ set_clock_uncertainty -hold 0.1 [all_clocks]
 # crossing instead has a max delay without the clock latencies, and no hold
 # check. Single bits get one period of their launch clock. The Gray count and
 # the ratio bus get 2 ns, which holds every bit's skew well inside a period,
-# because this STA has no set_bus_skew. An empty endpoint list stops the read,
-# so that a renamed register cannot leave its crossing timed as synchronous.
+# because this STA has no set_bus_skew. A pattern that matches nothing stops
+# the read, so that a renamed register cannot leave its crossing unbounded.
 source $::env(CROSSINGS_TCL)
 foreach crossing $crossings {
   lassign $crossing name launch kind endpoints bound
-  set captures [get_$kind $endpoints]
-  if {[llength $captures] == 0} {
-    error "crossing $name: no $kind match $endpoints"
+  foreach pattern $endpoints {
+    if {[llength [get_$kind $pattern]] == 0} {
+      error "crossing $name: no $kind match $pattern"
+    }
   }
+  set captures [get_$kind $endpoints]
   set_max_delay $bound -ignore_clock_latency -from [get_clocks $launch] -to $captures
   set_false_path -hold -from [get_clocks $launch] -to $captures
 }

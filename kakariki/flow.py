@@ -90,6 +90,21 @@ def crossing_slack(report, corner, names):
     return slacks
 
 
+def unbounded_crossings(report):
+    """Endpoints of paths between two clocks that no crossing bound covers, as lines."""
+    title = "unbounded crossings"
+    found = sections(report)
+    if title not in found:
+        raise ValueError(f"no section '{title}'")
+    lines = [line.strip() for line in found[title].splitlines() if line.strip()]
+    count = re.fullmatch(r"count (\d+)", lines[0]) if lines else None
+    if not count:
+        raise ValueError(f"'{title}' gives no count")
+    if int(count[1]) != len(lines) - 1:
+        raise ValueError(f"'{title}' counts {count[1]} endpoints and lists {len(lines) - 1}")
+    return lines[1:]
+
+
 def route_violations(drc_report, route_log):
     """Violations left by the detailed router plus nets that break the antenna rule.
 

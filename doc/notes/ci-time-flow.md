@@ -1,11 +1,13 @@
 # CPU time of the flow bench
 
 The bench takes the logic (top synth_logic) through the kit's stock OpenROAD
-flow by flow/run.sh and reads three figures from the flow's own reports: the
-worst slack at the slow and at the fast corner (6_corner_slack.rpt) and the
-routing violations (5_route_drc.rpt and the detailed router's log). The rows
-are logic_slack_slow, logic_slack_fast (at least 0 ns) and logic_routed
-(at most 0).
+flow by flow/run.sh and reads four figures from the flow's own reports: the
+worst slack at the slow and at the fast corner and the worst slack of the
+bounded clock-domain crossings (6_corner_slack.rpt), and the routing
+violations (5_route_drc.rpt and the detailed router's log). The rows are
+logic_slack_slow, logic_slack_fast, logic_crossings (at least 0 ns) and
+logic_routed (at most 0). The bench prints its CPU time as bench_cpu_s,
+which counts its own process and the flow's.
 
 ## Where the time went
 
@@ -107,6 +109,8 @@ both Liberty files, read_slang and the stock flow itself are unchanged.
 | commit 4f5987c | 562 | 567 | 0.2505 | 0.1069 | 0 |
 | commit 2b6cf54 | 372 | 367 | 0.2160 | 0.0921 | 0 |
 | commit a6f2bff (comments only since 2b6cf54) | 349 | 345 | 0.2160 | 0.0921 | 0 |
+| commit c8126f9's flow folder on the RTL of 06e4c64, flow/run.sh alone | 438 | 436 | 0.2160 | 0.0921 | 0 |
+| commit 06e4c64 (crossings bounded, hold margin as clock uncertainty) | 406 | 408 | 0.2623 | 0.0477 | 0 |
 
 Each run is `signoff sim signoff/kakariki.toml flow`. The worst slack is hold
 at both corners in every run. Setup slack at the slow corner is 0.6505,
@@ -115,6 +119,18 @@ run of 4f5987c was made while the machine's load average was 10 to 16 (its
 synthesis took 22 s against 14 s in the baseline), the runs of 2b6cf54 and a6f2bff at a
 load of 1 to 3. A run of the same configuration from the same RTL gives the
 same figures to the last digit.
+
+The last two runs were made one after the other at a load of about 6, the
+first in /tmp/flow/base with a copy of the flow folder of c8126f9 (the same
+configuration as a6f2bff), the second as `signoff sim signoff/kakariki.toml
+flow --out /tmp/flow/run1`. The first gave a6f2bff's figures to the last digit
+with 438 CPU s instead of 349, so the load accounts for about a quarter. In
+the second the hold slacks are net of the 0.1 ns uncertainty, and its worst
+setup slack at the fast corner (1.6421 ns) is the ratio bus crossing. It put
+120 hold buffers in after the clock tree against 72, because the repair now
+aims 0.15 ns past zero, and its detailed router made passes of 109, 106, 53
+and 2 s (921 violations after the first against 902) against 120, 122, 51
+and 1 s.
 
 By stage, CPU s:
 

@@ -11,14 +11,25 @@ front end (SYNTH_HDL_FRONTEND = slang). The flow's `make lvs` is not used.
 | Setting | Value | Why |
 |---|---|---|
 | CORNERS | slow fast | kit Liberty at 1.08 V 125 C and 1.32 V -40 C, repaired and reported at both |
-| HOLD_SLACK_MARGIN | 0.1 ns | hold repaired past zero at both corners |
+| Hold margin | 0.1 ns | clock uncertainty in the SDC (set_clock_uncertainty -hold), so every hold slack reported is net of it |
+| HOLD_SLACK_MARGIN | 0.05 ns | the repair aims past the margin, because detailed routing moved hold slack by up to 8 ps after the last repair |
+| Crossings | set_max_delay -ignore_clock_latency, no hold check | in the SDC, from the list in flow/crossings.tcl (see Crossings) |
 | Derate | 0.95 early, 1.05 late | in the SDC, on cells and nets |
+| ABC_AREA | 1 | a tenth fewer cells, and no worse setup slack at the slow corner |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2, 2 | pin access a fifth of the time |
+| GPL_TIMING_DRIVEN, GPL_ROUTABILITY_DRIVEN | 0, 0 | the later repairs still close setup and hold |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the kit's Liberty limits fanout to 8, clock nets too |
 | MAKE_TRACKS | 0.48 um across, 0.42 um along, Metal1 to Metal5 | the platform's own tracks miss the cells' grid |
-| FASTROUTE_TCL | layer adjustment 0.3 | |
+| MAX_ROUTING_LAYER | Metal4 | Metal5 held under 1 % of the wires |
+| FASTROUTE_TCL | layer adjustment 0.3, Metal2 0.95 | Metal2 is left to the pins' own stubs |
+| DETAILED_ROUTE_ARGS | the flow's own, with -no_pin_access | global routing's access points are kept |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
-| Threads | 2 | FLOW_THREADS |
+| SKIP_REPORT_METRICS | 1 | only the corner slack report is read |
+| Threads | 1 | FLOW_THREADS; a second thread added a quarter to the detailed router's CPU time |
+
+The settings that save CPU time are measured in the note on the CPU time of
+the flow bench.
 
 ## Clocks
 
@@ -30,12 +41,6 @@ front end (SYNTH_HDL_FRONTEND = slang). The flow's `make lvs` is not used.
 | div_late | div_late | 6.9 | div delayed |
 | mon | mon | 7.9 | 4.04 GHz / 32 |
 
-Every crossing between the five clocks ends on a two-flop synchroniser (the
-ratio bus behind its toggle handshake, the monitor's Gray count, the watchdog
-toggles, the pulse samples), so the five clocks are asynchronous groups. No
-bound is set on the Gray count's or the ratio bus's skew across the crossing.
-The release of the reference domain's reset at the div_late sample flop is
-not timed either, because that flop's output is synchronised again.
 up, dn and rst_n are false paths from their ports. The register bus and the
 outputs to the analog blocks have 2 ns of the reference period outside the
 logic, and p and s have 2 ns of the divider period after the falling edge of
@@ -52,6 +57,60 @@ above it. Note that this rests on a margin of 10 to 37 MHz: a corner at which
 band 16 falls below a high N = 28 target lets the search try band 24, and
 the cycle is then 26 cycles at 3.86 GHz, 6.7 ns.
 
+## Crossings
+
+Every crossing between the five clocks ends on a two-flop synchroniser: the
+ratio bus behind its toggle handshake, the monitor's Gray count, the watchdog
+toggles and the pulse samples of ref_late and div_late. The one exception is
+the monitor's ref_lost, which takes the pump, lock and the fault outputs
+down directly, because the reference domain is frozen when the reference
+stops.
+
+The five clocks are not asynchronous groups. The flow's OpenSTA reports no
+path under a set_max_delay between asynchronous groups, and it has neither
+-datapath_only nor set_bus_skew. Each crossing therefore has a set_max_delay
+with -ignore_clock_latency from its launch clock to its capture pins, and a
+set_false_path -hold on the same paths. The list is kept in
+flow/crossings.tcl, which the SDC and the final report both read, and a
+pattern that matches no pin stops the SDC's read. The final report also
+lists every path between two clocks that no bound covers, which would be
+timed as if the clocks were synchronous, and the bench fails on any.
+
+| Crossing | Launch clock | Captured at | Bound (ns) | Slack slow / fast (ns) |
+|---|---|---|---|---|
+| ratio_request | ref | registers.request_meta | 8.0 | 7.4433 / 7.7784 |
+| ratio_bus | ref | registers.n_div, k_div, dither_div | 2.0 | 1.0851 / 1.6421 |
+| ratio_acknowledge | div | registers.acknowledge_meta | 6.9 | 6.3946 / 6.6977 |
+| gray_count | mon | frequency_monitor.gray_meta | 2.0 | 1.4447 / 1.7793 |
+| reference_toggle | ref | frequency_monitor.toggle_meta | 8.0 | 7.4747 / 7.7891 |
+| reference_lost | mon | frequency_monitor.lost_meta | 7.9 | 7.3067 / 7.6651 |
+| reference_lost_out | mon | ports cp_en, lock, fault, fault_code, rdata | 7.9 | 3.6827 / 5.0180 |
+| up_sample | ref_late | detector.up_meta | 8.0 | 7.5265 / 7.8090 |
+| dn_sample | div_late | detector.dn_meta | 6.9 | 6.4335 / 6.7116 |
+| sample_reset | ref | detector.up_late, dn_late (RESET_B) | 8.0 | 5.4788 / 7.0190 |
+
+A single bit is bounded by one period of its launch clock. The Gray count
+and the ratio bus are bounded by 2 ns instead, in place of a bound on their
+skew. A Gray capture must see at most one bit in motion, so the bits' skew
+must stay well inside a mon period, and with clock-to-Q as the least delay
+it stays under 2 ns. The ratio bus is held from the request toggle until the
+acknowledge returns, and n_div takes it at least two div periods after the
+toggle, so 2 ns leaves it far inside that.
+
+reference_lost_out runs from the monitor's ref_lost to the ports, and its
+bound includes their 2 ns of output delay. Note that rdata is among them:
+STATUS reads fault and fault_code after ref_lost has been merged in, so a
+read in the reference cycle in which ref_lost changes can return a mixed
+code. sample_reset is the release of the reference domain's reset at the
+ref_late and div_late sample flops, a recovery check. A late release there
+delays one sample only, which the synchroniser behind the flop absorbs.
+
+The figures are from the bench run of commit 06e4c64 under Results (the
+sections "slow crossing slack" and "fast crossing slack" of
+6_corner_slack.rpt). The worst crossing is the ratio bus at the slow corner,
+1.085 ns (registers.bus[0] into registers.dither_div, 0.695 ns against the
+1.780 ns that the bound leaves after setup).
+
 ## Results
 
 | Run | div period | Slack slow, setup / hold (ns) | Slack fast, setup / hold (ns) | Route violations | Wall, CPU (min) |
@@ -59,10 +118,19 @@ the cycle is then 26 cycles at 3.86 GHz, 6.7 ns.
 | flow/run.sh, first run | 6.4 ns | -0.667 / 0.245 | 2.787 / 0.104 | 0 | 30.8, 55.8 |
 | `flow` bench, `signoff sim signoff/kakariki.toml flow --corner tt` | 6.9 ns | -0.212 / 0.251 | 2.798 / 0.105 | 0 | 27.3, 49.1 |
 | `flow` bench as above, modulator retimed (doc/notes/dsm3-retiming.md) | 6.9 ns | 0.651 / 0.236 | 3.018 / 0.097 | 0 | 30.4, 54.5 |
+| `flow` bench, `signoff sim signoff/kakariki.toml flow --out /tmp/flow/run1`, commit 06e4c64, crossings bounded, hold net of 0.1 ns | 6.9 ns | 0.5717 / 0.2623 | 1.6421 / 0.0477 | 0 | 6.8, 6.8 |
 
 Every run is of the routed design, with OpenRCX's extraction read at both
-corners. The third run is of the committed RTL and configuration, so its
-figures are the flow's; its netlist holds 7,393 cells on 103,800 um2 (43 % of
+corners. The fourth run is of the committed RTL and configuration, so its
+figures are the flow's. Its hold slacks are net of the 0.1 ns uncertainty,
+and the earlier runs' are not. Its netlist holds 7,476 cells on 100,567 um2
+(48 % of the core). The worst setup path at the slow corner is in the
+modulator (modulator.lfsr[0] into modulator.s3[23], 0.572 ns), and the worst
+at the fast corner is the ratio bus crossing. Its wall and CPU times are the
+bench's (flow_wall_min and bench_cpu_s, 406 s) on one thread, on a machine
+that other jobs were loading to about 6.
+
+The third run's netlist holds 7,393 cells on 103,800 um2 (43 % of
 the core), and its worst setup path at the slow corner is still in the
 modulator (registers.k_div[1] into modulator.s2[23]), followed by the ref group
 at 0.817 ns. The final report lists about a hundred drivers with no parasitics: ten
