@@ -4,8 +4,9 @@
     build/venv/bin/python benches/flow.py --read WORK    reads the reports of a finished run
 
 FOLDER defaults to $SIGNOFF_DIR. Exits non-zero when the flow fails, a
-report is missing or unreadable, or the STA finds no path for a bounded
-crossing, and then prints no figure but bench_cpu_s.
+report is missing or unreadable, the STA finds no path for a bounded
+crossing or a path between two clocks is left unbounded, and then prints no
+figure but bench_cpu_s.
 """
 
 import os

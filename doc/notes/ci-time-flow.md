@@ -111,6 +111,7 @@ both Liberty files, read_slang and the stock flow itself are unchanged.
 | commit a6f2bff (comments only since 2b6cf54) | 349 | 345 | 0.2160 | 0.0921 | 0 |
 | commit c8126f9's flow folder on the RTL of 06e4c64, flow/run.sh alone | 438 | 436 | 0.2160 | 0.0921 | 0 |
 | commit 06e4c64 (crossings bounded, hold margin as clock uncertainty) | 406 | 408 | 0.2623 | 0.0477 | 0 |
+| commit 323f325 (report lists unbounded paths) | 606 | 606 | 0.2623 | 0.0477 | 0 |
 
 Each run is `signoff sim signoff/kakariki.toml flow`. The worst slack is hold
 at both corners in every run. Setup slack at the slow corner is 0.6505,
@@ -131,6 +132,13 @@ setup slack at the fast corner (1.6421 ns) is the ratio bus crossing. It put
 aims 0.15 ns past zero, and its detailed router made passes of 109, 106, 53
 and 2 s (921 violations after the first against 902) against 120, 122, 51
 and 1 s.
+
+The run of 323f325 (`--out /tmp/flow/run2`) did the same work as that of
+06e4c64, with the same hold buffers and the same violations after each pass
+of the detailed router, and gave the same figures. It was made at a load of
+8 to 12, and every stage took longer (synthesis 9.0 s against 5.2 s, the
+detailed router 442 s against 294 s), so its 606 CPU s say more about the
+machine than about the flow.
 
 By stage, CPU s:
 

@@ -105,11 +105,12 @@ code. sample_reset is the release of the reference domain's reset at the
 ref_late and div_late sample flops, a recovery check. A late release there
 delays one sample only, which the synchroniser behind the flop absorbs.
 
-The figures are from the bench run of commit 06e4c64 under Results (the
+The figures are from the bench run of commit 323f325 under Results (the
 sections "slow crossing slack" and "fast crossing slack" of
-6_corner_slack.rpt). The worst crossing is the ratio bus at the slow corner,
-1.085 ns (registers.bus[0] into registers.dither_div, 0.695 ns against the
-1.780 ns that the bound leaves after setup).
+6_corner_slack.rpt), and the run of 06e4c64 gave the same to the last
+digit. The worst crossing is the ratio bus at the slow corner, 1.085 ns
+(registers.bus[0] into registers.dither_div, 0.695 ns against the 1.780 ns
+that the bound leaves after setup).
 
 ## Results
 
@@ -118,7 +119,7 @@ sections "slow crossing slack" and "fast crossing slack" of
 | flow/run.sh, first run | 6.4 ns | -0.667 / 0.245 | 2.787 / 0.104 | 0 | 30.8, 55.8 |
 | `flow` bench, `signoff sim signoff/kakariki.toml flow --corner tt` | 6.9 ns | -0.212 / 0.251 | 2.798 / 0.105 | 0 | 27.3, 49.1 |
 | `flow` bench as above, modulator retimed (doc/notes/dsm3-retiming.md) | 6.9 ns | 0.651 / 0.236 | 3.018 / 0.097 | 0 | 30.4, 54.5 |
-| `flow` bench, `signoff sim signoff/kakariki.toml flow --out /tmp/flow/run1`, commit 06e4c64, crossings bounded, hold net of 0.1 ns | 6.9 ns | 0.5717 / 0.2623 | 1.6421 / 0.0477 | 0 | 6.8, 6.8 |
+| `flow` bench, `signoff sim signoff/kakariki.toml flow --out /tmp/flow/run2`, commit 323f325, crossings bounded, hold net of 0.1 ns | 6.9 ns | 0.5717 / 0.2623 | 1.6421 / 0.0477 | 0 | 10.1, 10.1 |
 
 Every run is of the routed design, with OpenRCX's extraction read at both
 corners. The fourth run is of the committed RTL and configuration, so its
@@ -127,8 +128,10 @@ and the earlier runs' are not. Its netlist holds 7,476 cells on 100,567 um2
 (48 % of the core). The worst setup path at the slow corner is in the
 modulator (modulator.lfsr[0] into modulator.s3[23], 0.572 ns), and the worst
 at the fast corner is the ratio bus crossing. Its wall and CPU times are the
-bench's (flow_wall_min and bench_cpu_s, 406 s) on one thread, on a machine
-that other jobs were loading to about 6.
+bench's (flow_wall_min and bench_cpu_s, 606 s) on one thread, on a machine
+that other jobs were loading to 8 to 12. The run of 06e4c64, with the same
+flow but for the report's check of unbounded paths, took 406 CPU s at a
+load of about 6 (see the note on the CPU time of the flow bench).
 
 The third run's netlist holds 7,393 cells on 103,800 um2 (43 % of
 the core), and its worst setup path at the slow corner is still in the
