@@ -30,3 +30,47 @@ foreach corner $::env(CORNERS) {
       -fields {slew cap fanout} -digits 3 >> $report_file
   }
 }
+
+# CROSSINGS
+# Worst setup slack of every bounded crossing, or none where the STA finds no
+# path, which the bench takes as a failure.
+source $::env(CROSSINGS_TCL)
+foreach corner $::env(CORNERS) {
+  section $report_file "$corner crossing slack"
+  set stream [open $report_file a]
+  foreach crossing $crossings {
+    lassign $crossing name launch kind endpoints
+    set paths [find_timing_paths -scenes $corner -path_delay max -from [get_clocks $launch] \
+      -to [get_$kind $endpoints]]
+    if {[llength $paths] == 0} {
+      puts $stream "$name none"
+    } else {
+      puts $stream [format "%s %.4f" $name [get_property [lindex $paths 0] slack]]
+    }
+  }
+  close $stream
+}
+
+# Endpoints of paths between two clocks that no crossing bound covers. Such a
+# path is timed as if the clocks were synchronous, so the bench fails on any.
+section $report_file "unbounded crossings"
+set unbounded {}
+foreach launch [all_clocks] {
+  foreach capture [all_clocks] {
+    if {$launch == $capture} {
+      continue
+    }
+    foreach path [find_timing_paths -path_delay max -from $launch -to $capture -group_path_count 1000 \
+        -endpoint_path_count 1] {
+      if {![$path is_path_delay]} {
+        lappend unbounded "[get_name $launch] [get_name $capture] [get_full_name [$path pin]]"
+      }
+    }
+  }
+}
+set stream [open $report_file a]
+puts $stream "count [llength $unbounded]"
+foreach line $unbounded {
+  puts $stream $line
+}
+close $stream
