@@ -569,8 +569,13 @@ this repository does not hold at the time of writing.
        The hold margin is set by ``set_clock_uncertainty -hold 0.1``. The
        ``flow`` bench prints the
        worst crossing slack and fails if no path is found.
-     - Not built yet: the crossing slack row, met. ``flow/synth_logic.sdc``
-       still holds the asynchronous groups and no bound on any crossing.
+     - Built: ``flow/crossings.tcl`` lists every crossing with its bound,
+       which ``flow/synth_logic.sdc`` sets and ``flow/corner_slack.tcl``
+       reports per corner, with any path between two clocks that no bound
+       covers. The ``flow`` bench fails on a crossing with no path and on an
+       unbounded path, and its row ``logic_crossings`` read 1.085 ns (the
+       ratio bus at the slow corner) in the bench's run of commit 323f325.
+       The bus bounds of 2 ns stand in for the missing ``set_bus_skew``.
    * - B16
      - A CI run on a clean clone took 49.9 min alone on 8 cores and 358 CPU
        minutes (the ``loop`` bench about 28 min a corner, ``model`` 19 to
