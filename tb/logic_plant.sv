@@ -34,7 +34,10 @@ module logic_plant (
   real f_mid[32];     // MHz at 0.5 VDD
   real kvco[32];      // MHz/V at 0.5 VDD
   real bend[32];      // MHz/V^2
+  real cubic[32];     // MHz/V^3
   real shift;         // MHz added to every band
+  real tuning_scale;  // scales every band's tuning about its f_mid
+  real pump_scale;    // scales the pump current
 
   // STATE
   logic ref_run, mon_run;
@@ -51,7 +54,7 @@ module logic_plant (
 
   task automatic load_table(input string path);
     integer file, index, got;
-    real row_vdd, row_mid, row_kvco, row_bend;
+    real row_vdd, row_mid, row_kvco, row_bend, row_cubic;
     string line;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open band table %s", path);
@@ -59,11 +62,12 @@ module logic_plant (
     got = $fgets(line, file);
     for (index = 0; index < 32; index++) begin
       integer band_index;
-      got = $fscanf(file, "%d,%f,%f,%f,%f\n", band_index, row_vdd, row_mid, row_kvco, row_bend);
-      if (got != 5 || band_index != index) $fatal(1, "band table %s: row %0d unreadable", path, index);
+      got = $fscanf(file, "%d,%f,%f,%f,%f,%f\n", band_index, row_vdd, row_mid, row_kvco, row_bend, row_cubic);
+      if (got != 6 || band_index != index) $fatal(1, "band table %s: row %0d unreadable", path, index);
       f_mid[index] = row_mid;
       kvco[index] = row_kvco;
       bend[index] = row_bend;
+      cubic[index] = row_cubic;
       vdd = row_vdd;
     end
     $fclose(file);
@@ -72,16 +76,18 @@ module logic_plant (
   function automatic real curve(input integer index, input real v);
     real x;
     x = v - vdd / 2;
-    return f_mid[index] + shift + kvco[index] * x + bend[index] * x * x;
+    return f_mid[index] + shift + tuning_scale * x * (kvco[index] + x * (bend[index] + x * cubic[index]));
   endfunction
 
   function automatic real slope(input integer index, input real v);
-    return kvco[index] + 2 * bend[index] * (v - vdd / 2);
+    real x;
+    x = v - vdd / 2;
+    return tuning_scale * (kvco[index] + x * (2 * bend[index] + x * 3 * cubic[index]));
   endfunction
 
   function automatic real pump_current();
     if (!cp_en) return 0.0;
-    return UNIT * icode * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0));
+    return pump_scale * UNIT * icode * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0));
   endfunction
 
   function automatic real tap();
@@ -121,10 +127,13 @@ module logic_plant (
   initial begin
     vdd = 1.2;
     shift = 0;
+    tuning_scale = 1;
+    pump_scale = 1;
     for (int index = 0; index < 32; index++) begin
       f_mid[index] = 3300.0 + 22.0 * index;
       kvco[index] = 100.0;
       bend[index] = 0.0;
+      cubic[index] = 0.0;
     end
     ref_run = 1'b1;
     mon_run = 1'b1;
