@@ -53,9 +53,10 @@ module sequencer (
 
   // VTUNE PREDICTION
   // The kept band's count at 0.5 VDD and the trim's difference over 0.2 VDD
-  // (eight windows) place the target at 0.5 + 0.2 (T - c) / (d / 8) of VDD,
-  // which leaves 1/4 to 3/4 of VDD when |T - c| > 5 d / 32. In units of
-  // 1/2048 count that is 320 d.
+  // (eight windows) place the target at 0.5 + 0.2 (T - c) / (d / 8) of VDD.
+  // Kvco falls by 10 to 28 % toward the window's ends, so this straight line
+  // is trusted only to 0.22 VDD either side of mid, |T - c| <= 280 d in units
+  // of 1/2048 count, which keeps lock within 1/4 to 3/4 of VDD.
   logic [21:0] target;
   logic signed [23:0] offset;
   logic [23:0] offset_size;
@@ -63,7 +64,9 @@ module sequencer (
   logic outside, far;
 
   assign target = {n, 17'b0} + {5'b0, k};
-  assign limit = trim_difference[11] ? '0 : ({11'b0, trim_difference[10:0]} << 8) + ({11'b0, trim_difference[10:0]} << 6);
+  assign limit = trim_difference[11] ? '0 : ({11'b0, trim_difference[10:0]} << 8)
+                                           + ({11'b0, trim_difference[10:0]} << 4)
+                                           + ({11'b0, trim_difference[10:0]} << 3);
 
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
@@ -102,6 +105,31 @@ module sequencer (
 
   assign lost_clock = ref_lost || mon_lost;
   assign recalibrate = outside && !(futile && futile_target == target);
+
+  // RESTART
+  // Opens the loop for a new calibration. A restart made for a write counts,
+  // and one past the limit raises the restart fault instead. A remembered
+  // restart keeps the band and code, so that a recalibration that returns the
+  // same pair is not repeated for the same target.
+  task automatic restart_calibration(input logic counted, input logic remember);
+    timer <= '0;
+    lock <= 1'b0;
+    cp_en <= 1'b0;
+    force_en <= 1'b1;
+    detect_enable <= 1'b0;
+    if (counted && restarts == RESTARTS_ALLOWED) begin
+      state <= FAULT;
+      fault_code <= RESTART_LIMIT;
+    end else begin
+      state <= PRESET;
+      if (counted) restarts <= restarts + 3'd1;
+      if (remember) begin
+        by_prediction <= 1'b1;
+        previous_band <= band;
+        previous_icode <= icode;
+      end
+    end
+  endtask
 
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
@@ -184,14 +212,7 @@ module sequencer (
             if (write_pending && (far || outside || trim_out_of_range)) begin
               // The target moved during calibration beyond half a band step of
               // the kept band, so the search would have chosen another band.
-              timer <= '0;
-              if (restarts == RESTARTS_ALLOWED) begin
-                state <= FAULT;
-                fault_code <= RESTART_LIMIT;
-              end else begin
-                state <= PRESET;
-                restarts <= restarts + 3'd1;
-              end
+              restart_calibration(1'b1, 1'b0);
             end else if (trim_out_of_range || outside) begin
               state <= FAULT;
               fault_code <= trim_out_of_range ? TRIM_RANGE : OUTSIDE_BANDS;
@@ -209,22 +230,7 @@ module sequencer (
           LOCKING: begin
             if (act) begin
               write_pending <= 1'b0;
-              if (recalibrate) begin
-                timer <= '0;
-                cp_en <= 1'b0;
-                force_en <= 1'b1;
-                detect_enable <= 1'b0;
-                if (restarts == RESTARTS_ALLOWED) begin
-                  state <= FAULT;
-                  fault_code <= RESTART_LIMIT;
-                end else begin
-                  state <= PRESET;
-                  restarts <= restarts + 3'd1;
-                  by_prediction <= 1'b1;
-                  previous_band <= band;
-                  previous_icode <= icode;
-                end
-              end
+              if (recalibrate) restart_calibration(1'b1, 1'b1);
             end else if (lock_detected) begin
               state <= LOCKED;
               lock <= 1'b1;
@@ -242,18 +248,7 @@ module sequencer (
           LOCKED, RELOCK: begin
             if (act) begin
               write_pending <= 1'b0;
-              if (recalibrate) begin
-                // Recalibration, remembered so that it is not repeated in vain.
-                state <= PRESET;
-                timer <= '0;
-                lock <= 1'b0;
-                cp_en <= 1'b0;
-                force_en <= 1'b1;
-                detect_enable <= 1'b0;
-                by_prediction <= 1'b1;
-                previous_band <= band;
-                previous_icode <= icode;
-              end
+              if (recalibrate) restart_calibration(1'b0, 1'b1);
             end else if (state == LOCKED && lock_lost) begin
               state <= RELOCK;
               timer <= '0;
@@ -265,11 +260,7 @@ module sequencer (
               fault_code <= refused ? RATIO_REFUSED : NO_FAULT;
             end else if (state == RELOCK && timer == 15'(LOCK_CYCLES)) begin
               // Only a failed relock recalibrates.
-              state <= PRESET;
-              timer <= '0;
-              cp_en <= 1'b0;
-              force_en <= 1'b1;
-              detect_enable <= 1'b0;
+              restart_calibration(1'b0, 1'b0);
             end
           end
 
