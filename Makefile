@@ -90,15 +90,12 @@ test-python: venv
 
 test-rtl: venv
 	@mkdir -p $(BUILD)/tb
-	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-fatal -O2 --top-module dsm3_tb \
-		-Mdir $(BUILD)/tb/dsm3 -o dsm3_tb rtl/dsm3.sv tb/dsm3_tb.sv >$(BUILD)/tb/dsm3_build.log 2>&1
-	$(BUILD)/tb/dsm3/dsm3_tb | tee $(BUILD)/tb/dsm3_tb.log
-	@tail -n 5 $(BUILD)/tb/dsm3_tb.log | grep -q '^PASS dsm3_tb' || { echo "dsm3_tb did not pass"; exit 1; }
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module synth_logic $(RTL) >$(BUILD)/tb/lint.log 2>&1 \
 		|| { cat $(BUILD)/tb/lint.log; exit 1; }
 	$(PYTHON) benches/logic.py $(BUILD)/tb/logic >$(BUILD)/tb/logic.log || { cat $(BUILD)/tb/logic.log; exit 1; }
 	@cat $(BUILD)/tb/logic.log
 	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tb/logic.log || { echo "reset test found unknown outputs"; exit 1; }
+	@grep -q '^failures = 0$$' $(BUILD)/tb/logic.log || { echo "the logic bench has failed cases"; exit 1; }
 
 # SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -1,10 +1,11 @@
-// Self-checking testbench of the modulator: mean, range and pulse-swallow encoding.
+// Self-checking testbench of the modulator: mean, quantiser input range and pulse-swallow encoding.
 `timescale 1ns / 1ps
 
 module dsm3_tb;
 
   localparam int STEPS = 1 << 20;
   localparam int KMAX = (1 << 17) - 1;
+  localparam longint HALF = longint'(1) << 18;  // half a ratio step in the loop's units
 
   logic div = 1'b1;
   logic rst_n = 1'b1;
@@ -16,85 +17,140 @@ module dsm3_tb;
   logic signed [2:0] y;
 
   int failures = 0;
-  int seen_min, seen_max;
+  longint steps_run = 0;
 
   dsm3 dut (.*);
 
-  task automatic fail(input string what);
-    failures++;
-    $display("FAIL %s (n=%0d k=%0d y=%0d p=%0d s=%0d)", what, n, k, y, p, s);
+  // REPORTING
+  string case_name, case_notes;
+  int case_checks = 0, case_failures = 0;
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    case_notes = "";
+    case_checks = 0;
+    case_failures = 0;
   endtask
 
-  task automatic step();
-    #4 div = 1'b0;
-    #4 div = 1'b1;
+  task automatic verify(input bit ok, input string what);
+    case_checks++;
+    if (!ok) begin
+      case_failures++;
+      case_notes = case_notes == "" ? what : {case_notes, ", ", what};
+    end
   endtask
 
-  task automatic restart(input int ratio, input int fraction);
+  task automatic end_case(input string detail);
+    if (case_checks > 0 && case_failures == 0) begin
+      $display("PASS %s checks=%0d (%s)", case_name, case_checks, detail);
+    end else begin
+      failures++;
+      if (case_checks == 0) case_notes = "no check made";
+      $display("FAIL %s checks=%0d: %s (%s)", case_name, case_checks, case_notes, detail);
+    end
+  endtask
+
+  task automatic restart(input int ratio, input int fraction, input bit dither);
     n = 5'(ratio);
     k = 17'(fraction);
+    dither_en = dither;
     #1 rst_n = 1'b0;
     #1;
-    if (4 * int'(p) + int'(s) != ratio) fail("reset encoding");
+    verify(4 * int'(p) + int'(s) == ratio, $sformatf("reset encodes %0d", 4 * int'(p) + int'(s)));
     #1 rst_n = 1'b1;
   endtask
 
   // ONE LONG RUN
+  // The quantiser never overloads: its input stays within half a ratio step
+  // of the levels -2 to +3, so its error is bounded and the clamp never acts.
   // The sum of the outputs may differ from STEPS * K / 2^17 only by the
   // bounded state of the noise-shaping filter and the dither's share.
-  task automatic long_run(input int ratio, input int fraction);
+  task automatic long_run(input int ratio, input int fraction, input bit dither);
     longint total = 0;
-    longint expected, error;
-    int ratio_now, level;
-    restart(ratio, fraction);
-    seen_min = 99;
-    seen_max = -99;
+    longint expected, error, input_now, input_min, input_max;
+    int ratio_now, level, bad_encoding, bad_p, bad_ratio;
+    string name;
+    name = $sformatf("dsm3_n%0d_k%0d", ratio, fraction);
+    begin_case(dither ? name : {name, "_no_dither"});
+    restart(ratio, fraction, dither);
+    input_min = longint'(1) << 40;
+    input_max = -input_min;
+    bad_encoding = 0;
+    bad_p = 0;
+    bad_ratio = 0;
     repeat (STEPS) begin
-      step();
+      #4;
+      input_now = longint'(dut.v);
+      if (input_now < input_min) input_min = input_now;
+      if (input_now > input_max) input_max = input_now;
+      div = 1'b0;
+      #4 div = 1'b1;
+      steps_run++;
       level = int'(y);
-      total += level;
-      if (level < seen_min) seen_min = level;
-      if (level > seen_max) seen_max = level;
+      total += longint'(level);
       ratio_now = ratio + level;
-      if (level < -2 || level > 3) fail("output out of range");
-      if (4 * int'(p) + int'(s) != ratio_now) fail("P, S do not encode the ratio");
-      if (p < 6 || p > 8) fail("P out of range");
-      if (ratio_now < 26 || ratio_now > 33) fail("ratio out of range");
+      if (4 * int'(p) + int'(s) != ratio_now) bad_encoding++;
+      if (p < 6 || p > 8) bad_p++;
+      if (ratio_now < 26 || ratio_now > 33) bad_ratio++;
     end
+    verify(input_min >= -5 * HALF && input_max <= 7 * HALF,
+           $sformatf("quantiser input %.2f to %.2f ratio steps, beyond -2.5 to 3.5", real'(input_min) / (2 * HALF),
+                     real'(input_max) / (2 * HALF)));
+    verify(bad_encoding == 0, $sformatf("%0d steps where P, S do not encode the ratio", bad_encoding));
+    verify(bad_p == 0, $sformatf("%0d steps with P outside 6 to 8", bad_p));
+    verify(bad_ratio == 0, $sformatf("%0d steps with the ratio outside 26 to 33", bad_ratio));
     expected = longint'(STEPS) * fraction;
     error = total * longint'(1 << 17) - expected;
     if (error < 0) error = -error;
-    $display("n=%0d k=%0d: mean error %0.3e of a ratio step, outputs %0d to %0d", ratio, fraction,
-             real'(error) / real'(1 << 17) / STEPS, seen_min, seen_max);
     // half an LSB of K
-    if (2 * error > longint'(STEPS)) fail("mean differs from K / 2^17");
+    verify(2 * error <= longint'(STEPS), $sformatf("mean %.3e of a ratio step from K / 2^17",
+                                                   real'(error) / real'(1 << 17) / STEPS));
+    end_case($sformatf("quantiser input %.3f to %.3f ratio steps, mean error %0.3e of a ratio step",
+                       real'(input_min) / (2 * HALF), real'(input_max) / (2 * HALF),
+                       real'(error) / real'(1 << 17) / STEPS));
   endtask
 
   initial begin
-    // MEAN AND RANGE
-    long_run(29, 45056);
-    long_run(29, 0);
-    long_run(29, KMAX);
-    long_run(29, 1);
-    long_run(28, 0);
-    long_run(28, 77777);
-    long_run(30, KMAX);
-    long_run(30, 12345);
+    // MEAN AND INPUT RANGE
+    long_run(29, 45056, 1'b1);
+    long_run(29, 0, 1'b1);
+    long_run(29, KMAX, 1'b1);
+    long_run(29, 1, 1'b1);
+    long_run(28, 0, 1'b1);
+    long_run(28, 77777, 1'b1);
+    long_run(30, KMAX, 1'b1);
+    long_run(30, 12345, 1'b1);
+    long_run(29, 45056, 1'b0);
+    long_run(30, KMAX, 1'b0);
 
     // ENCODING OF EVERY INSTANTANEOUS RATIO
+    begin_case("dsm3_encoding");
     for (int ratio = 28; ratio <= 30; ratio++) begin
-      restart(ratio, 0);
+      restart(ratio, 0, 1'b1);
       for (int level = -2; level <= 3; level++) begin
         force dut.y = 3'(level);
         #1;
-        if (4 * int'(p) + int'(s) != ratio + level) fail("encoding");
-        if (int'(p) != (ratio + level) / 4 || int'(s) != (ratio + level) % 4) fail("P, S split");
+        verify(4 * int'(p) + int'(s) == ratio + level, $sformatf("ratio %0d encoded as %0d", ratio + level,
+                                                                 4 * int'(p) + int'(s)));
+        verify(int'(p) == (ratio + level) / 4 && int'(s) == (ratio + level) % 4,
+               $sformatf("ratio %0d split as P %0d S %0d", ratio + level, p, s));
         release dut.y;
       end
     end
+    end_case("ratios 26 to 33");
 
-    if (failures == 0) $display("PASS dsm3_tb");
-    else $display("FAILED dsm3_tb: %0d failures", failures);
+    $display("steps = %0d", steps_run);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // STEP LIMIT
+  // Counted in divider periods of simulated time.
+  initial begin
+    int limit;
+    if (!$value$plusargs("step_limit=%d", limit)) $fatal(1, "no +step_limit given");
+    repeat (limit) #8;
+    $display("step limit of %0d divider periods reached", limit);
     $finish;
   end
 

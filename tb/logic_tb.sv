@@ -124,6 +124,8 @@ module logic_tb;
     rst_n = 1'b0;
     plant.load_table({tables, "/band_tables_", corner, ".csv"});
     plant.shift = shift;
+    plant.tuning_scale = 1;
+    plant.pump_scale = 1;
     plant.vc = 0;
     plant.ref_run = 1'b1;
     plant.mon_run = 1'b1;
@@ -210,17 +212,20 @@ module logic_tb;
     string name;
 
     // 0.25 within one band, from 0.40 VDD upwards
+    begin_case("step_within_band");
     target_at(0.40, low_target);
     high_target = low_target + 0.25 * REF_MHZ;
     prediction(high_target, predicted_high);
+    prediction(low_target, predicted_low);
     write_ratio(split_n(low_target), split_k(low_target));
     hold_watch(30000, dropped, recalibrated);
-    prediction(low_target, predicted_low);
+    verify(!dropped && !recalibrated && predicted_low > 0.25 && predicted_low < 0.75,
+           $sformatf("step to %.3f VDD: lock dropped %0b, recalibrated %0b", predicted_low, dropped, recalibrated));
     write_ratio(split_n(high_target), split_k(high_target));
     hold_watch(40000, dropped, recalibrated);
-    check("step_within_band", !dropped && !recalibrated && predicted_high > 0.25 && predicted_high < 0.75,
-          $sformatf("predicted %.3f to %.3f VDD, lock dropped %0b, recalibrated %0b, vtune %.3f V",
-                    predicted_low, predicted_high, dropped, recalibrated, plant.vc));
+    verify(!dropped && !recalibrated && predicted_high > 0.25 && predicted_high < 0.75,
+           $sformatf("step to %.3f VDD: lock dropped %0b, recalibrated %0b", predicted_high, dropped, recalibrated));
+    end_case($sformatf("predicted %.3f to %.3f VDD, vtune %.3f V", predicted_low, predicted_high, plant.vc));
 
     // STEPS AT THREE POINTS OF A MONITOR WINDOW
     for (int index = 0; index < 3; index++) begin
@@ -263,7 +268,7 @@ module logic_tb;
 
   // REFUSED RATIOS
   task automatic refused(input int n);
-    logic [31:0] held_ratio, read_ratio;
+    logic [31:0] held_ratio, read_ratio, status;
     bit dropped, recalibrated;
     read_register(4'd1, held_ratio);
     write_ratio(n, 1234);
@@ -272,8 +277,16 @@ module logic_tb;
     check($sformatf("refuse_n%0d", n), held_ratio == read_ratio && fault && fault_code == 4'd1 && !dropped,
           $sformatf("ratio %h kept as %h, fault %0b code %0d, lock dropped %0b",
                     held_ratio, read_ratio, fault, fault_code, dropped));
+    begin_case($sformatf("refuse_clear_n%0d", n));
     write_register(4'd1, held_ratio);
     hold_watch(1000, dropped, recalibrated);
+    read_register(4'd0, status);
+    verify(!fault && fault_code == 4'd0, $sformatf("fault %0b code %0d after an accepted write", fault, fault_code));
+    verify(!status[7], "refused bit still set");
+    verify(lock && !dropped && !recalibrated, $sformatf("lock %0b, dropped %0b, recalibrated %0b", lock, dropped,
+                                                         recalibrated));
+    end_case($sformatf("the held ratio written back: fault %0b code %0d refused bit %0b", fault, fault_code,
+                       status[7]));
   endtask
 
   // STOPPED CLOCKS
@@ -369,7 +382,7 @@ module logic_tb;
   localparam logic [2:0] TRIM_SEARCH = 3'd5;  // icp_trim's code search
 
   bit watching = 0;
-  int pumped_states, pumped_band_changes, check_restarts, faults_seen, calibrating_seen, restart_faults;
+  int pumped_states, pumped_band_changes, check_restarts, faults_seen, calibrating_seen, restart_faults, locks_seen;
   logic [3:0] last_state, hold_exit;
   logic [4:0] last_band;
 
@@ -380,6 +393,7 @@ module logic_tb;
     faults_seen = 0;
     calibrating_seen = 0;
     restart_faults = 0;
+    locks_seen = 0;
     last_state = dut.state;
     last_band = band;
     hold_exit = 4'hf;
@@ -395,6 +409,7 @@ module logic_tb;
       if (dut.state inside {PRESET, SEARCH, TRIM, CHECK}) calibrating_seen++;
       if (fault) faults_seen++;
       if (fault && fault_code == 4'd7) restart_faults++;
+      if (lock) locks_seen++;
       last_state = dut.state;
       last_band = band;
     end
@@ -441,33 +456,44 @@ module logic_tb;
                        mean / plant.vdd);
   endtask
 
-  task automatic lock_on_band_16(output bit locked);
+  task automatic lock_on_band(input string corner, input int chosen, output bit locked);
     real waited;
-    start("tt", 0, split_n(plant.f_mid[16]), split_k(plant.f_mid[16]));
+    plant.load_table({tables, "/band_tables_", corner, ".csv"});
+    start(corner, 0, split_n(plant.f_mid[chosen]), split_k(plant.f_mid[chosen]));
     wait_for_lock_or_fault(LOCK_TIMEOUT, waited);
-    locked = lock && band == 5'd16;
+    locked = lock && band == 5'(chosen);
     verify(locked, $sformatf("first lock %0b on band %0d after %.0f us", lock, band, waited / 1000));
   endtask
 
-  // DROPOUTS DURING A RECALIBRATION
-  // Locked on band 16, a write predicting 0.85 VDD recalibrates, and one clock
-  // stops for 1 us in the search or in the trim.
-  task automatic dropout_in_calibration(input bit reference, input logic [3:0] during, input real after);
+  task automatic lock_on_band_16(output bit locked);
+    lock_on_band("tt", 16, locked);
+  endtask
+
+  // DROPOUTS DURING A CALIBRATION
+  // Locked on band 16, a write predicting 0.85 VDD recalibrates, or a cold
+  // start calibrates for band 16, and one clock stops for 1 us in the search
+  // or in the trim.
+  task automatic dropout_in_calibration(input bit reference, input logic [3:0] during, input real after,
+                                        input bit from_lock);
     bit locked, reached;
     real target;
     string detail, clock, step;
     clock = reference ? "ref" : "mon";
     step = during == SEARCH ? "search" : "trim";
-    begin_case($sformatf("dropout_%s_%s", clock, step));
+    begin_case(from_lock ? $sformatf("dropout_%s_%s", clock, step) : $sformatf("dropout_%s_cold_%s", clock, step));
     plant.load_table({tables, "/band_tables_tt.csv"});
-    lock_on_band_16(locked);
-    if (!locked) begin
-      end_case("no lock to start from");
-      return;
+    if (from_lock) begin
+      lock_on_band_16(locked);
+      if (!locked) begin
+        end_case("no lock to start from");
+        return;
+      end
+      target_at(0.85, target);
+      write_ratio(split_n(target), split_k(target));
+    end else begin
+      start("tt", 0, split_n(plant.f_mid[16]), split_k(plant.f_mid[16]));
     end
-    target_at(0.85, target);
-    write_ratio(split_n(target), split_k(target));
-    wait_state(during, 400000, reached);
+    wait_state(during, 600000, reached);
     #(after);
     verify(reached && dut.state == during, $sformatf("state %0d when the clock stopped", dut.state));
     watch_start();
@@ -482,25 +508,45 @@ module logic_tb;
                        pumped_states, pumped_band_changes));
   endtask
 
+  // FAULTS OF THE CIRCUIT
+  // Code 2 from bands moved 800 MHz down, code 3 from a varactor at a third
+  // of its tuning, code 4 from a pump that delivers nothing, all at tt.
+  task automatic fault_by(input int code, input real scale, output real waited);
+    real target;
+    plant.load_table({tables, "/band_tables_tt.csv"});
+    target = plant.f_mid[16] + 0.3 * (plant.f_mid[17] - plant.f_mid[16]);
+    if (code == 2) begin
+      start("tt", -800, 29, 0);
+    end else begin
+      start("tt", 0, split_n(target), split_k(target));
+      if (code == 3) plant.tuning_scale = scale;
+      else plant.pump_scale = 0;
+    end
+    waited = 0;
+    while (!fault && waited < 2 * LOCK_TIMEOUT) begin
+      #100;
+      waited += 100;
+    end
+    #1000;
+  endtask
+
   // A dropout in FAULT returns to FAULT with its own code.
-  task automatic dropout_in_fault(input bit reference);
+  task automatic dropout_in_fault(input bit reference, input int code);
     real waited;
     string clock;
     clock = reference ? "ref" : "mon";
-    begin_case($sformatf("dropout_%s_fault", clock));
-    start("tt", -800, 29, 0);
-    wait_for_lock_or_fault(LOCK_TIMEOUT, waited);
-    #1000;
-    verify(dut.state == FAULT && fault_code == 4'd2, $sformatf("state %0d code %0d before the dropout", dut.state,
-                                                               fault_code));
+    begin_case(code == 2 ? $sformatf("dropout_%s_fault", clock) : $sformatf("dropout_%s_fault_code%0d", clock, code));
+    fault_by(code, 1.0 / 3, waited);
+    verify(dut.state == FAULT && fault_code == 4'(code), $sformatf("state %0d code %0d before the dropout", dut.state,
+                                                                   fault_code));
     watch_start();
     dropout(reference, 1000);
     #50000;
     verify(dut.state == FAULT && hold_exit == FAULT, $sformatf("state %0d, hold left to %0d", dut.state, hold_exit));
-    verify(fault && fault_code == 4'd2, $sformatf("fault %0b code %0d after the dropout", fault, fault_code));
+    verify(fault && fault_code == 4'(code), $sformatf("fault %0b code %0d after the dropout", fault, fault_code));
     verify(!cp_en && force_en && !lock, $sformatf("cp_en %0b force %0b lock %0b", cp_en, force_en, lock));
     #200000;
-    verify(dut.state == FAULT && fault_code == 4'd2 && pumped_states == 0,
+    verify(dut.state == FAULT && fault_code == 4'(code) && pumped_states == 0,
            $sformatf("200 us later state %0d code %0d, pumped cycles %0d", dut.state, fault_code, pumped_states));
     watching = 0;
     end_case($sformatf("fault %.0f us after the start, code %0d kept, state %0d, cp_en %0b", waited / 1000,
@@ -680,6 +726,236 @@ module logic_tb;
                        waited / 1000, kept, status[7]));
   endtask
 
+  // TRIM OUT OF RANGE
+  // A varactor at a third of its tuning wants a code above 31, one that does
+  // not tune leaves no difference between the taps.
+  task automatic trim_range(input string name, input real scale, input bit top_code);
+    real waited;
+    string detail;
+    logic [31:0] held_ratio;
+    logic [4:0] code_at_fault;
+    begin_case(name);
+    fault_by(3, scale, waited);
+    code_at_fault = icode;
+    watch_start();
+    verify(fault && fault_code == 4'd3 && dut.state == FAULT,
+           $sformatf("fault %0b code %0d state %0d after %.0f us", fault, fault_code, dut.state, waited / 1000));
+    verify(!cp_en && force_en && !lock && sel == 2'd1,
+           $sformatf("cp_en %0b force %0b lock %0b sel %0d", cp_en, force_en, lock, sel));
+    if (top_code) verify(icode == 5'd31, $sformatf("icode %0d, nearest 31", icode));
+    #200000;
+    verify(dut.state == FAULT && fault_code == 4'd3 && pumped_states == 0 && locks_seen == 0,
+           $sformatf("200 us later state %0d code %0d, pumped cycles %0d, lock cycles %0d", dut.state, fault_code,
+                     pumped_states, locks_seen));
+    plant.tuning_scale = 1;
+    read_register(4'd1, held_ratio);
+    write_register(4'd1, held_ratio);
+    #1000;
+    verify_lands(LOCK_TIMEOUT, 1.0 / 3, 2.0 / 3, detail);
+    watching = 0;
+    end_case($sformatf("code 3 at %.0f us with icode %0d; the same ratio written again: %s", waited / 1000,
+                       code_at_fault, detail));
+  endtask
+
+  // NO LOCK
+  // The pump delivers nothing, so vtune stays at the preset and the loop
+  // slips 0.3 of a band step off its target until the lock timer runs out.
+  task automatic no_lock();
+    real waited, closed_at, faulted_at;
+    string detail;
+    logic [31:0] held_ratio;
+    begin_case("no_lock_code4");
+    plant.load_table({tables, "/band_tables_tt.csv"});
+    start("tt", 0, split_n(plant.f_mid[16] + 0.3 * (plant.f_mid[17] - plant.f_mid[16])),
+          split_k(plant.f_mid[16] + 0.3 * (plant.f_mid[17] - plant.f_mid[16])));
+    plant.pump_scale = 0;
+    watch_start();
+    waited = 0;
+    while (!cp_en && waited < LOCK_TIMEOUT) begin
+      #8;
+      waited += 8;
+    end
+    closed_at = $realtime;
+    verify(cp_en && dut.state == LOCKING, $sformatf("loop not closed after %.0f us", waited / 1000));
+    while (!fault && $realtime - closed_at < 300000) #8;
+    faulted_at = $realtime;
+    verify(fault && fault_code == 4'd4 && dut.state == FAULT,
+           $sformatf("fault %0b code %0d state %0d", fault, fault_code, dut.state));
+    verify(faulted_at - closed_at > 199900 && faulted_at - closed_at < 200100,
+           $sformatf("fault %.2f us after the loop closed", (faulted_at - closed_at) / 1000));
+    #100;
+    verify(!cp_en && force_en && !lock && locks_seen == 0,
+           $sformatf("cp_en %0b force %0b lock %0b, lock cycles %0d", cp_en, force_en, lock, locks_seen));
+    #100000;
+    verify(dut.state == FAULT && fault_code == 4'd4, $sformatf("100 us later state %0d code %0d", dut.state,
+                                                               fault_code));
+    plant.pump_scale = 1;
+    read_register(4'd1, held_ratio);
+    write_register(4'd1, held_ratio);
+    #1000;
+    verify_lands(LOCK_TIMEOUT, 1.0 / 3, 2.0 / 3, detail);
+    watching = 0;
+    end_case($sformatf("code 4 %.1f us after the loop closed; the same ratio written again: %s",
+                       (faulted_at - closed_at) / 1000, detail));
+  endtask
+
+  // DITHER OFF AND ON
+  task automatic control_dither();
+    bit locked, dithered, kept;
+    int edges;
+    logic [31:0] control;
+    begin_case("control_dither");
+    lock_on_band_16(locked);
+    if (!locked) begin
+      end_case("no lock to start from");
+      return;
+    end
+    write_register(4'd2, 32'd0);
+    read_register(4'd2, control);
+    verify(control == 32'd0, $sformatf("CONTROL reads %h after writing 0", control));
+    edges = 0;
+    while (dut.modulator.dither_en && edges < 16) begin
+      @(negedge div);
+      edges++;
+    end
+    verify(!dut.modulator.dither_en, "dither still on at dsm3 16 divider periods after the write");
+    dithered = 0;
+    kept = 1;
+    repeat (4096) begin
+      @(negedge div);
+      if (dut.modulator.dither != 4'sd0) dithered = 1;
+      if (!lock) kept = 0;
+    end
+    verify(!dithered, "dither term seen with CONTROL at 0");
+    verify(dut.n_div == dut.n && dut.k_div == dut.k, "ratio in the divider's domain moved");
+    write_register(4'd2, 32'd1);
+    read_register(4'd2, control);
+    verify(control == 32'd1, $sformatf("CONTROL reads %h after writing 1", control));
+    dithered = 0;
+    repeat (64) begin
+      @(negedge div);
+      if (dut.modulator.dither != 4'sd0) dithered = 1;
+      if (!lock) kept = 0;
+    end
+    verify(dut.modulator.dither_en && dithered, "no dither term 64 divider periods after writing 1");
+    verify(kept, "lock dropped");
+    end_case($sformatf("dither off at dsm3 %0d divider periods after the write, lock kept %0b", edges, kept));
+  endtask
+
+  // WRITES DURING CHECK
+  // far lands the new target in a band of N 30, near moves it 0.2 of a band
+  // step, within the search's own margin.
+  task automatic write_in_check(input bit far);
+    real target, waited;
+    int chosen;
+    bit reached;
+    string detail;
+    begin_case(far ? "write_in_check_far" : "write_in_check_near");
+    plant.load_table({tables, "/band_tables_tt.csv"});
+    chosen = far ? band_above(3790) : 16;
+    target = far ? plant.f_mid[chosen] + 0.4 * (plant.f_mid[chosen + 1] - plant.f_mid[chosen])
+                 : plant.f_mid[16] + 0.2 * (plant.f_mid[17] - plant.f_mid[16]);
+    start("tt", 0, split_n(plant.f_mid[16]), split_k(plant.f_mid[16]));
+    watch_start();
+    waited = 0;
+    while (dut.state != CHECK && waited < LOCK_TIMEOUT) begin
+      @(negedge ref_clk);
+      waited += 8;
+    end
+    reached = dut.state == CHECK;
+    verify(reached, "CHECK was not reached");
+    write_ratio(split_n(target), split_k(target));
+    verify(dut.state == CHECK, $sformatf("state %0d once the write landed", dut.state));
+    verify_lands(LOCK_TIMEOUT, 1.0 / 3, 2.0 / 3, detail);
+    verify(faults_seen == 0, $sformatf("fault seen for %0d cycles", faults_seen));
+    verify(check_restarts == (far ? 1 : 0), $sformatf("check restarted %0d times", check_restarts));
+    verify(band == 5'(chosen), $sformatf("band %0d, nearest %0d", band, chosen));
+    watching = 0;
+    end_case($sformatf("%s, check restarts %0d", detail, check_restarts));
+  endtask
+
+  // WRITES DURING HOLD
+  // mon stops in the band search of a cold start, or in a FAULT of code 2, and
+  // a ratio in a band of N 30 is written before it runs again.
+  task automatic write_in_hold(input bit in_fault);
+    real target, waited;
+    int chosen;
+    bit reached;
+    string detail;
+    begin_case(in_fault ? "write_in_hold_from_fault" : "write_in_hold_from_search");
+    plant.load_table({tables, "/band_tables_tt.csv"});
+    chosen = band_above(3790);
+    target = plant.f_mid[chosen] + 0.4 * (plant.f_mid[chosen + 1] - plant.f_mid[chosen]);
+    if (in_fault) begin
+      fault_by(2, 1, waited);
+      reached = dut.state == FAULT && fault_code == 4'd2;
+    end else begin
+      start("tt", 0, split_n(plant.f_mid[16]), split_k(plant.f_mid[16]));
+      wait_state(SEARCH, 400000, reached);
+      #40000;
+      reached = reached && dut.state == SEARCH;
+    end
+    verify(reached, $sformatf("state %0d code %0d when mon stopped", dut.state, fault_code));
+    watch_start();
+    plant.mon_run = 1'b0;
+    #1000;
+    verify(dut.state == HOLD && fault_code == 4'd6, $sformatf("state %0d code %0d with mon stopped", dut.state,
+                                                              fault_code));
+    plant.shift = 0;
+    write_ratio(split_n(target), split_k(target));
+    #1000;
+    plant.mon_run = 1'b1;
+    #10000;
+    verify(hold_exit == (in_fault ? FAULT : PRESET), $sformatf("hold left to state %0d", hold_exit));
+    verify_lands(LOCK_TIMEOUT, 1.0 / 3, 2.0 / 3, detail);
+    verify(band == 5'(chosen), $sformatf("band %0d, nearest %0d", band, chosen));
+    verify(pumped_states == 0, $sformatf("pump on in %0d calibration cycles", pumped_states));
+    watching = 0;
+    end_case($sformatf("hold left to %0d, %s", hold_exit, detail));
+  endtask
+
+  // WRITES AT THE PREDICTION'S BOUND
+  // Locked on band 16, a write predicted 0.215 VDD from mid is kept in lock
+  // and must settle within 1/4 to 3/4 of VDD on the real curve; one predicted
+  // at 0.225 VDD recalibrates.
+  task automatic write_at_bound(input string corner, input real sign);
+    bit locked, dropped, recalibrated;
+    real middle, target, predicted, mean;
+    string side, detail;
+    side = sign > 0 ? "high" : "low";
+    begin_case($sformatf("bound_%s_%s", corner, side));
+    lock_on_band(corner, 16, locked);
+    if (!locked) begin
+      end_case("no lock to start from");
+      return;
+    end
+    target_at(0.5, middle);
+    target_at(0.5 + sign * 0.215, target);
+    prediction(target, predicted);
+    write_ratio(split_n(target), split_k(target));
+    hold_watch(40000, dropped, recalibrated);
+    settle_vtune(10000, mean);
+    verify(!recalibrated, "recalibrated");
+    verify(!dropped && lock, $sformatf("lock dropped %0b, lock %0b", dropped, lock));
+    verify(mean >= 0.25 * plant.vdd && mean <= 0.75 * plant.vdd,
+           $sformatf("vtune %.3f VDD outside 1/4 to 3/4", mean / plant.vdd));
+    end_case({$sformatf("predicted %.3f VDD, vtune %.3f VDD, lock dropped %0b, recalibrated %0b", predicted,
+                        mean / plant.vdd, dropped, recalibrated),
+              $sformatf(", kept count %0d, trim difference %0d", dut.kept_count, dut.trim_difference)});
+
+    begin_case($sformatf("beyond_bound_%s_%s", corner, side));
+    write_ratio(split_n(middle), split_k(middle));
+    hold_watch(40000, dropped, recalibrated);
+    verify(lock && !recalibrated, $sformatf("back at mid: lock %0b, recalibrated %0b", lock, recalibrated));
+    target_at(0.5 + sign * 0.225, target);
+    prediction(target, predicted);
+    write_ratio(split_n(target), split_k(target));
+    hold_watch(2000, dropped, recalibrated);
+    verify(recalibrated, "no recalibration");
+    verify_lands(LOCK_TIMEOUT, 1.0 / 3, 2.0 / 3, detail);
+    end_case($sformatf("predicted %.3f VDD, recalibrated %0b, %s", predicted, recalibrated, detail));
+  endtask
+
   // CASES
   initial begin
     real target;
@@ -748,12 +1024,12 @@ module logic_tb;
     end
 
     // Clock dropouts, writes during hold and calibration, and refusals.
-    dropout_in_calibration(1'b1, SEARCH, 40000);
-    dropout_in_calibration(1'b0, SEARCH, 40000);
-    dropout_in_calibration(1'b1, TRIM, 100000);
-    dropout_in_calibration(1'b0, TRIM, 100000);
-    dropout_in_fault(1'b1);
-    dropout_in_fault(1'b0);
+    dropout_in_calibration(1'b1, SEARCH, 40000, 1'b1);
+    dropout_in_calibration(1'b0, SEARCH, 40000, 1'b1);
+    dropout_in_calibration(1'b1, TRIM, 100000, 1'b1);
+    dropout_in_calibration(1'b0, TRIM, 100000, 1'b1);
+    dropout_in_fault(1'b1, 2);
+    dropout_in_fault(1'b0, 2);
     write_during_hold();
     for (int cycles = 0; cycles < 8; cycles++) write_late_in_trim(cycles);
     same_ratio_rewritten();
@@ -761,9 +1037,47 @@ module logic_tb;
     refused_through_dropout(1'b1);
     refused_through_dropout(1'b0);
 
+    // Fault codes 3 and 4, CONTROL, writes in CHECK and HOLD, more dropouts.
+    trim_range("trim_range_low_gain", 1.0 / 3, 1'b1);
+    trim_range("trim_range_no_gain", 0, 1'b0);
+    no_lock();
+    control_dither();
+    write_in_check(1'b1);
+    write_in_check(1'b0);
+    write_in_hold(1'b0);
+    write_in_hold(1'b1);
+    dropout_in_calibration(1'b1, SEARCH, 40000, 1'b0);
+    dropout_in_calibration(1'b0, SEARCH, 40000, 1'b0);
+    dropout_in_calibration(1'b1, TRIM, 100000, 1'b0);
+    dropout_in_calibration(1'b0, TRIM, 100000, 1'b0);
+    for (int code = 3; code <= 4; code++) begin
+      dropout_in_fault(1'b1, code);
+      dropout_in_fault(1'b0, code);
+    end
+
+    // Writes at the prediction's bound at every corner.
+    write_at_bound("tt", -1);
+    write_at_bound("tt", 1);
+    write_at_bound("ss", -1);
+    write_at_bound("ss", 1);
+    write_at_bound("ff", -1);
+    write_at_bound("ff", 1);
+
     check("divider_ratios", plant.bad_ratios == 0,
           $sformatf("%0d divider periods outside 24 to 35", plant.bad_ratios));
+    $display("cycles = %0d", longint'($realtime / 8));
     $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // CYCLE LIMIT
+  // Counted in reference periods of simulated time, so that a stopped clock
+  // cannot stretch it.
+  initial begin
+    int limit;
+    if (!$value$plusargs("cycle_limit=%d", limit)) $fatal(1, "no +cycle_limit given");
+    repeat (limit) #8;
+    $display("cycle limit of %0d reference cycles reached", limit);
     $finish;
   end
 
