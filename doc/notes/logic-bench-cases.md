@@ -108,8 +108,8 @@ The three copies of the restart (in CHECK, in first lock, and in lock and
 relock with the failed relock) are now one task, `restart_calibration`, whose
 arguments say whether the restart counts toward the limit and whether it is
 remembered for the futile-recalibration test. Yosys's equiv_simple and
-equiv_induct (five steps) on the sequencer before and after proved 176 of 180
-equivalence cells. The other four are cp_en, force_en, detect_enable and lock,
+equiv_induct (five steps), run on the sequencer with the new bound before and
+after the task, proved 176 of 180 equivalence cells. The other four are cp_en, force_en, detect_enable and lock,
 which the task now also drives in CHECK and in relock to the value that they
 already hold in every state reachable from reset, which induction from an
 arbitrary state cannot show. Every case of the bench gives the same result
@@ -132,7 +132,9 @@ nearest band here at the cost of restarts for writes that the window holds.
 
 ## Totals and CPU time
 
-The bench runs 118 cases with 437 checks: 116 pass and two are listed misses,
-so `failures = 0`. The reset test still reads `unknown_outputs = 0`. The bench
-took 316 CPU s in place of 87 s, of which the build of logic_tb is about
-190 s, its run 88 s, dsm3_tb 30 s and the reset test 6 s.
+`signoff sim signoff/kakariki.toml logic` runs 118 cases with 437 checks:
+116 pass and two are listed misses, so `failures = 0` and both logic rows are
+met. The reset test still reads `unknown_outputs = 0`. The bench took 289 CPU s
+in place of 87 s. The build of logic_tb takes about 175 s of it, its run 83 s,
+dsm3_tb 26 s and the reset test 6 s. Building with the C++ compiler at -O0 for
+Verilator's slow-path code did not shorten the build, so the flags stay.
