@@ -24,3 +24,19 @@ def test_cases_read_verdict_name_and_checks():
 def test_garbled_or_empty_case_lines_fail(line):
     with pytest.raises(ValueError):
         logic.cases(line)
+
+
+def test_misses_read_only_the_logic_case_rows(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("# ROWS\nkakariki:spec:vcobuf_swing   0.393 V at ff\n"
+                       "logic-case-bound_ff_low   settles at 0.242 VDD\nloop-full   not locked\n")
+    monkeypatch.setattr(logic, "PENDING", pending)
+    assert logic.misses() == {"bound_ff_low": "settles at 0.242 VDD"}
+
+
+def test_a_miss_without_a_reason_fails(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("logic-case-bound_ff_low\n")
+    monkeypatch.setattr(logic, "PENDING", pending)
+    with pytest.raises(SystemExit):
+        logic.misses()

@@ -136,5 +136,6 @@ nearest band here at the cost of restarts for writes that the window holds.
 116 pass and two are listed misses, so `failures = 0` and both logic rows are
 met. The reset test still reads `unknown_outputs = 0`. The bench took 289 CPU s
 in place of 87 s. The build of logic_tb takes about 175 s of it, its run 83 s,
-dsm3_tb 26 s and the reset test 6 s. Building with the C++ compiler at -O0 for
-Verilator's slow-path code did not shorten the build, so the flags stay.
+dsm3_tb 26 s and the reset test 6 s. One build with Verilator's slow-path code
+compiled at -O0 took about as long (183 s, beside another run on the core), so
+the flags stay.
