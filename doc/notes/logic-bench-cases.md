@@ -125,10 +125,17 @@ reads 1859 counts for 1858.3, so the target lies 4.99 counts away and the loop
 closes on band 15 at 0.59 VDD instead of restarting for band 16. The case
 passed on the previous tables, where band 15 read 1858. Band 15 moved by only
 0.02 MHz, so the change is the phase at which the window starts, which the
-earlier cases set. Lock within the
-window is what the sequencer promises for a write resolved at CHECK, so we did
-not change the RTL. A smaller margin at CHECK (4 counts) would restore the
-nearest band here at the cost of restarts for writes that the window holds.
+earlier cases set.
+
+The target lies 0.1 of a band step from the midpoint between bands 15 and 16,
+and one count is about 0.1 of a band step, so the case sits at the resolution
+of the count. We tried CHECK against half the measured step to the band that
+the search measured beside the kept one, in place of the fixed 5 counts. Band
+14 read 1849, so the step read 10 counts and the half step stayed at 5, and the
+case still failed. We did not keep that change. Lock within the window is what
+the sequencer promises for a write resolved at CHECK, so the RTL is unchanged.
+A margin of 4 counts at CHECK would restore the nearest band here, at the cost
+of restarts for writes that the window holds.
 
 ## Totals and CPU time
 
