@@ -88,14 +88,12 @@ test: all test-python test-rtl
 test-python: venv
 	$(PYTHON) -m pytest -q tests
 
-test-rtl: venv
+# The logic bench itself runs once, under `make signoff`, whose logic_bench and
+# logic_reset rows read its failures and unknown outputs.
+test-rtl:
 	@mkdir -p $(BUILD)/tb
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module synth_logic $(RTL) >$(BUILD)/tb/lint.log 2>&1 \
 		|| { cat $(BUILD)/tb/lint.log; exit 1; }
-	$(PYTHON) benches/logic.py $(BUILD)/tb/logic >$(BUILD)/tb/logic.log || { cat $(BUILD)/tb/logic.log; exit 1; }
-	@cat $(BUILD)/tb/logic.log
-	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tb/logic.log || { echo "reset test found unknown outputs"; exit 1; }
-	@grep -q '^failures = 0$$' $(BUILD)/tb/logic.log || { echo "the logic bench has failed cases"; exit 1; }
 
 # SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

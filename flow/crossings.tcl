@@ -9,7 +9,7 @@ set crossings {
   {gray_count         mon      pins  {frequency_monitor.gray_meta*/D}                            2.0}
   {reference_toggle   ref      pins  {frequency_monitor.toggle_meta*/D}                          8.0}
   {reference_lost     mon      pins  {frequency_monitor.lost_meta*/D}                            7.9}
-  {reference_lost_out mon      ports {cp_en lock fault fault_code[*] rdata[*]}                    7.9}
+  {reference_lost_out mon      ports {cp_en lock fault fault_code[*]}                             7.9}
   {up_sample          ref_late pins  {detector.up_meta*/D}                                       8.0}
   {dn_sample          div_late pins  {detector.dn_meta*/D}                                       6.9}
   {sample_reset       ref      pins  {detector.up_late*/RESET_B detector.dn_late*/RESET_B}       8.0}

@@ -61,15 +61,15 @@ module synth_logic (
   logic calibration_abort, trim_start, trim_busy, trim_restart, trim_done, trim_out_of_range;
   logic signed [11:0] trim_difference;
   logic close_restart, detect_enable, lock_detected, lock_lost;
-  logic sequencer_cp_en, sequencer_lock, sequencer_fault;
-  logic [3:0] sequencer_fault_code, state;
+  logic sequencer_cp_en, sequencer_lock, sequencer_fault, status_lock, status_fault;
+  logic [3:0] sequencer_fault_code, status_fault_code, state;
   logic signed [2:0] modulator_out;
 
   assign window_restart = ratio_accepted || search_restart || trim_restart || close_restart;
 
   regs registers (
       .ref_clk, .rst_ref_n, .div, .rst_div_n, .addr, .wdata, .write, .rdata,
-      .lock, .fault, .fault_code, .state, .mon_flag, .mon_count(count), .band, .icode,
+      .lock(status_lock), .fault(status_fault), .fault_code(status_fault_code), .state, .mon_flag, .mon_count(count), .band, .icode,
       .trim_diff(trim_difference), .kept_count,
       .n, .k, .ratio_accepted, .ratio_written, .refused, .n_div, .k_div, .dither_div
   );
@@ -116,6 +116,12 @@ module synth_logic (
   assign lock = sequencer_lock && !ref_lost;
   assign fault = sequencer_fault || ref_lost;
   assign fault_code = ref_lost ? REFERENCE_LOST : sequencer_fault_code;
+
+  // STATUS reads the synchronised flag, so that a read in the cycle where the
+  // monitor's flag changes cannot mix two fault codes.
+  assign status_lock = sequencer_lock && !ref_lost_sync;
+  assign status_fault = sequencer_fault || ref_lost_sync;
+  assign status_fault_code = ref_lost_sync ? REFERENCE_LOST : sequencer_fault_code;
 
   logic unused;
   assign unused = ^{trim_busy, modulator_out};
