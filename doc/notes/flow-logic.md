@@ -78,16 +78,16 @@ timed as if the clocks were synchronous, and the bench fails on any.
 
 | Crossing | Launch clock | Captured at | Bound (ns) | Slack slow / fast (ns) |
 |---|---|---|---|---|
-| ratio_request | ref | registers.request_meta | 8.0 | 7.4433 / 7.7784 |
-| ratio_bus | ref | registers.n_div, k_div, dither_div | 2.0 | 1.0851 / 1.6421 |
-| ratio_acknowledge | div | registers.acknowledge_meta | 6.9 | 6.3946 / 6.6977 |
-| gray_count | mon | frequency_monitor.gray_meta | 2.0 | 1.4447 / 1.7793 |
-| reference_toggle | ref | frequency_monitor.toggle_meta | 8.0 | 7.4747 / 7.7891 |
-| reference_lost | mon | frequency_monitor.lost_meta | 7.9 | 7.3067 / 7.6651 |
-| reference_lost_out | mon | ports cp_en, lock, fault, fault_code, rdata | 7.9 | 3.6827 / 5.0180 |
-| up_sample | ref_late | detector.up_meta | 8.0 | 7.5265 / 7.8090 |
-| dn_sample | div_late | detector.dn_meta | 6.9 | 6.4335 / 6.7116 |
-| sample_reset | ref | detector.up_late, dn_late (RESET_B) | 8.0 | 5.4788 / 7.0190 |
+| ratio_request | ref | registers.request_meta | 8.0 | 7.4358 / 7.7757 |
+| ratio_bus | ref | registers.n_div, k_div, dither_div | 2.0 | 0.9763 / 1.6009 |
+| ratio_acknowledge | div | registers.acknowledge_meta | 6.9 | 6.3753 / 6.6904 |
+| gray_count | mon | frequency_monitor.gray_meta | 2.0 | 1.4450 / 1.7791 |
+| reference_toggle | ref | frequency_monitor.toggle_meta | 8.0 | 7.4980 / 7.7983 |
+| reference_lost | mon | frequency_monitor.lost_meta | 7.9 | 7.3938 / 7.6967 |
+| reference_lost_out | mon | ports cp_en, lock, fault, fault_code | 7.9 | 4.8577 / 5.4846 |
+| up_sample | ref_late | detector.up_meta | 8.0 | 7.5404 / 7.8141 |
+| dn_sample | div_late | detector.dn_meta | 6.9 | 6.4403 / 6.7140 |
+| sample_reset | ref | detector.up_late, dn_late (RESET_B) | 8.0 | 5.3875 / 6.9827 |
 
 A single bit is bounded by one period of its launch clock. The Gray count
 and the ratio bus are bounded by 2 ns instead, in place of a bound on their
@@ -98,19 +98,18 @@ acknowledge returns, and n_div takes it at least two div periods after the
 toggle, so 2 ns leaves it far inside that.
 
 reference_lost_out runs from the monitor's ref_lost to the ports, and its
-bound includes their 2 ns of output delay. Note that rdata is among them:
-STATUS reads fault and fault_code after ref_lost has been merged in, so a
-read in the reference cycle in which ref_lost changes can return a mixed
-code. sample_reset is the release of the reference domain's reset at the
+bound includes their 2 ns of output delay. STATUS reads the reference
+domain's synchronised copy of the flag instead, because a read in the
+reference cycle in which ref_lost changed could otherwise return a mixed
+fault code, so rdata is no longer among these ports. sample_reset is the release of the reference domain's reset at the
 ref_late and div_late sample flops, a recovery check. A late release there
 delays one sample only, which the synchroniser behind the flop absorbs.
 
-The figures are from the bench run of commit 323f325 under Results (the
-sections "slow crossing slack" and "fast crossing slack" of
-6_corner_slack.rpt), and the run of 06e4c64 gave the same to the last
-digit. The worst crossing is the ratio bus at the slow corner, 1.085 ns
-(registers.bus[0] into registers.dither_div, 0.695 ns against the 1.780 ns
-that the bound leaves after setup).
+The slacks are from the bench run of the tree of commit 73a0da5 (the sections
+"slow crossing slack" and "fast crossing slack" of 6_corner_slack.rpt,
+`signoff sim signoff/kakariki.toml flow`, 422 CPU s). The worst crossing
+is the ratio bus at the slow corner, 0.976 ns. The run of commit 323f325,
+before STATUS took the synchronised flag, read 1.085 ns there.
 
 ## Results
 
