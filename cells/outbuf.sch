@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 2100 120 0 0 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 2100 180 0 0 {name=l12 lab=vss}
 T {PREDRIVER} 60 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=R5 w=3e-6 l=5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-T {450 ohm, 0.55 V p-p at 1.2 mA, enough to switch the driver fully at ss} 40 -100 0 0 0.2 0.2 {}
+T {450 ohm, 0.79 V p-p at 1.75 mA, enough to switch the driver fully at ss} 40 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -180 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 120 -120 0 0 {name=l14 lab=an}
 C {sg13g2_pr/rppd.sym} 620 -150 0 0 {name=R6 w=3e-6 l=5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
@@ -85,14 +85,14 @@ C {devices/lab_pin.sym} 120 420 0 0 {name=l25 lab=ib}
 C {devices/lab_pin.sym} 80 450 0 0 {name=l26 lab=ib}
 C {devices/lab_pin.sym} 120 480 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M3 l=0.5u w=0.5u ng=1 m=130 model=sg13_lv_nmos spiceprefix=X}
-T {130 units for 1.2 mA} 560 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M3 l=0.5u w=0.5u ng=1 m=175 model=sg13_lv_nmos spiceprefix=X}
+T {175 units for 1.75 mA} 560 500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l29 lab=tail1}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l30 lab=ib}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=490 model=sg13_lv_nmos spiceprefix=X}
-T {490 units for 4.5 mA, so the swing holds 0.4 V at ss; a small drain keeps the tail node light} 1040 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=565 model=sg13_lv_nmos spiceprefix=X}
+T {565 units for 5.65 mA, so the swing holds 0.4 V at ss on the regulated bias's 8.6 uA; a small drain keeps the tail node light} 1040 500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 420 0 0 {name=l45 lab=tail2}
 C {devices/lab_pin.sym} 1080 450 0 0 {name=l46 lab=ib}
 C {devices/lab_pin.sym} 1120 480 0 0 {name=l47 lab=vss}

@@ -46,7 +46,7 @@ T {matches R5} 560 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l16 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 32u switches 3.2 mA on a 0.3 V tank swing, L min for speed} 40 200 0 0 0.2 0.2 {}
+T {W 32u switches 3.8 mA on a 0.3 V tank swing, L min for speed} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 120 0 0 {name=l17 lab=outn}
 C {devices/lab_pin.sym} 80 150 0 0 {name=l18 lab=gp}
 C {devices/lab_pin.sym} 120 180 0 0 {name=l19 lab=tail}
@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} 120 420 0 0 {name=l25 lab=ib}
 C {devices/lab_pin.sym} 80 450 0 0 {name=l26 lab=ib}
 C {devices/lab_pin.sym} 120 480 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=320 model=sg13_lv_nmos spiceprefix=X}
-T {320 units for 3.2 mA: the swing holds 0.4 V at ss into the extracted prescaler} 540 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=380 model=sg13_lv_nmos spiceprefix=X}
+T {380 units for 3.8 mA: the swing holds 0.4 V at ss into the extracted prescaler, where the regulated bias gives 8.6 uA} 540 500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l30 lab=ib}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l31 lab=vss}

@@ -19,10 +19,85 @@ limits the swing once the tail current falls.
 
 ## Fix
 
-The design review's finding B2: a swing-regulated bias for the CML tails, a
-current that holds I R_load at a fixed fraction of VDD from a VDD fraction
-across the same rppd as the loads. It is not drawn yet; the row stays listed
-in signoff/pending with its best figure, and this note is its first record.
 Sizing the tail mirror up by the 11 % it misses would only move the miss to
-the hot corners, where the current is largest and the headroom least, so it
-was not tried.
+the hot corners, where the constant-gm current is largest and the headroom
+least, so it was not tried. The bias cell instead gained a swing-regulated
+current for the CML tails and the oscillator (ib_vco, ib_vcobuf, ib_pre,
+ib_c2c, ib_div32, ib_out). The pump's output ib_cp stays on the constant-gm
+core, because the pump takes only its amplifier and tail bias from it and
+sets its own current from 0.2 VDD across its rppd unit.
+
+### The regulated current
+
+The pump's unit is reused. A divider of the pump's 96 kohm rppd units (one
+over four in parallel) sets a tap at 0.2 VDD, a PMOS-input amplifier biased
+from the constant-gm core forces it across a 24 kohm rppd of 1 um width (the
+width of the prescaler's and div32's first-stage loads) through a wide NMOS
+follower, and a PMOS diode in the follower's drain feeds the six outputs 1:1.
+The current is 0.2 VDD / R, so each block's I R_load holds a fixed fraction
+of VDD while the rppd's sheet value and temperature move. The loop starts
+with the core, because the amplifier's tail is on, so no start-up of its own
+is needed. An NMOS switch opens the divider when the cell is disabled.
+
+The bias bench passes each regulated output through a copy of the load
+resistor of the block it feeds and prints the drop as that block's swing
+product. Figures below are from the schematic, `signoff sim` of the bias
+bench at commit 55cc3ba (tt, ss, ff) and of benches/crossings.toml at the
+four crossings. The row bias_swing_product holds the worst change from tt to
+10 %.
+
+| Corner | Regulated output (uA) | Worst product change from tt (%) | Amplifier output margin (V) | ib_cp (uA) |
+|---|---|---|---|---|
+| tt | 9.99 to 10.00 | 0.00 | 0.21 | 10.0 |
+| ss | 8.63 to 8.64 | 4.58 | 0.25 | 12.6 |
+| ff | 11.73 to 11.75 | 6.39 | 0.19 | 8.88 |
+| slow_cold | 8.59 to 8.61 | 6.42 | 0.15 | 6.31 |
+| fast_hot | 10.85 to 10.87 | 0.34 | 0.27 | 17.25 |
+| ss_passive | 10.85 to 10.87 | 0.31 | 0.25 | 17.17 |
+| ff_passive | 9.61 to 9.63 | 4.74 | 0.18 | 6.64 |
+
+The change follows VDD (-5 % at 1.14 V, +5 % at 1.26 V), and the rest is the
+amplifier's offset, which reaches +11 mV at 125 C. The amplifier output
+margin is the drain-source voltage left across its output device.
+
+### Attempt 1: regulated bias, buffers unchanged
+
+`signoff sim signoff/kakariki.toml buffers` with the regulated bias and the
+buffers as they were (vcobuf tail 320 units, outbuf 130 and 490 units):
+
+| Corner | vcobuf swing (V) | outbuf swing (V) |
+|---|---|---|
+| ss | 0.3835 | 0.3730 |
+| ff | 0.4762 | 0.5326 |
+
+ff is met with margin. ss now misses, because the constant-gm core had given
+12.6 uA at ss and the regulated current gives 8.6 uA, while the pairs at ss
+and 125 C do not switch fully on a 0.3 V tank swing at 4.4 GHz. Their swing
+then falls faster than I R_load (0.449 V at 2.89 mA of vcobuf supply current,
+0.384 V at 2.34 mA).
+
+### Attempt 2: larger tails
+
+vcobuf's tail went to 380 units and outbuf's to 150 and 565 units, which
+puts back about the current that the constant-gm core gave at ss. The
+buffers bench read 0.4232 / 0.4125 V at ss and 0.4912 / 0.5315 V at tt.
+outbuf was met by 3 %, and at ss_passive it read 0.3689 V.
+
+### Attempt 3: outbuf predriver at 175 units
+
+The predriver's tail went to 175 units (1.75 mA), so the driver sees a
+larger swing. The buffers bench on the schematic (prescaler extracted):
+
+| Corner | vcobuf swing (V) | outbuf swing (V) | vcobuf tail minimum (V) | outbuf tail minimum (V) | vcobuf current (mA) | outbuf current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 0.4911 | 0.5465 | 0.19 | 0.13 | 3.61 | 6.42 |
+| ss | 0.4232 | 0.4245 | 0.16 | 0.13 | 2.96 | 4.91 |
+| ff | 0.5338 | 0.6290 | 0.23 | 0.13 | 4.30 | 8.03 |
+
+Every buffers row is met at tt, ss and ff. The tail minimum is the lowest
+instant of the tail node over the four cases. At ss the tails keep more
+headroom than with the constant-gm core (0.15 and 0.12 V there), because the
+regulated current is smaller. The predriver's larger swing lowers the
+driver's common source, so outbuf's driver tail sits at 0.13 V at every
+corner (0.15 V at tt with 150 predriver units). The
+larger tails add about 2.2 mA at tt, about 2.6 mW.
