@@ -139,7 +139,7 @@ T {SWING-REGULATED CURRENT, 0.2 VDD ACROSS A 1U RPPD} -40 1030 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=RD1 w=0.5e-6 l=186.42e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 0 1120 1 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 0 1180 3 0 {name=l102 lab=tap}
-T {RUNIT 96k, the pump's unit} 10 1195 0 1 0.16 0.16 {}
+T {RUNIT 96k, the pump's unit; the divider takes 10 uA} 10 1195 0 1 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 320 1150 0 0 {name=RD2 w=0.5e-6 l=186.42e-6 model=rppd spiceprefix=X b=0 m=4 body=vss}
 C {devices/lab_pin.sym} 320 1120 1 0 {name=l103 lab=tap}
 C {devices/lab_pin.sym} 320 1180 3 0 {name=l104 lab=dbot}
@@ -149,13 +149,13 @@ C {devices/lab_pin.sym} 660 1180 3 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 620 1150 0 0 {name=l106 lab=en}
 C {devices/lab_pin.sym} 660 1120 1 0 {name=l107 lab=dbot}
 C {devices/lab_pin.sym} 660 1150 0 1 {name=l108 lab=vss}
-T {opens the divider when disabled, 80 ohm is 0.3 % of RD2} 650 1195 0 1 0.16 0.16 {}
+T {opens the divider when disabled, about 70 ohm or 0.3 % of RD2} 650 1195 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1350 0 0 {name=MA5 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1380 3 0 {name=l109 lab=at}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=l110 lab=pb}
 C {devices/lab_pin.sym} 20 1320 1 0 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l112 lab=vdd}
-T {amplifier tail, 10 uA from the core} 10 1395 0 1 0.16 0.16 {}
+T {amplifier tail, 10 uA from the core, so the loop starts with it} 10 1395 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1350 0 0 {name=MA1 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1380 3 0 {name=l113 lab=a1}
 C {devices/lab_pin.sym} 300 1350 0 0 {name=l114 lab=tap}
@@ -193,7 +193,7 @@ T {W/L 40 keeps Vgs below the amplifier's top at ss and -40 C} 970 1395 0 1 0.16
 C {sg13g2_pr/rppd.sym} 1280 1550 0 0 {name=RR w=1e-6 l=93.82e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} 1280 1520 1 0 {name=l135 lab=x}
 C {devices/lab_pin.sym} 1280 1580 3 0 {name=l136 lab=vss}
-T {24k, width of the prescaler and div32 loads} 1290 1595 0 1 0.16 0.16 {}
+T {24k for 10 uA at tt, 1u wide like the prescaler and div32 loads} 1290 1595 0 1 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1350 0 0 {name=MPR l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1380 3 0 {name=l137 lab=pr}
 C {devices/lab_pin.sym} 1260 1350 0 0 {name=l138 lab=pr}

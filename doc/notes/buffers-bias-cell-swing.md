@@ -101,3 +101,29 @@ regulated current is smaller. The predriver's larger swing lowers the
 driver's common source, so outbuf's driver tail sits at 0.13 V at every
 corner (0.15 V at tt with 150 predriver units). The
 larger tails add about 2.2 mA at tt, about 2.6 mW.
+
+### Crossings
+
+`signoff sim benches/crossings.toml BENCH --corner C` on the schematics of
+commit 3e4b97d (prescaler extracted). The buffers read, with the lowest
+instant of each tail node:
+
+| Crossing | vcobuf swing (V) | outbuf swing (V) | vcobuf tail minimum (V) | outbuf tail minimum (V) |
+|---|---|---|---|---|
+| slow_cold | 0.4589 | 0.4858 | 0.11 | 0.09 |
+| fast_hot | 0.4448 | 0.4560 | 0.22 | 0.15 |
+| ss_passive | 0.4047 | **0.3779, missed** | 0.15 | 0.13 |
+| ff_passive | 0.5348 | 0.6506 | 0.25 | 0.14 |
+
+With the constant-gm core the design review read 0.323 / 0.311 V at
+slow_cold, 0.481 / 0.487 V at fast_hot, 0.430 / 0.399 V at ss_passive and
+0.361 / 0.377 V at ff_passive, so the cold crossings now hold. outbuf still
+misses at ss_passive. There the regulated current is 10.9 uA, and the
+driver's tail, asked for 6.1 mA, sits at 0.13 V and delivers about 3.7 mA
+(5.6 mA of outbuf supply current with the predriver's 1.9 mA). The res_bcs
+loads need 11 % more current than at tt for the same swing, and the slow
+driver pair at 125 C needs more gate drive for it, so the predriver's
+common mode, the driver's common source and its tail all sit low. More tail
+units would not help there, because the tail is out of saturation. At
+slow_cold the tails sit lowest (0.09 V in outbuf's driver) and the swing
+still holds, because the -40 C pairs switch fully on less current.

@@ -194,3 +194,30 @@ Every run above used the single varactor. The varactor has since been split
 into two halves and enlarged, and the lpf cell's C3 cut to 0.71 pF
 (doc/notes/bandwidth-window.md); no bench has been run at the crossings
 since, so the vco, pfd and model figures here describe the earlier cells.
+
+## With the swing-regulated bias
+
+The bias cell now feeds the oscillator and the CML tails from a current of
+0.2 VDD across an rppd (the note on the vcobuf swing with the tails on the
+bias cell), and every block bench takes its currents from the bias cell. The
+bias, buffers, prescaler and div32 benches were rerun once at each crossing
+with `signoff sim benches/crossings.toml BENCH --corner C` on the schematics
+of commit 3e4b97d (prescaler extracted).
+
+| Bench | Figure | Row | Limit | slow_cold | fast_hot | ss_passive | ff_passive |
+|---|---|---|---|---|---|---|---|
+| bias | i_unit_min_ua (ib_cp) | bias_unit_low | ≥ 8 | **6.31, missed** | 17.25 | 17.17 | **6.64, missed** |
+| bias | i_unit_max_ua (ib_cp) | bias_unit_high | ≤ 13 | 6.31 | **17.25, missed** | **17.17, missed** | 6.64 |
+| bias | swing_product_dev_pct | bias_swing_product | ≤ 10 | 6.42 | 0.34 | 0.31 | 4.74 |
+| bias | i_reg_min_ua | | | 8.59 | 10.85 | 10.85 | 9.61 |
+| buffers | vcobuf_swing_v | vcobuf_swing | ≥ 0.4 | 0.459 | 0.445 | 0.405 | 0.535 |
+| buffers | outbuf_swing_v | outbuf_swing | ≥ 0.4 | 0.486 | 0.456 | **0.378, missed** | 0.651 |
+| prescaler | errors | prescaler_ratios | ≤ 0 | 0 | 0 | 0 | 0 |
+| prescaler | top_ghz | | | 5.70 | 5.75 | 5.45 | 6.00 |
+| div32 | ratio_errors | div32_ratios | ≤ 0 | 0 | 0 | 0 | 0 |
+| div32 | ratio_errors_low_swing | | | 0 of 4 | 7 of 9 | 9 of 9 | 0 of 4 |
+
+Only the pump's output ib_cp stays on the constant-gm core, so the two unit
+rows now read ib_cp alone and miss as before. The pump takes only its
+amplifier and tail bias from it. The 70 % input margin run of div32, which
+has no row, still miscounts at the two 125 °C crossings with res_bcs.
