@@ -10,9 +10,9 @@ x1 en1 o1 o2 o3 o4 o5 o6 o7 vdd1 0 bias
 * Each regulated output passes through a copy of the rppd load that its block
 * switches, so the drop is the swing product at the corner. The oscillator's
 * tank and the converter's diodes have no such resistor.
-xr2 o2 r2 0 rppd w=6e-6 l=3.9e-6 m=1 b=0
+xr2 o2 r2 0 rppd w=8e-6 l=5.29e-6 m=1 b=0
 xr6a o6 r6a 0 rppd w=3e-6 l=5e-6 m=1 b=0
-xr6b r6a r6b 0 rppd w=8e-6 l=2.95e-6 m=1 b=0
+xr6b r6a r6b 0 rppd w=16e-6 l=6.16e-6 m=1 b=0
 xr3 o3 r3 0 rppd w=1e-6 l=3.5e-6 m=1 b=0
 xr5a o5 r5a 0 rppd w=1e-6 l=7e-6 m=1 b=0
 xr5b r5a r5b 0 rppd w=0.5e-6 l=6e-6 m=1 b=0
@@ -103,11 +103,11 @@ let t = product[4]
 echo div32_product_mv = $&t
 let t = product[5]
 echo div32_stage2_product_mv = $&t
-* the same products at tt on the schematic of commit 0f0b4e6
+* the same products at tt, from this deck on the bias cell of commit 0f0b4e6 (schematic)
 let typical = vector(6)
-let typical[0] = 1.8036
+let typical[0] = 1.8045
 let typical[1] = 4.5496
-let typical[2] = 1.0449
+let typical[2] = 1.044
 let typical[3] = 9.6914
 let typical[4] = 18.66
 let typical[5] = 31.828

@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 2100 120 0 0 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 2100 180 0 0 {name=l12 lab=vss}
 T {PREDRIVER} 60 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=R5 w=3e-6 l=5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-T {450 ohm, 0.79 V p-p at 1.75 mA, enough to switch the driver fully at ss} 40 -100 0 0 0.2 0.2 {}
+T {450 ohm, 0.68 V p-p at 1.5 mA, enough to switch the driver fully at ss} 40 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -180 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 120 -120 0 0 {name=l14 lab=an}
 C {sg13g2_pr/rppd.sym} 620 -150 0 0 {name=R6 w=3e-6 l=5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
@@ -58,16 +58,16 @@ C {devices/lab_pin.sym} 580 150 0 0 {name=l22 lab=gn}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l23 lab=tail1}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l24 lab=vss}
 T {DRIVER} 1060 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1120 -150 0 0 {name=R7 w=8e-6 l=2.95e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-T {105 ohm, 0.4 V p-p at 4 mA, 8u wide for 0.5 mA/um peak} 1040 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1120 -150 0 0 {name=R7 w=16e-6 l=6.16e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {105 ohm, 16u wide for 0.5 mA/um peak at 7.6 mA} 1040 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -180 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1120 -120 0 0 {name=l34 lab=clk_n}
-C {sg13g2_pr/rppd.sym} 1620 -150 0 0 {name=R8 w=8e-6 l=2.95e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1620 -150 0 0 {name=R8 w=16e-6 l=6.16e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 T {matches R7} 1560 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -180 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1620 -120 0 0 {name=l36 lab=clk_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M5 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 32u switches 4 mA on the predriver swing, L min for speed} 1040 200 0 0 0.2 0.2 {}
+T {W 32u switches the tail on the predriver swing, L min for speed} 1040 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 120 0 0 {name=l37 lab=clk_n}
 C {devices/lab_pin.sym} 1080 150 0 0 {name=l38 lab=ap}
 C {devices/lab_pin.sym} 1120 180 0 0 {name=l39 lab=tail2}
@@ -85,14 +85,14 @@ C {devices/lab_pin.sym} 120 420 0 0 {name=l25 lab=ib}
 C {devices/lab_pin.sym} 80 450 0 0 {name=l26 lab=ib}
 C {devices/lab_pin.sym} 120 480 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M3 l=0.5u w=0.5u ng=1 m=175 model=sg13_lv_nmos spiceprefix=X}
-T {175 units for 1.75 mA} 560 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M3 l=0.5u w=0.5u ng=1 m=150 model=sg13_lv_nmos spiceprefix=X}
+T {150 units for 1.5 mA} 560 500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l29 lab=tail1}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l30 lab=ib}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=565 model=sg13_lv_nmos spiceprefix=X}
-T {565 units for 5.65 mA, so the swing holds 0.4 V at ss on the regulated bias's 8.6 uA; a small drain keeps the tail node light} 1040 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=760 model=sg13_lv_nmos spiceprefix=X}
+T {760 units for 7.6 mA. At 125 C with res_bcs the tail leaves saturation, and only this width holds 0.4 V there; small units keep the tail node light} 1040 500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 420 0 0 {name=l45 lab=tail2}
 C {devices/lab_pin.sym} 1080 450 0 0 {name=l46 lab=ib}
 C {devices/lab_pin.sym} 1120 480 0 0 {name=l47 lab=vss}

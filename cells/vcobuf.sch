@@ -37,11 +37,11 @@ T {matches R3} 1040 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 120 0 0 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 1100 180 0 0 {name=l12 lab=vss}
 T {LOADS AND PAIR} 60 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=R5 w=6e-6 l=3.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-T {180 ohm: its pole with the dividers' 150 fF stays near 6 GHz; 6u wide for 0.5 mA/um peak} 40 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=R5 w=8e-6 l=5.29e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {180 ohm: its pole with the dividers' 150 fF stays near 6 GHz; 8u wide for 0.5 mA/um peak at 3.8 mA} 40 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -180 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 120 -120 0 0 {name=l14 lab=outn}
-C {sg13g2_pr/rppd.sym} 620 -150 0 0 {name=R6 w=6e-6 l=3.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 620 -150 0 0 {name=R6 w=8e-6 l=5.29e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 T {matches R5} 560 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l16 lab=outp}
