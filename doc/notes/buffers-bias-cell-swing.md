@@ -42,23 +42,25 @@ is needed. An NMOS switch opens the divider when the cell is disabled.
 The bias bench passes each regulated output through a copy of the load
 resistor of the block it feeds and prints the drop as that block's swing
 product. Figures below are from the schematic, `signoff sim` of the bias
-bench at commit 55cc3ba (tt, ss, ff) and of benches/crossings.toml at the
+bench at commit 981d4cd (tt, ss, ff) and of benches/crossings.toml at the
 four crossings. The row bias_swing_product holds the worst change from tt to
 10 %.
 
 | Corner | Regulated output (uA) | Worst product change from tt (%) | Amplifier output margin (V) | ib_cp (uA) |
 |---|---|---|---|---|
 | tt | 9.99 to 10.00 | 0.00 | 0.21 | 10.0 |
-| ss | 8.63 to 8.64 | 4.58 | 0.25 | 12.6 |
-| ff | 11.73 to 11.75 | 6.39 | 0.19 | 8.88 |
-| slow_cold | 8.59 to 8.61 | 6.42 | 0.15 | 6.31 |
-| fast_hot | 10.85 to 10.87 | 0.34 | 0.27 | 17.25 |
-| ss_passive | 10.85 to 10.87 | 0.31 | 0.25 | 17.17 |
-| ff_passive | 9.61 to 9.63 | 4.74 | 0.18 | 6.64 |
+| ss | 8.63 to 8.64 | 4.36 | 0.25 | 12.6 |
+| ff | 11.73 to 11.75 | 6.16 | 0.19 | 8.88 |
+| slow_cold | 8.59 to 8.61 | 6.39 | 0.15 | 6.31 |
+| fast_hot | 10.85 to 10.87 | 0.32 | 0.27 | 17.25 |
+| ss_passive | 10.85 to 10.87 | 0.29 | 0.25 | 17.17 |
+| ff_passive | 9.61 to 9.63 | 4.75 | 0.18 | 6.64 |
 
 The change follows VDD (-5 % at 1.14 V, +5 % at 1.26 V), and the rest is the
 amplifier's offset, which reaches +11 mV at 125 C. The amplifier output
-margin is the drain-source voltage left across its output device.
+margin is the drain-source voltage left across its output device. At tt,
+the same bench with `--at temp=-40,27,125` gives 10.02, 10.00 and 10.05 uA
+on the regulated outputs, where ib_cp gives 7.45, 10.00 and 14.85 uA.
 
 ### Attempt 1: regulated bias, buffers unchanged
 
@@ -95,35 +97,52 @@ larger swing. The buffers bench on the schematic (prescaler extracted):
 | ff | 0.5338 | 0.6290 | 0.23 | 0.13 | 4.30 | 8.03 |
 
 Every buffers row is met at tt, ss and ff. The tail minimum is the lowest
-instant of the tail node over the four cases. At ss the tails keep more
-headroom than with the constant-gm core (0.15 and 0.12 V there), because the
-regulated current is smaller. The predriver's larger swing lowers the
-driver's common source, so outbuf's driver tail sits at 0.13 V at every
-corner (0.15 V at tt with 150 predriver units). The
-larger tails add about 2.2 mA at tt, about 2.6 mW.
+instant of the tail node over the four cases. The predriver's larger swing
+lowers the driver's common source, so outbuf's driver tail sits at 0.13 V at
+every corner (0.15 V at tt with 150 predriver units). At the crossings
+(`signoff sim benches/crossings.toml buffers --corner C`, same netlists)
+vcobuf and outbuf read 0.4589 / 0.4858 V at slow_cold, 0.4448 / 0.4560 V at
+fast_hot, 0.4047 / 0.3779 V at ss_passive and 0.5348 / 0.6506 V at
+ff_passive, so outbuf missed at ss_passive. There the regulated current is
+10.9 uA and the driver's tail, asked for 6.1 mA, sat at 0.13 V and delivered
+about 3.7 mA. The res_bcs loads need 11 % more current than at tt for the
+same swing, and the slow pair at 125 C needs more gate drive, so the tail
+runs out of saturation.
 
-### Crossings
+### Attempt 4: current into the driver, not the predriver
 
-`signoff sim benches/crossings.toml BENCH --corner C` on the schematics of
-commit 3e4b97d (prescaler extracted). The buffers read, with the lowest
-instant of each tail node:
+The predriver went back to 150 units, which raises the driver's common
+source, and the driver's tail went to 650 and then 760 units. A tail out of
+saturation still gives more current with more width. At 650 units outbuf
+read 0.4332 V at ss and 0.3853 V at ss_passive. At 760 units it read
+0.4017 V at ss_passive and met every corner and crossing.
 
-| Crossing | vcobuf swing (V) | outbuf swing (V) | vcobuf tail minimum (V) | outbuf tail minimum (V) |
-|---|---|---|---|---|
-| slow_cold | 0.4589 | 0.4858 | 0.11 | 0.09 |
-| fast_hot | 0.4448 | 0.4560 | 0.22 | 0.15 |
-| ss_passive | 0.4047 | **0.3779, missed** | 0.15 | 0.13 |
-| ff_passive | 0.5348 | 0.6506 | 0.25 | 0.14 |
+### Attempt 5: loads widened for the larger currents
+
+The loads had been sized for 0.5 mA/um of peak current at the old tails, so
+vcobuf's went from 6u by 3.9u to 8u by 5.29u and outbuf's driver loads from
+8u by 2.95u to 16u by 6.16u (180.4 and 104.5 ohm at tt, as before). The
+extra capacitance of the wider loads moved every swing by 2 mV or less. The
+bias bench's copies of the two loads follow them.
+
+The design as it stands, from the buffers bench on the schematics of commit
+981d4cd (prescaler extracted), tt, ss and ff from signoff/kakariki.toml and
+the crossings from benches/crossings.toml:
+
+| Corner | vcobuf swing (V) | outbuf swing (V) | vcobuf tail minimum (V) | outbuf tail minimum (V) | vcobuf current (mA) | outbuf current (mA) | outbuf rise (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.4904 | 0.5987 | 0.19 | 0.12 | 3.61 | 7.30 | 44.2 |
+| ss | 0.4230 | 0.4555 | 0.16 | 0.12 | 2.96 | 5.49 | 47.2 |
+| ff | 0.5323 | 0.6980 | 0.23 | 0.14 | 4.30 | 9.26 | 42.1 |
+| slow_cold | 0.4581 | 0.5340 | 0.11 | 0.08 | 3.02 | 5.73 | 43.4 |
+| fast_hot | 0.4443 | 0.4879 | 0.22 | 0.14 | 3.83 | 7.44 | 46.2 |
+| ss_passive | 0.4042 | 0.4011 | 0.15 | 0.11 | 3.37 | 6.21 | 47.9 |
+| ff_passive | 0.5341 | 0.7271 | 0.25 | 0.15 | 3.65 | 7.86 | 41.5 |
 
 With the constant-gm core the design review read 0.323 / 0.311 V at
 slow_cold, 0.481 / 0.487 V at fast_hot, 0.430 / 0.399 V at ss_passive and
-0.361 / 0.377 V at ff_passive, so the cold crossings now hold. outbuf still
-misses at ss_passive. There the regulated current is 10.9 uA, and the
-driver's tail, asked for 6.1 mA, sits at 0.13 V and delivers about 3.7 mA
-(5.6 mA of outbuf supply current with the predriver's 1.9 mA). The res_bcs
-loads need 11 % more current than at tt for the same swing, and the slow
-driver pair at 125 C needs more gate drive for it, so the predriver's
-common mode, the driver's common source and its tail all sit low. More tail
-units would not help there, because the tail is out of saturation. At
-slow_cold the tails sit lowest (0.09 V in outbuf's driver) and the swing
-still holds, because the -40 C pairs switch fully on less current.
+0.361 / 0.377 V at ff_passive. Both buffers now hold 0.4 V everywhere, with
+least margin at ss_passive (0.3 % for outbuf, 1 % for vcobuf). The tails sit
+lowest at slow_cold (0.08 V in outbuf's driver, 0.11 V in vcobuf), where the
+-40 C pairs still switch fully on the smaller current. The larger tails add
+about 2.1 mA to outbuf and 0.5 mA to vcobuf at tt, about 3 mW.

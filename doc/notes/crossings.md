@@ -198,20 +198,22 @@ since, so the vco, pfd and model figures here describe the earlier cells.
 ## With the swing-regulated bias
 
 The bias cell now feeds the oscillator and the CML tails from a current of
-0.2 VDD across an rppd (the note on the vcobuf swing with the tails on the
-bias cell), and every block bench takes its currents from the bias cell. The
-bias, buffers, prescaler and div32 benches were rerun once at each crossing
-with `signoff sim benches/crossings.toml BENCH --corner C` on the schematics
-of commit 3e4b97d (prescaler extracted).
+0.2 VDD across an rppd, and vcobuf and outbuf were resized for it (the note
+on the vcobuf swing with the tails on the bias cell). Every block bench takes
+its currents from the bias cell. The bias, buffers, prescaler and div32
+benches were rerun once at each crossing with `signoff sim
+benches/crossings.toml BENCH --corner C` on the schematics (prescaler
+extracted): bias and buffers at commit 981d4cd, prescaler and div32 at
+commit 3e4b97d, whose bias, prescaler, cml2cmos and div32 cells are the same.
 
 | Bench | Figure | Row | Limit | slow_cold | fast_hot | ss_passive | ff_passive |
 |---|---|---|---|---|---|---|---|
 | bias | i_unit_min_ua (ib_cp) | bias_unit_low | ≥ 8 | **6.31, missed** | 17.25 | 17.17 | **6.64, missed** |
 | bias | i_unit_max_ua (ib_cp) | bias_unit_high | ≤ 13 | 6.31 | **17.25, missed** | **17.17, missed** | 6.64 |
-| bias | swing_product_dev_pct | bias_swing_product | ≤ 10 | 6.42 | 0.34 | 0.31 | 4.74 |
+| bias | swing_product_dev_pct | bias_swing_product | ≤ 10 | 6.39 | 0.32 | 0.29 | 4.75 |
 | bias | i_reg_min_ua | | | 8.59 | 10.85 | 10.85 | 9.61 |
-| buffers | vcobuf_swing_v | vcobuf_swing | ≥ 0.4 | 0.459 | 0.445 | 0.405 | 0.535 |
-| buffers | outbuf_swing_v | outbuf_swing | ≥ 0.4 | 0.486 | 0.456 | **0.378, missed** | 0.651 |
+| buffers | vcobuf_swing_v | vcobuf_swing | ≥ 0.4 | 0.458 | 0.444 | 0.404 | 0.534 |
+| buffers | outbuf_swing_v | outbuf_swing | ≥ 0.4 | 0.534 | 0.488 | 0.401 | 0.727 |
 | prescaler | errors | prescaler_ratios | ≤ 0 | 0 | 0 | 0 | 0 |
 | prescaler | top_ghz | | | 5.70 | 5.75 | 5.45 | 6.00 |
 | div32 | ratio_errors | div32_ratios | ≤ 0 | 0 | 0 | 0 | 0 |
