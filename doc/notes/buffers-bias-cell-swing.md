@@ -146,3 +146,25 @@ least margin at ss_passive (0.3 % for outbuf, 1 % for vcobuf). The tails sit
 lowest at slow_cold (0.08 V in outbuf's driver, 0.11 V in vcobuf), where the
 -40 C pairs still switch fully on the smaller current. The larger tails add
 about 2.1 mA to outbuf and 0.5 mA to vcobuf at tt, about 3 mW.
+
+### Other benches on the regulated bias
+
+These were run once each with `signoff sim signoff/kakariki.toml BENCH`
+on the schematics of commit 981d4cd (prescaler extracted), and every row
+they hold was met.
+
+| Bench | Corner | Figures |
+|---|---|---|
+| prescaler | tt, ss, ff | errors 0, top_ghz 6.00, 4.95, 6.75 |
+| prescaler_mismatch | ss, ten samples | errors 0 in every sample |
+| div32 | tt, ss, ff | ratio_errors 0, and 0 at 70 % input |
+| cp | tt | mismatch_pct 0.099 |
+| divider | ss | ratio_errors 0, div_delay_spread_ps 0.483 |
+| vco | tt, ss, ff | tail_ma 2.32, 1.90, 3.03; amp_v 0.917, 0.787, 1.032; f_min_ghz 3.359, 3.337, 3.331; f_max_ghz 3.997, 4.070, 3.868 |
+
+The oscillator's tail now follows the regulated current, so at ss it falls
+from the 2.43 mA that the design review read on the constant-gm core to
+1.90 mA, and at ff it rises from 2.44 to 3.03 mA. Its band frequencies move
+with it through the pushing (-59 to -79 kHz/uA), so the band tables that
+the logic bench and the model read describe the constant-gm bias until they
+are regenerated.
