@@ -149,9 +149,10 @@ about 2.1 mA to outbuf and 0.5 mA to vcobuf at tt, about 3 mW.
 
 ### Other benches on the regulated bias
 
-These were run once each with `signoff sim signoff/kakariki.toml BENCH`
-on the schematics of commit 981d4cd (prescaler extracted), and every row
-they hold was met.
+These were run once each with `signoff sim signoff/kakariki.toml BENCH` on
+the schematics (prescaler extracted): cp, divider and vco at commit 981d4cd,
+prescaler, prescaler_mismatch and div32 at commit 3e4b97d, whose cells for
+those benches are the same. Every row they hold was met.
 
 | Bench | Corner | Figures |
 |---|---|---|
