@@ -371,13 +371,21 @@ this repository does not hold at the time of writing.
        swing-regulated bias, for example a current from a fraction of VDD
        across the loads' own rppd, as in the pump. Every block bench takes
        its currents from the bias cell.
-     - Built: the ``buffers``, ``prescaler``, ``prescaler_mismatch``,
-       ``div32`` and ``cp`` benches take their currents from the bias cell's
-       schematic, as the ``vco``, ``divider`` and ``pfdcp`` benches already
-       did; ``signoff sim`` of each at tt on that change, on the schematic,
-       met its rows (vcobuf 0.437 V, outbuf 0.469 V of swing). Not built
-       yet: the swing-regulated bias, and these benches at ss, ff and the
-       four crossings on the bias cell.
+     - Built: the bias cell forces 0.2 VDD, from a divider of the pump's
+       rppd units, across a 24 kohm rppd 1 um wide, and copies that current
+       to ``ib_vco`` and the five CML outputs; ``ib_cp`` stays on the
+       constant-gm core. The ``bias`` bench passes each regulated output
+       through a copy of its block's load and its row ``bias_swing_product``
+       read at most 6.4 % from tt over tt, ss, ff and the four crossings;
+       the regulated outputs read 10.02, 10.00 and 10.05 uA at -40, 27 and
+       125 °C at tt. vcobuf and outbuf were resized for the 8.6 uA that the
+       regulated bias gives at ss. ``signoff sim`` of the ``buffers``,
+       ``prescaler`` and ``div32`` benches at tt, ss, ff and the four
+       crossings met every row (vcobuf 0.423 V and outbuf 0.456 V at ss,
+       0.404 and 0.401 V at ss_passive), schematics with the prescaler
+       extracted, on commits 3e4b97d and 981d4cd
+       (doc/notes/buffers-bias-cell-swing.md, doc/notes/crossings.md).
+       Every block bench takes its currents from the bias cell.
    * - B3
      - At ss the oscillator's tail has about 0.13 V where M6 needs 0.18 V,
        and the ``vco`` bench reads 2.43 mA against the 3.3 mA that the
