@@ -27,12 +27,13 @@ RAMP = 0.2              # vtune ramp of the capacitance run, V
 RAMP_SETTLE = 5e-9      # the ramp's own start, window and end
 RAMP_CYCLES = 12
 RAMP_STOP = 9.5e-9
-PUSH_BAND = 15
 PUSH_VTUNE = 0.6
 PUSH = 0.5e-6           # test current into ib_vco, about 5 % of the bias output
+HEATING = 30.0          # temperature step of the drift run, C
+HOTTEST = 125.0         # the drift run steps down from a corner this hot
 KICK = 0.01             # half the differential .ic step, V
 COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(vtune_pin)", "i(vsense)")
-TAIL_CURRENT = "@n.xdut.xm6.nsg13_lv_nmos[ids]"
+TAIL = "@n.xdut.xm6.nsg13_lv_nmos"
 PARTS = 4               # ngspice runs at once
 
 DECK = """\
@@ -152,18 +153,19 @@ def timing(ramp):
     return (RAMP_SETTLE, RAMP_CYCLES, RAMP_STOP) if ramp else (SETTLE, CYCLES, STOP)
 
 
-def setting(band, vt, ramp, push, vdd):
-    """Control lines that set a case's sources, so the deck is never parsed again."""
+def setting(band, vt, ramp, push, vdd, temp):
+    """Control lines that set a case's sources and temperature, so the deck is never parsed again."""
     bits = [f"alter vband{bit} dc = {spice_number(vdd * ((band >> bit) & 1))}" for bit in range(5)]
     settle, _, stop = timing(ramp)
     ramp_points = (0, vt, settle, vt, stop, vt + ramp)
     return bits + [f"alter @vtune[pwl] = [ {' '.join(spice_number(point) for point in ramp_points)} ]",
-                   f"alter ipush dc = {spice_number(push)}"]
+                   f"alter ipush dc = {spice_number(push)}",
+                   f"option temp = {spice_number(temp)}"]
 
 
-def common_mode(work, vdd):
+def common_mode(work, vdd, temp):
     """Tank common mode at band 16, and the operating point as node sets for every later run."""
-    runs = setting(16, 0.6, 0.0, 0.0, vdd) + ["op", "echo cm = $&v(outp) $&v(outn)", "write op.raw"]
+    runs = setting(16, 0.6, 0.0, 0.0, vdd, temp) + ["op", "echo cm = $&v(outp) $&v(outn)", "write op.raw"]
     log = ngspice(work, "op", deck("operating point", "", runs))
     match = re.search(r"^cm = (\S+) (\S+)", log, re.MULTILINE)
     if not match:
@@ -197,16 +199,22 @@ def node_sets(voltages, held):
 
 
 def sweep(work, name, cases, cm, vdd, tail=False):
-    """Every case from its own operating point; the cases go in PARTS decks side by side."""
+    """Every case from its own operating point; the cases go in PARTS decks side by side.
+
+    A case is (band, vtune, ramp, push current, temperature). With tail, the
+    tail device's current, drain-source voltage and saturation voltage at each
+    case's operating point are returned too.
+    """
     initial = (f".ic v(outp)={spice_number(cm + KICK)} v(outn)={spice_number(cm - KICK)}")
     nodeset = f".include {work / 'nodeset.spice'}"
     parts = [[] for _ in range(min(PARTS, len(cases)))]
-    for index, (band, vt, ramp, push) in enumerate(cases):
-        runs = setting(band, vt, ramp, push, vdd)
-        # The kit's device current is read at the operating point only, because
+    for index, (band, vt, ramp, push, temp) in enumerate(cases):
+        runs = setting(band, vt, ramp, push, vdd, temp)
+        # The kit's device figures are read at the operating point only, because
         # a saved copy stays at its first value through the transient.
         if tail:
-            runs += ["op", f"let itail = {TAIL_CURRENT}", f"echo tail {index} = $&itail", "destroy all"]
+            runs += ["op", f"let itail = {TAIL}[ids]", f"let vtail = {TAIL}[vds]", f"let vsat = {TAIL}[vdss]",
+                     f"echo tail {index} = $&itail $&vtail $&vsat", "destroy all"]
         stop = timing(ramp)[2]
         runs += [f"tran {spice_number(STEP)} {spice_number(stop)} 0 {spice_number(STEP)}",
                  f"wrdata {name}_{index:03d}.txt {' '.join(COLUMNS[1:])}",
@@ -226,12 +234,12 @@ def sweep(work, name, cases, cm, vdd, tail=False):
                           vtune=vtune, sense=sense, settle=settle, cycles=cycles))
     if not tail:
         return waves
-    currents = {}
-    for match in re.finditer(r"^tail (\d+) = (\S+)\s*$", log, re.MULTILINE):
-        currents[int(match.group(1))] = float(match.group(2))
-    if sorted(currents) != list(range(len(cases))):
-        sys.exit(f"{name}: tail current not printed for every case, see the logs of {work / name}*")
-    return waves, [currents[index] for index in range(len(cases))]
+    figures = {}
+    for match in re.finditer(r"^tail (\d+) = (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+        figures[int(match.group(1))] = tuple(float(value) for value in match.groups()[1:])
+    if sorted(figures) != list(range(len(cases))):
+        sys.exit(f"{name}: tail figures not printed for every case, see the logs of {work / name}*")
+    return waves, [figures[index] for index in range(len(cases))]
 
 
 def measure(wave):
@@ -256,11 +264,12 @@ def main():
     provenance.record()
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
 
     # BAND SET
-    cm = common_mode(work, vdd)
-    cases = [(band, vt, 0.0, 0.0) for band in range(BANDS) for vt in (LOW, HIGH)]
-    cases.append((BANDS - 1, vdd, 0.0, 0.0))
+    cm = common_mode(work, vdd, temp)
+    cases = [(band, vt, 0.0, 0.0, temp) for band in range(BANDS) for vt in (LOW, HIGH)]
+    cases.append((BANDS - 1, vdd, 0.0, 0.0, temp))
     waves = sweep(work, "bands", cases, cm, vdd)
     freq = np.array([measure(wave) for wave in waves])
     low = freq[0:2 * BANDS:2]
@@ -271,8 +280,8 @@ def main():
 
     # GAIN AND OPERATING POINT
     middle = (KVCO_LOW + KVCO_HIGH) / 2
-    cases = [(chosen, KVCO_LOW, 0.0, 0.0), (chosen, KVCO_HIGH, 0.0, 0.0),
-             (chosen, middle - RAMP / 2, RAMP, 0.0)]
+    cases = [(chosen, KVCO_LOW, 0.0, 0.0, temp), (chosen, KVCO_HIGH, 0.0, 0.0, temp),
+             (chosen, middle - RAMP / 2, RAMP, 0.0, temp)]
     waves = sweep(work, "gain", cases, cm, vdd)
     f_low, f_high = measure(waves[0]), measure(waves[1])
     kvco = (f_high - f_low) / (KVCO_HIGH - KVCO_LOW)
@@ -287,12 +296,18 @@ def main():
         raise ValueError(f"vtune moved only {swing:g} V in the capacitance run")
     c_vtune = charge / swing
 
-    # PUSHING
+    # PUSHING, TAIL MARGIN AND DRIFT
     # Each run starts from its own operating point, so the filtered tail gate
-    # has settled to the stepped current.
-    cases = [(PUSH_BAND, PUSH_VTUNE, 0.0, 0.0), (PUSH_BAND, PUSH_VTUNE, 0.0, PUSH)]
+    # has settled to the stepped current and the drift run to its own bias.
+    # The drift run stays inside -40 to 125 C, so the hot corner steps down.
+    step = HEATING if temp + HEATING <= HOTTEST else -HEATING
+    cases = [(chosen, PUSH_VTUNE, 0.0, 0.0, temp), (chosen, PUSH_VTUNE, 0.0, PUSH, temp),
+             (chosen, PUSH_VTUNE, 0.0, 0.0, temp + step)]
     waves, tail = sweep(work, "pushing", cases, cm, vdd, tail=True)
-    push = pushing(measure(waves[0]), measure(waves[1]), tail[0], tail[1])
+    f_base, f_pushed, f_other = (measure(wave) for wave in waves)
+    push = pushing(f_base, f_pushed, tail[0][0], tail[1][0])
+    margin = [vds - vdsat for _, vds, vdsat in tail]
+    drift = (f_other - f_base) * HEATING / step
 
     with open(work / "bands.csv", "w") as table:
         table.write("band,f_low_ghz,f_high_ghz,centre_ghz\n")
@@ -314,8 +329,19 @@ def main():
     print(f"i_ma = {current * 1e3:.3f}")
     print(f"c_vtune_ff = {c_vtune * 1e15:.1f}")
     print(f"pushing_khz_per_ua = {push * 1e-9:.2f}")
-    print(f"tail_ma = {tail[0] * 1e3:.3f}")
-    print(f"tail_step_ua = {(tail[1] - tail[0]) * 1e6:.1f}")
+    print(f"tail_ma = {tail[0][0] * 1e3:.3f}")
+    print(f"tail_step_ua = {(tail[1][0] - tail[0][0]) * 1e6:.1f}")
+    print(f"tail_vds_v = {tail[0][1]:.3f}")
+    print(f"tail_vdsat_v = {tail[0][2]:.3f}")
+    print(f"tail_margin_v = {margin[0]:.3f}")
+    print(f"tail_margin_drift_v = {margin[2]:.3f}")
+    print(f"tail_drift_ma = {tail[2][0] * 1e3:.3f}")
+    print(f"drift_band = {chosen}")
+    print(f"drift_temp_c = {temp + step:g}")
+    print(f"f_drift_base_mhz = {f_base / 1e6:.2f}")
+    print(f"f_drift_other_mhz = {f_other / 1e6:.2f}")
+    print(f"drift_signed_mhz = {drift / 1e6:.2f}")
+    print(f"drift_mhz = {abs(drift) / 1e6:.2f}")
 
 
 if __name__ == "__main__":
