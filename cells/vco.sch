@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} -180 -330 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l26 lab=outn}
 C {devices/lab_pin.sym} -180 -270 0 1 {name=l27 lab=outp}
 C {devices/lab_pin.sym} -180 -300 0 1 {name=l28 lab=vdd}
-T {400u for Vsg 0.45 V at 1 mA. Kept at 0.13u, because at 0.26u it adds about 1 pF and 20 mV of Vsg} -80 -310 0 0 0.2 0.2 {}
+T {400u for Vsg 0.47 V at 1 mA. Kept at 0.13u: at 0.26u it adds about 0.25 pF across the tank and lowers the common mode by 20 mV} -80 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=M8 l=0.13u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -130 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} -220 -100 0 0 {name=l30 lab=outp}
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} -180 120 0 1 {name=l33 lab=outp}
 C {devices/lab_pin.sym} -220 150 0 0 {name=l34 lab=outn}
 C {devices/lab_pin.sym} -180 180 0 1 {name=l35 lab=tail}
 C {devices/lab_pin.sym} -180 150 0 1 {name=l36 lab=vss}
-T {L 0.26u: the halo implant leaves Vth about 0.1 V lower than at 0.13u, so Vgs falls and the tail gains 60 mV. Costs 80 fF of tank} -80 140 0 0 0.2 0.2 {}
+T {L 0.26u: the reverse short-channel effect leaves Vth about 0.1 V below that at 0.13u, so Vgs falls and the tail gains 45 to 60 mV, for 80 fF across the tank} -80 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 350 0 0 {name=M10 l=0.26u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 320 0 1 {name=l37 lab=outn}
 C {devices/lab_pin.sym} -220 350 0 0 {name=l38 lab=outp}
@@ -95,7 +95,7 @@ T {FIXED TANK CAPACITANCE} 400 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 450 -300 0 0 {name=C1 model=cap_cmim w=14.3u l=14.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 -330 0 1 {name=l41 lab=outp}
 C {devices/lab_pin.sym} 450 -270 0 1 {name=l42 lab=outn}
-T {307 fF, 44 fF less than before the longer NMOS pair, so the bands stay where they were} 580 -310 0 0 0.2 0.2 {}
+T {307 fF places band 0 near 3.35 GHz and band 31 near 4.0 GHz at tt} 580 -310 0 0 0.2 0.2 {}
 T {VARACTOR} 1000 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=C2 model=cap_cmim w=26.6u l=26.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -330 0 1 {name=l43 lab=outp}

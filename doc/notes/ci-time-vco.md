@@ -114,3 +114,16 @@ bands.csv keeps its columns, so the tuning-curve plot reads it as before.
   18 MHz off.
 - A larger time step. At 10 ps the trapezoidal rule reads some 0.5 % low
   (about 20 MHz), in the direction that eases range_low.
+
+## Tail margin and drift
+
+The pushing step now runs three cases at the calibrated band: the base and the stepped
+current as before, and the base case 30 C hotter (30 C cooler at ss). The tail's vds and vdss
+come from the operating points that the step solves anyway, so the bench runs 71 cases
+against 70, and the drift case reads frequency only.
+
+At commit aa562a3 (regulated bias, NMOS pair at 0.26 um) the bench took 420, 450 and 554 CPU s
+at tt, ss and ff, against 307, 269 and 328 s for the design of c8126f9 through the same bench
+shortly before. The machine carried other runs, with a load of 7 to 10 during the later runs,
+so the work done is again the steadier measure. The later runs took 61,683, 55,246 and 61,831
+time points against 63,686, 60,193 and 62,464, which is 1 to 8 % fewer.
