@@ -41,10 +41,10 @@ and the regulated bias alone, tt already read -4.88 MHz per 30 C and -82.1 kHz/u
 
 What is left of the drift is mostly the tail's own mirror. M5 is a diode whose vds falls with
 temperature (0.306 to 0.287 V from 27 to 57 C at tt), while M6's vds rises (0.264 to
-0.288 V) as the core's Vgs falls, so the tail gains 4.7 % per 30 C at tt and 6.2 % at ss
-from a constant ib_vco. Through the pushing that is about -7.5 MHz at tt, against which the
+0.288 V) as the core's Vgs falls, so the tail gains 4.7 % per 30 C at tt and 6.7 % at ss
+from a nearly constant ib_vco. Through the pushing that is about -7.5 MHz at tt, against which the
 tank itself moves by about +2 MHz. M5 and M6 at 1 um or 2 um cut the tail's step to 3.8 % and
-2.5 % at tt, but their higher vdss cost 5 to 15 mV of margin, so L stays 0.5 um.
+2.5 % at tt, but their higher vdss cost 5 to 21 mV of margin, so L stays 0.5 um.
 
 ## Window after calibration
 
@@ -67,3 +67,8 @@ The worst lock is the calibration bound on the side that the drift drives vtune 
 0.12 V below at ff (1.26 V). Kvco is the bench's secant from 0.55 to 0.65 V. Near the window's
 ends it is about 0.7 of that, so a lock close to an end holds about 30 % less. The ss corner
 sits at 125 C, so only cooling applies there, and a lock at 1/3 of VDD holds about 28 C of it.
+
+The loop bench at tt on commit aa562a3 locked in band 18 at vtune 0.510 V, with 96.3 MHz/V
+from its own fit of that band with the real dividers (settling and transistor runs,
+schematic). From there the window holds about 210 C of heating and 110 C of cooling at the
+tt drift.
