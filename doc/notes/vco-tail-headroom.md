@@ -4,7 +4,11 @@ The core stacks M7 (or M8), M9 (or M10) and the tail M6 across VDD, so the tail'
 VDD leaves after the PMOS Vsg and the NMOS Vgs. We want M6's vds at least 0.2 V above its vdss
 at ss (1.14 V, 125 C), and the pushing at half of what it was. Neither is met. The best
 figures are 0.071 V of margin at ss and -63 to -98 kHz/uA, from the runs of commit aa562a3 in
-the drift note (vco bench, schematic).
+the note Oscillator drift over temperature (vco bench, schematic).
+
+The margin is read at the operating point, before the core oscillates. Once it does, the
+tail's mean voltage rose by about 130 mV in the earlier design (note Unfiltered tail current),
+so the figure is the start-up case, which the mirror must also meet.
 
 ## What failed
 
