@@ -127,3 +127,6 @@ at tt, ss and ff, against 307, 269 and 328 s for the design of c8126f9 through t
 shortly before. The machine carried other runs, with a load of 7 to 10 during the later runs,
 so the work done is again the steadier measure. The later runs took 61,683, 55,246 and 61,831
 time points against 63,686, 60,193 and 62,464, which is 1 to 8 % fewer.
+
+A later run at tt of commit e9b1e11, the same netlist on a quieter machine, took 316 CPU s
+with the same figures.
