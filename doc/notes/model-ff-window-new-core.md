@@ -1,0 +1,30 @@
+# Bandwidth window at ff on the longer NMOS pair
+
+## What failed
+
+The model bench at ff on commit e9b1e11 (blocks characterised from the schematics, the
+regulated bias and the NMOS pair at 0.26 um) reads bandwidth_window_low 1.484 MHz against
+1.5. Every other model row is met at ff, and every model row at tt and ss.
+
+| Lock vtune | Kvco before (MHz/V) | Kvco now (MHz/V) | Bandwidth before (MHz) | Bandwidth now (MHz) |
+|---|---|---|---|---|
+| 0.35 V | 70.3 | 70.7 | 1.57 | 1.484 |
+| 0.6 V | 97.9 | 100.4 | 2.13 | 2.065 |
+| 0.85 V | 97.3 | 101.5 | 2.10 | 2.071 |
+
+Before is CI's run of commit 7226080. At tt the window now reads 1.641 to 2.104 MHz, and at ss
+1.678 to 2.079 MHz.
+
+## Cause
+
+Not settled. The trim sets the pump from the Kvco secant between 0.4 and 0.6 of VDD, which
+rose by 3 to 4 % at ff while Kvco at 0.35 V stayed, so the loop at 0.35 V lost about 5 % of
+its bandwidth. The band set at ff also moved down by about 50 MHz (vco bench, ff, commit
+aa562a3), because the regulated bias feeds ff a 6 % larger tail, and the cold start now locks
+in band 23, where the varactor is a larger share of the tank.
+
+## Fix
+
+None yet, for want of time. The row stays in the pending list. The likely fix is the lower
+varactor half's gate bias (vbl, 0.6 of VDD), whose C-V step sets Kvco at the bottom of the
+window.
