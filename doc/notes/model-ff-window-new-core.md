@@ -26,8 +26,8 @@ in band 23, where the varactor is a larger share of the tank.
 A diagnostic model run at ff with the regulated bias and the core of commit 62c0679 (NMOS
 pair at 0.13 um, C1 350 fF, tail at 2.6 mA) reads Kvco 73.1, 99.6 and 92.3 MHz/V and
 bandwidth 1.632, 2.177 and 2.018 MHz at the three locks, so the bias alone keeps the row, and
-the new core is what lowers Kvco at 0.35 V and raises it at 0.85 V. Its smaller amplitude
-averages the varactor's C-V step over less of the curve.
+the new core is what lowers Kvco at 0.35 V and raises it at 0.85 V, likely through its smaller
+amplitude, which averages the varactor's C-V step over less of the curve.
 
 ## Fix
 
