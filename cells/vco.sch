@@ -41,18 +41,18 @@ C {devices/lab_pin.sym} -720 700 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} -680 730 0 1 {name=l15 lab=nbias}
 C {devices/lab_pin.sym} -680 700 0 1 {name=l16 lab=vdd}
 T {200 uA into M5} -580 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 900 0 0 {name=M5 l=0.5u w=4u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 900 0 0 {name=M5 l=0.5u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 870 0 1 {name=l17 lab=nbias}
 C {devices/lab_pin.sym} -720 900 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} -680 930 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} -680 900 0 1 {name=l20 lab=vss}
-T {200 uA diode at M6's density, 1/gm far below R16} -580 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 900 0 0 {name=M6 l=0.5u w=4u ng=1 m=400 model=sg13_lv_nmos spiceprefix=X}
+T {200 uA diode, 1/gm far below R16} -580 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 900 0 0 {name=M6 l=0.5u w=4u ng=1 m=260 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 870 0 1 {name=l21 lab=tail}
 C {devices/lab_pin.sym} -1120 900 0 0 {name=l22 lab=tailgate}
 C {devices/lab_pin.sym} -1080 930 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} -1080 900 0 1 {name=l24 lab=vss}
-T {10 units of M5, 2 mA at 10 uA. 5 uA a finger keeps vdsat near its weak-inversion floor, 0.16 V at 125 C} -980 890 0 0 0.2 0.2 {}
+T {13 units of M5, 2.6 mA, L 0.5u saturates at 0.18 V} -980 890 0 0 0.2 0.2 {}
 T {TAIL GATE FILTER} -1100 1050 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -1100 1200 0 0 {name=R16 w=0.5e-6 l=480e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {devices/lab_pin.sym} -1100 1170 0 1 {name=l207 lab=nbias}
@@ -72,30 +72,30 @@ C {devices/lab_pin.sym} -180 -330 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l26 lab=outn}
 C {devices/lab_pin.sym} -180 -270 0 1 {name=l27 lab=outp}
 C {devices/lab_pin.sym} -180 -300 0 1 {name=l28 lab=vdd}
-T {400u for Vsg 0.47 V at 1 mA. Kept at 0.13u: at 0.26u it adds about 0.25 pF across the tank and lowers the common mode by 20 mV} -80 -310 0 0 0.2 0.2 {}
+T {400u for Vsg 0.48 V at 1.3 mA, leaving the tail 0.18 V} -80 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=M8 l=0.13u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -130 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} -220 -100 0 0 {name=l30 lab=outp}
 C {devices/lab_pin.sym} -180 -70 0 1 {name=l31 lab=outn}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l32 lab=vdd}
 T {matches M7} -80 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=M9 l=0.26u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=M9 l=0.13u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 120 0 1 {name=l33 lab=outp}
 C {devices/lab_pin.sym} -220 150 0 0 {name=l34 lab=outn}
 C {devices/lab_pin.sym} -180 180 0 1 {name=l35 lab=tail}
 C {devices/lab_pin.sym} -180 150 0 1 {name=l36 lab=vss}
-T {L 0.26u: the reverse short-channel effect leaves Vth about 0.1 V below that at 0.13u, so Vgs falls and the tail gains 45 to 60 mV, for 80 fF across the tank} -80 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 350 0 0 {name=M10 l=0.26u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm 15 mS, small-signal loop gain 2.3 at ss} -80 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 350 0 0 {name=M10 l=0.13u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 320 0 1 {name=l37 lab=outn}
 C {devices/lab_pin.sym} -220 350 0 0 {name=l38 lab=outp}
 C {devices/lab_pin.sym} -180 380 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} -180 350 0 1 {name=l40 lab=vss}
 T {matches M9} -80 340 0 0 0.2 0.2 {}
 T {FIXED TANK CAPACITANCE} 400 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 450 -300 0 0 {name=C1 model=cap_cmim w=14.3u l=14.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 -300 0 0 {name=C1 model=cap_cmim w=15.2u l=15.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 -330 0 1 {name=l41 lab=outp}
 C {devices/lab_pin.sym} 450 -270 0 1 {name=l42 lab=outn}
-T {307 fF places band 0 near 3.35 GHz and band 31 near 4.0 GHz at tt} 580 -310 0 0 0.2 0.2 {}
+T {350 fF places band 0 near 3.39 GHz and band 31 near 4.05 GHz} 580 -310 0 0 0.2 0.2 {}
 T {VARACTOR} 1000 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=C2 model=cap_cmim w=26.6u l=26.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -330 0 1 {name=l43 lab=outp}
