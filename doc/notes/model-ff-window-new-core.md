@@ -31,6 +31,8 @@ amplitude, which averages the varactor's C-V step over less of the curve.
 
 ## Fix
 
-None yet, for want of time. The row stays in the pending list. The likely fix is the lower
-varactor half's gate bias (vbl, 0.6 of VDD), whose C-V step sets Kvco at the bottom of the
-window.
+The oscillator's core went back to the NMOS pair at 0.13 um and its 2.6 mA tail (commit
+4ae2466), with the regulated bias kept, which the diagnostic run above shows meeting the row.
+The tail margin and the pushing that the longer pair was for stay in the pending list. A
+lower varactor gate bias (vbl, 0.6 of VDD), which might let the longer pair keep the row, was
+not tried.

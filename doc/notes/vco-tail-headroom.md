@@ -4,7 +4,8 @@ The core stacks M7 (or M8), M9 (or M10) and the tail M6 across VDD, so the tail'
 VDD leaves after the PMOS Vsg and the NMOS Vgs. We want M6's vds at least 0.2 V above its vdss
 at ss (1.14 V, 125 C), and the pushing at half of what it was. Neither is met. The best
 figures are 0.071 V of margin at ss and -63 to -98 kHz/uA, from the runs of commit aa562a3 in
-the note Oscillator drift over temperature (vco bench, schematic).
+the note Oscillator drift over temperature (vco bench, schematic). That core was not kept
+(attempt 5 below), so the design reads -0.022 V at ss.
 
 The margin is read at the operating point, before the core oscillates. Once it does, the
 tail's mean voltage rose by about 130 mV in the earlier design (note Unfiltered tail current),
@@ -60,6 +61,17 @@ With a capacitor on the tail node, the tail's mean voltage settles over some 10 
 core oscillates, so the bench's 2.5 ns start-up reads 6 MHz and 20 % of pushing off the
 settled value (-49.2 against -57.7 kHz/uA at 16 pF). The 30 % cut that remains would cost
 the bench's CPU time three times over in longer transients, so the tail stays without one.
+
+Attempt 5 kept the core of commit c8126f9 (NMOS pair at 0.13 um, tail at 2.6 mA) on the
+regulated bias, because the model bench at ff on the core of attempt 3 read bandwidth_window_low
+1.484 MHz against 1.5 (note Bandwidth window at ff on the longer NMOS pair), a row that the
+old core meets. The vco bench on commit 4ae2466 (schematic, one run a corner) reads:
+
+| Corner | tail_ma | tail_margin_v | pushing_khz_per_ua | drift_signed_mhz |
+|---|---|---|---|---|
+| tt | 2.323 | 0.042 | -82.13 | -4.88 |
+| ss | 1.897 | -0.022 | -62.06 | -8.05 |
+| ff | 3.028 | 0.123 | -85.07 | -1.32 |
 
 ## Fix
 

@@ -36,7 +36,12 @@ the bench's own functions on the same netlist (band 17).
 | f_max_ghz | 3.9983 | 4.0017 | 4.0045 | 4.0671 | 3.9398 | 3.8686 |
 | overlap_pct | 157.5 | 162.1 | 128.4 | 138.5 | 185.3 | 187.6 |
 
-The drift band is the calibrated one (17 at tt, 16 at ss, 22 at ff after). With the old core
+The drift band is the calibrated one (17 at tt, 16 at ss, 22 at ff after). That core was
+not kept, because it cost the model's bandwidth window at ff (note Bandwidth window at ff on the
+longer NMOS pair). The design of commit 4ae2466 keeps the core of c8126f9 on the regulated bias and
+reads a drift of -4.88, -8.05 and -1.32 MHz per 30 C at tt, ss and ff, with Kvco 113.4, 115.8
+and 116.5 MHz/V (vco bench, schematic, one run a corner). The windows below are those of commit
+aa562a3; on the kept core they are about 10 % wider at tt and 25 % narrower at ss. With the old core
 and the regulated bias alone, tt already read -4.88 MHz per 30 C and -82.1 kHz/uA.
 
 What is left of the drift is mostly the tail's own mirror. M5 is a diode whose vds falls with
