@@ -41,7 +41,8 @@ not kept, because it cost the model's bandwidth window at ff (note Bandwidth win
 longer NMOS pair). The design of commit 4ae2466 keeps the core of c8126f9 on the regulated bias and
 reads a drift of -4.88, -8.05 and -1.32 MHz per 30 C at tt, ss and ff, with Kvco 113.4, 115.8
 and 116.5 MHz/V (vco bench, schematic, one run a corner). The windows below are those of commit
-aa562a3; on the kept core they are about 10 % wider at tt and 25 % narrower at ss. With the old core
+aa562a3. On the kept core, Kvco over drift, which scales them, is 2 % larger at tt, 25 %
+larger at ss and twice as large at ff. With the old core
 and the regulated bias alone, tt already read -4.88 MHz per 30 C and -82.1 kHz/uA.
 
 What is left of the drift is mostly the tail's own mirror. M5 is a diode whose vds falls with
