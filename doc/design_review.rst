@@ -399,11 +399,18 @@ this repository does not hold at the time of writing.
        headroom at ss, the core at twice minimum length where the tank
        allows, pushing at least halved and drift within 8 MHz per 30 °C at
        tt.
-     - Built: the ``vco`` bench prints ``pushing_khz_per_ua`` and
-       ``tail_ma`` at tt, ss and ff. Not built yet: the tail's drain-source
-       margin, the drift per 30 °C, the same figures at the crossings, and a
-       note of the heating after calibration that the window holds at each
-       corner.
+     - Built: the oscillator's tail mirrors the regulated ``ib_vco`` of B2.
+       The ``vco`` bench prints ``tail_margin_v`` (M6's vds less its vdss),
+       ``pushing_khz_per_ua`` at the calibrated band and ``drift_mhz`` from
+       a second short run 30 °C away, at every corner, and its row
+       ``vco_drift`` (at most 8 MHz per 30 °C at tt) read 4.88 MHz at tt,
+       with 8.05 and 1.32 MHz at ss and ff, on commit 4ae2466 (schematic);
+       the note on the oscillator's drift gives the heating after
+       calibration that the window holds at each corner. Not met, and
+       listed in ``signoff/pending`` with their attempts: the tail margin
+       (-0.022 V at ss; the NMOS pair at 0.26 um reached 0.071 V but took
+       the model's ``bandwidth_window_low`` at ff to 1.484 MHz, so it was
+       not kept) and the halved pushing (-82.1 kHz/uA at tt).
    * - B4
      - The budget takes the pump's nonlinearity from held up and dn currents
        at one vcp. The edge charge of B1 is a fixed offset and does not
