@@ -149,7 +149,7 @@ Two commands do all the set-up on a fresh machine:
 ```
 make lock        # the model's cold start at tt through calibration to lock, about 20 minutes,
                  # writing doc/plots/lock_transient_model_tt.png
-make test        # netlists, Verilog-A, d_cosim models, Python tests, the modulator's and the logic's benches
+make test        # netlists, Verilog-A, d_cosim models, the layout, Python tests and the logic's lint
 ```
 
 The committed `doc/plots/lock_transient_model_tt.png` was drawn by the same
@@ -208,8 +208,9 @@ charge of the first pulses after enable, which it moves to 85 % at tt
 
 Longer runs are make targets outside CI, recorded in `doc/notes/`:
 `make loop-full CORNER=tt` (the whole transistor loop, hours of CPU time a
-corner) and `make crossings` (each block's shortest bench at the four
-crossings, several hours on one core).
+corner) and `make crossings` (every block bench and the model at the four
+crossings of `benches/crossings.toml`, side by side on the machine's cores,
+with its record in `doc/notes/crossings.md`).
 
 ## Layout of the repository
 
