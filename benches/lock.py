@@ -13,12 +13,10 @@ BENCHES = ROOT / "benches"
 sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
 sys.path.insert(0, str(ROOT))
 
+from kakariki.corner import Corner  # noqa: E402
 from kakariki.phase_model import code_at, edges  # noqa: E402
 from model import runs  # noqa: E402
 from model.characterise import characterise  # noqa: E402
-
-sys.path.append(str(BENCHES))
-from loop import Corner  # noqa: E402
 
 N, K = 29, 45056
 STOP = 0.50e-3

@@ -1,9 +1,6 @@
 import argparse
-import os
-import re
 import resource
 import sys
-import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,17 +8,20 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from kakariki import correction, divider, lock, power, provenance, raw, step  # noqa: E402
+# benches/model.py shares its name with the model package, so this script's
+# own folder leaves the path.
+sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT))
+
+from kakariki import correction, divider, lock, power, provenance, step  # noqa: E402
+from kakariki.corner import WHOLE_DECK_SHUNTS, OPERATING_POINT_FAILED, Corner, bits, logged, tie, tran  # noqa: E402
+from kakariki.logic_power import logic_power  # noqa: E402
 from kakariki.ngspice import children_cpu  # noqa: E402
-from kakariki.ngspice import run as run_ngspice  # noqa: E402
-from kakariki.oscillator import RAMP_STOP, ramp_source, varactor_capacitance  # noqa: E402
-from kakariki.oscillator import deck_lines as oscillator_lines  # noqa: E402
+from kakariki.oscillator import frequency, oscillator, oscillator_deck, varactor  # noqa: E402
 from kakariki.tank import fit_tank  # noqa: E402
 from kakariki.waves import window_mean  # noqa: E402
-from logic_power import logic_power  # noqa: E402
+from model import characterise, runs  # noqa: E402
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -32,7 +32,6 @@ ICODE = 16
 ICP = 10e-6 * ICODE                 # design value, so a weak pump shows as a short charge
 PHASE_ERROR = lock.STEP
 FIT_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
-RAMP = 0.1                          # vtune ramp of the varactor run, V
 ENABLE = 24e-9                      # oscillator and counters running by then
 AVERAGED = 6                        # divider periods that place the reference
 CHECKED = 10                        # reference cycles of the transistor run
@@ -40,8 +39,6 @@ HALF = CHECKED // 2
 HOLD = 30e-9                        # detector idle in the settling run while bias and pump settle
 START = 40e-9                       # the full run's start-state runs, pump off
 TAILGATE = "xsynth.xvco.tailgate"   # the oscillator's filtered tail gate
-PARTS = ["spice/divider.spice", "spice/monitor_div.spice", "spice/synth.spice", "model/logic.spice",
-         "model/standins.spice"]
 PS_PINS = ("p3", "p2", "p1", "p0", "s1", "s0")
 FILTER_NODES = {"vcp": "v(xsynth.vcp)", "n1": "v(xsynth.xlpf.n1)", "vtune": "v(xsynth.vtune)"}
 
@@ -52,14 +49,6 @@ FILTER_NODES = {"vcp": "v(xsynth.vcp)", "n1": "v(xsynth.xlpf.n1)", "vtune": "v(x
 READING = {"start": 9e-9, "stop": 15e-9, "klu": True}
 
 
-def bits(value, count):
-    return [(value >> index) & 1 for index in reversed(range(count))]
-
-
-def tie(values):
-    return " ".join("vdd" if value else "0" for value in values)
-
-
 def logic_drivers(supply):
     """The modulator's outputs through kit buffers, as synthesised logic drives them."""
     lines = [f"xlogic div q3 q2 q1 q0 r1 r0 {supply} 0 dsm3_logic n={N} k={K}"]
@@ -68,112 +57,7 @@ def logic_drivers(supply):
     return lines
 
 
-# With the pump off, vcp and vtune have no DC path: 10 Gohm shunts on every
-# node (0.9 s on the filter, 60 pA at vtune) let the operating point solve.
-# In the whole transistor deck the DC-coupled converter also drives the
-# counters' clock to a rail, so one stage of each flop floats, and which
-# shunt lets its operating point solve at ff depends on the .ic values:
-# 100 Mohm (9 ms on the filter, 6 nA at vtune, 0.3 ps of detector error
-# against the pump) is tried first and 1 Gohm after it. The oscillator decks
-# keep 10 Gohm, because at ff one of them loses its step with 100 Mohm.
-SHUNTS = (1e10,)
-WHOLE_DECK_SHUNTS = (1e8, 1e9)
-OPERATING_POINT_FAILED = ("Transient op failed", "operating point could not be simulated")
-
-
-class Corner:
-    def __init__(self):
-        self.name = os.environ["SIGNOFF_CORNER"]
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.cpu, self.wall = {}, {}
-        self.lock = threading.Lock()
-
-    def preamble(self, title):
-        lines = [title, f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {ROOT / part}" for part in PARTS]
-        lines += [f'.model dsm3_model d_cosim(simulation="{ROOT}/build/cosim/dsm3_cosim.so")', "vdd vdd 0 {vdd}"]
-        return lines
-
-    def simulate(self, name, lines, vectors, control, run="oscillator", waves=True, shunts=SHUNTS, klu=False):
-        """Run a deck; control holds the analysis commands. Returns the vectors (if waves) and the log.
-
-        shunts are the resistances from every node to ground (ohm) to try in
-        turn where the operating point fails: SHUNTS, or WHOLE_DECK_SHUNTS.
-        klu picks ngspice's KLU solver in place of Sparse 1.3.
-        """
-        for shunt in shunts:
-            try:
-                result = self.run_deck(name, lines, vectors, control, run, waves, shunt, klu)
-            except RuntimeError as error:
-                if shunt == shunts[-1] or not any(text in str(error) for text in OPERATING_POINT_FAILED):
-                    raise
-                (self.folder / f"{name}.log").rename(self.folder / f"{name}_shunt_{shunt:.0e}.log")
-                continue
-            if len(shunts) > 1:
-                print(f"{name}_shunt_ohm = {shunt:.0e}")
-            return result
-
-    def run_deck(self, name, lines, vectors, control, run, waves, shunt, klu=False):
-        # ngspice cuts trtol to 1 wherever XSPICE devices are present, which
-        # doubles the time points. The bridges here only clock the modulator
-        # and latch its ratio, so the usual trtol serves.
-        lines = lines + [f".option {'klu ' if klu else ''}method=trap xtrtol=7 rshunt={shunt:.0e}",
-                         f".save {' '.join(vectors)}", ".control",
-                         "set num_threads=1", *control, *([f"write {name}.raw {' '.join(vectors)}"] if waves else []),
-                         ".endc", ".end"]
-        (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-        started = clock.monotonic()
-        # Decks run side by side in threads, so each child's own usage is read.
-        # stdout and stderr go to files of their own, because ngspice's notes
-        # on stderr would land inside the echoed lines.
-        output, errors = self.folder / f"{name}.log", self.folder / f"{name}.err"
-        with open(output, "w") as out, open(errors, "w") as err:
-            code, cpu = run_ngspice(self.folder, f"{name}.sp", out, err)
-        with self.lock:
-            self.cpu[run] = self.cpu.get(run, 0.0) + cpu
-            self.wall[run] = self.wall.get(run, 0.0) + clock.monotonic() - started
-        text = output.read_text(errors="replace") + errors.read_text(errors="replace")
-        output.write_text(text)
-        errors.unlink()
-        failed = [line for line in text.splitlines()
-                  if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-        if code or failed or (waves and not (self.folder / f"{name}.raw").exists()):
-            raise RuntimeError(f"ngspice failed in {name}: {failed[:2]}, see {self.folder / name}.log")
-        return (raw.read(self.folder / f"{name}.raw") if waves else None), text
-
-
-def tran(stop, maximum):
-    return [f"tran {maximum} {stop:.6e} 0 {maximum}"]
-
-
-def logged(text, name):
-    """A value that the deck echoed as 'name = value'."""
-    found = re.findall(rf"^{name} = (\S+)", text, re.M)
-    if len(found) != 1:
-        raise RuntimeError(f"the deck did not report {name} once")
-    return float(found[0])
-
-
 # OSCILLATOR AT THIS CORNER
-# The bench's own readings load vcobuf with the real dividers, as the whole
-# deck does. The model's characterisation keeps the 150 fF stand-ins
-# (dividers=False).
-def oscillator_deck(corner, title, band, vtune_source, tailgate=None, dividers=True):
-    """The oscillator with its buffers; tailgate, if given, presets its filtered tail gate (V)."""
-    return corner.preamble(title) + oscillator_lines(tie(bits(band, 5)), vtune_source, tailgate, dividers)
-
-
-def oscillator(corner, band, vtune, tailgate=None, dividers=True, start=10e-9, stop=20e-9, klu=False):
-    """Frequency of the transistor oscillator with its buffers, at a held vtune, read from start to stop."""
-    lines = oscillator_deck(corner, "oscillator with its buffers", band, f"vtune vtune 0 {vtune}", tailgate, dividers)
-    name = f"{'osc' if dividers else 'vco'}_b{band}_v{vtune:.2f}"
-    waves, _ = corner.simulate(name, lines, ["v(lp)", "v(ln)"], tran(stop, "5p"), klu=klu)
-    return frequency(waves, start)
-
-
 def settled_tailgate(corner, band):
     """The oscillator's tail gate preset that starts it as it runs once its tail filter has settled.
 
@@ -186,15 +70,6 @@ def settled_tailgate(corner, band):
                                run="start")
     gate = waves["v(xvco.tailgate)"]
     return 2 * gate[0] - window_mean(waves["time"], gate, START - 5e-9, START)
-
-
-def varactor(corner, band, vtune, dividers=True, klu=False):
-    """Capacitance on vtune of the running oscillator, as charge over swing of a slow ramp."""
-    source = ramp_source(vtune - RAMP / 2, vtune + RAMP / 2)
-    lines = oscillator_deck(corner, "varactor capacitance on vtune", band, source, dividers=dividers)
-    waves, _ = corner.simulate("varactor" if dividers else "varactor_standin", lines,
-                               ["v(lp)", "v(ln)", "v(vtune)", "i(vtune)"], tran(RAMP_STOP, "5p"), klu=klu)
-    return varactor_capacitance(waves["time"], waves["v(lp)"] - waves["v(ln)"], waves["v(vtune)"], waves["i(vtune)"])
 
 
 def filter_capacitance(corner):
@@ -228,14 +103,6 @@ def filter_capacitance(corner):
     if not all(0.1e-12 < value < 500e-12 for value in values.values()):
         raise RuntimeError(f"the filter's capacitances read {values}")
     return values
-
-
-def frequency(waves, start, stop=None):
-    edges = lock.rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
-    edges = edges[(edges > start) & (edges < (stop if stop is not None else np.inf))]
-    if edges.size < 20:
-        raise RuntimeError("the oscillator gave too few cycles to measure")
-    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def choose_band(corner, tailgate=None, **reading):
@@ -568,18 +435,6 @@ def plot_lock(waves, times, errors, path, corner):
 
 
 # MODEL AGAINST THE SETTLING RUN
-def model_package():
-    # benches/model.py shadows the model package, so benches/ leaves the path
-    # while the package is imported.
-    saved = list(sys.path)
-    sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
-    try:
-        from model import characterise, runs
-    finally:
-        sys.path[:] = saved
-    return characterise, runs
-
-
 def tank_readings(measured, band, points):
     """(band, vtune, Hz) of every oscillator run: the band search at 0.6 V and the band's fit."""
     readings = [(code, 0.6, hertz) for code, hertz in sorted(measured.items())]
@@ -589,7 +444,7 @@ def tank_readings(measured, band, points):
 def tank_parameters(readings, inductance):
     """The model's tank fitted to the bench's oscillator readings, with its worst error over them."""
     tank = fit_tank(*zip(*readings), inductance)
-    return model_package()[0].tank_fields(tank, inductance)
+    return characterise.tank_fields(tank, inductance)
 
 
 def model_parameters(corner, readings, cvar):
@@ -601,7 +456,6 @@ def model_parameters(corner, readings, cvar):
     characterisation's runs of those cells, and the capacitance on vtune from
     the varactor run.
     """
-    characterise, _ = model_package()
     params = {"vdd_v": corner.vdd, "c_vtune_running_f": cvar}
     params.update(tank_parameters(readings, characterise.coil_inductance(corner)))
     params.update(characterise.pump_currents(corner))
@@ -618,7 +472,6 @@ def model_step(corner, params, band, settling_errors, settling_vlock):
     own vtune for the target. model_offset_mhz prints how far its tank runs
     from the target at the settling run's vtune.
     """
-    _, runs = model_package()
     blocks = runs.blocks(params)
     reached = runs.frequency(blocks, band, settling_vlock)
     print(f"model_tank_residual_mhz = {params['band_fit_residual_hz'] / 1e6:.3f}")

@@ -11,15 +11,13 @@ BENCHES = ROOT / "benches"
 sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
 sys.path.insert(0, str(ROOT))
 
+from kakariki.corner import Corner  # noqa: E402
 from kakariki.loop_response import bandwidth, peaking_db  # noqa: E402
 from kakariki.ngspice import children_cpu  # noqa: E402
 from kakariki import provenance  # noqa: E402
 from kakariki.phase_model import code_at, edges, level_at  # noqa: E402
 from model import runs  # noqa: E402
 from model.characterise import characterise  # noqa: E402
-
-sys.path.append(str(BENCHES))
-from loop import Corner  # noqa: E402
 
 FREF = runs.FREF
 N, K = 29, 45056

@@ -1,10 +1,13 @@
-"""The oscillator with its buffers as the benches load it, and its varactor's capacitance."""
+"""The oscillator with its buffers as the benches load it, its frequency and its varactor's capacitance."""
 import numpy as np
 
+from kakariki.corner import bits, tie, tran
+from kakariki.lock import rising_edges
 from kakariki.waves import crossings
 from kakariki.pfdcp import net_charge
 
 RAMP_START, RAMP_STOP = 10e-9, 24e-9     # s, the varactor run's slow vtune ramp
+RAMP = 0.1                               # V, the varactor run's vtune swing
 
 
 def deck_lines(band_pins, vtune_source, tailgate=None, dividers=False):
@@ -66,3 +69,37 @@ def varactor_capacitance(time, differential, vtune, current):
     if not 0.05e-12 < capacitance < 5e-12:
         raise ValueError(f"the varactor run reads {capacitance * 1e15:.1f} fF on vtune")
     return capacitance
+
+
+# RUNS AT A CORNER
+# The loop bench's own readings load vcobuf with the real dividers, as the
+# whole deck does. The model's characterisation keeps the 150 fF stand-ins
+# (dividers=False).
+def oscillator_deck(corner, title, band, vtune_source, tailgate=None, dividers=True):
+    """The oscillator with its buffers; tailgate, if given, presets its filtered tail gate (V)."""
+    return corner.preamble(title) + deck_lines(tie(bits(band, 5)), vtune_source, tailgate, dividers)
+
+
+def frequency(waves, start, stop=None):
+    edges = rising_edges(waves["time"], waves["v(lp)"] - waves["v(ln)"], 0.0)
+    edges = edges[(edges > start) & (edges < (stop if stop is not None else np.inf))]
+    if edges.size < 20:
+        raise RuntimeError("the oscillator gave too few cycles to measure")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def oscillator(corner, band, vtune, tailgate=None, dividers=True, start=10e-9, stop=20e-9, klu=False):
+    """Frequency of the transistor oscillator with its buffers, at a held vtune, read from start to stop."""
+    lines = oscillator_deck(corner, "oscillator with its buffers", band, f"vtune vtune 0 {vtune}", tailgate, dividers)
+    name = f"{'osc' if dividers else 'vco'}_b{band}_v{vtune:.2f}"
+    waves, _ = corner.simulate(name, lines, ["v(lp)", "v(ln)"], tran(stop, "5p"), klu=klu)
+    return frequency(waves, start)
+
+
+def varactor(corner, band, vtune, dividers=True, klu=False):
+    """Capacitance on vtune of the running oscillator, as charge over swing of a slow ramp."""
+    source = ramp_source(vtune - RAMP / 2, vtune + RAMP / 2)
+    lines = oscillator_deck(corner, "varactor capacitance on vtune", band, source, dividers=dividers)
+    waves, _ = corner.simulate("varactor" if dividers else "varactor_standin", lines,
+                               ["v(lp)", "v(ln)", "v(vtune)", "i(vtune)"], tran(RAMP_STOP, "5p"), klu=klu)
+    return varactor_capacitance(waves["time"], waves["v(lp)"] - waves["v(ln)"], waves["v(vtune)"], waves["i(vtune)"])

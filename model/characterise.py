@@ -6,17 +6,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
 from kakariki import raw  # noqa: E402
+from kakariki.corner import Corner, bits, tie, tran  # noqa: E402
 from kakariki.lpf import fit_lpf  # noqa: E402
 from kakariki.response import (charge_asymmetry, echoed, pulse_charges, settling_time, thevenin,  # noqa: E402
                                worst_signed)
 from kakariki.tank import CENTRE, band_frequency, band_gain, band_polynomials, fit_tank  # noqa: E402
 from kakariki.waves import read_wrdata  # noqa: E402
-from loop import Corner, bits, oscillator, oscillator_deck, tie, tran  # noqa: E402
-from loop import frequency as oscillator_frequency  # noqa: E402
-from loop import varactor as running_capacitance  # noqa: E402
+from kakariki.oscillator import frequency as oscillator_frequency  # noqa: E402
+from kakariki.oscillator import oscillator, oscillator_deck  # noqa: E402
+from kakariki.oscillator import varactor as running_capacitance  # noqa: E402
 
 BANDS = 32
 LOW, HIGH = 0.2, 1.0                    # V, span of every band's polynomial
@@ -385,7 +385,7 @@ def preset(corner, capacitance, settling=True):
 def characterise(corner, target=TARGET, varactor=None, complete=True):
     """Every block parameter of the model, simulated at the corner through its leaf cells.
 
-    corner is the loop bench's Corner: its folder, vdd, preamble and simulate
+    corner is a kakariki.corner.Corner: its folder, vdd, preamble and simulate
     are used, and its cpu dict gains the CPU time of each part. varactor is
     the running capacitance on vtune where a bench has measured it already.
     complete=False leaves out the pump's pulse charges and the preset's

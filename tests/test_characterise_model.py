@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import characterise  # noqa: E402
 from characterise import frequency, kvco, lock_point  # noqa: E402
-from loop import frequency as oscillator_frequency  # noqa: E402
+from kakariki.oscillator import frequency as oscillator_frequency  # noqa: E402
 
 
 def table():

@@ -3,7 +3,7 @@
 The netlist is the routed one of `make flow` with its extracted wires where
 that run is present, and else a synthesis of the RTL made here.
 
-    build/venv/bin/python benches/logic_power.py FOLDER
+    build/venv/bin/python -m kakariki.logic_power FOLDER
 """
 
 import os
@@ -12,10 +12,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from kakariki import power
 
-from kakariki import power  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = CELLS / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
