@@ -69,6 +69,57 @@ The runs before at tt (reference and ours) printed the same figures. We did not 
 
 step_error_pct carries noise of its own: the model's step run from a vtune 1 nV different gave 14.31 % instead of 14.95 % against the same settling run. Both models have a Kvco near 103 MHz/V at lock against the stand-in's 95 MHz/V, because the stand-in's quadratic cannot follow the varactor's S-shaped curve over 0.3 to 0.9 V, and that difference in bandwidth is most of the figure.
 
+## Second round: the settling stand-in and the transistor run's start
+
+The bench of commit c8126f9 took 1,486 s of CPU at tt (transistor run 711 s, settling run 513 s, oscillator runs 186 s, pump 18 s, the bench's Python and the logic's tools 57 s). We tried the two changes that looked most likely to cut it. Neither held the printed figures, so the bench keeps its settling stand-in, its 20 ps step and its 24 ns start.
+
+### A divider stand-in that integrates its phase
+
+In trial, the stand-in's quadrature pair was replaced by a phase accumulator: the divider's phase in turns is the charge on a 1 nF capacitor fed by fvco / N, div is cut from sin(2 pi turns), and a pulse source puts a breakpoint at tstart so that the first turn starts there at any step. The trapezoidal rule integrates such a phase exactly for a frequency that is linear over each step. The trial runs re-used the settling deck of the tt run of c8126f9 (its fit, vlock and varactor) with the bench's own start run, lock judgement and step comparison against that run's model step (schematic netlists):
+
+| Stand-in, maximum step | Time points | CPU (s) | first error (ps) | mean (ps) | drift (ps) | ratio error | locked | step_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| quadrature, 20 ps (the bench) | 106,253 | 513 | 296.7 | -0.97 | 7.03 | 0.0006 | 1 | 15.54 |
+| accumulator, 20 ps | 106,260 | 752 | 300.3 | -1.76 | 7.35 | 0.0000 | 1 | 12.71 |
+| accumulator, 50 ps | 48,836 | 395 | 303.0 | -3.94 | 11.26 | -0.0004 | 0 | 10.31 |
+| accumulator, 100 ps | 32,725 | 351 | 303.4 | -6.30 | 7.69 | -0.0009 | 1 | 9.46 |
+
+- The accumulator takes out the ratio error, as expected, but at 50 and 100 ps the mean still moves by 3 to 5 ps and the drift by up to 4 ps, as it did with the quadrature pair. At 50 ps the drift fails its 10 ps limit and the run reads unlocked. The error at the larger step therefore lies in the transistor detector and pump, not in the stand-in.
+- The stand-in does not set the run's cost either. The stand-in with the modulator's kit buffers alone, 2.03 us at 20 ps, took 47.5 s with the quadrature pair and 46.3 s with the accumulator (102,636 and 102,647 time points).
+- The CPU per accepted time point grows with the step (4.8 ms at 20 ps, 8.1 ms at 50 ps, 10.7 ms at 100 ps), because more steps are rejected and the transistor cells need more Newton iterations. Five times the step saves only about a third of the CPU.
+- At 20 ps the accumulator moves step_error_pct from 15.54 to 12.71 % and the first error by 3.6 ps, for no saving, so we did not keep it. The 20 ps trial ran on a core shared with another process for most of its length, which is why its CPU reads high.
+
+### The transistor run from 8 ns
+
+The divider's edges start at 0.87 ns in the tt run of c8126f9 and its counts are regular from the first period (29, 29, 30, 29, 30, 28), so the oscillator and counters run long before 24 ns. Commit 2f0d91c started the averaged divider periods at 8 ns (ENABLE), which cut the transistor run from 184 to 168 ns and its time points from 47,627 to 43,530 (8.6 %). Its tt run (schematic netlists) printed:
+
+| Figure | start at 24 ns (c8126f9) | start at 8 ns (2f0d91c) |
+|---|---|---|
+| transistor_late_error_ps | 202.4 | 265.5 |
+| transistor_late_vcp_mv | 29.42 | 32.10 |
+| transistor_late_charge_fc | 138.3 | 181.4 |
+| transistor_late_expected_fc | 161.9 | 212.4 |
+| transistor_late_charge_ratio | 0.854 | 0.854 |
+| transistor_early_error_ps | -280.4 | -280.3 |
+| transistor_early_vcp_mv | -79.63 | -82.37 |
+| transistor_early_charge_ratio | 0.840 | 0.842 |
+| transistor_analog_mw | 21.789 | 21.793 |
+| whole_deck_offset_mhz | 14.087 | 13.433 |
+
+Every row was still met and the charge ratios held, but the late half's errors and charges moved far beyond any noise. The modulator counts two fewer divider edges before the pump is enabled, so the checked cycles see another part of its sequence, and the drift estimate reads the oscillator 16 ns earlier in its start, which moved the reference by 29 ps (reference_start 7.926 ns against 7.955 ns). The change was reverted in commit a45c892. Moving the start needs the modulator to reach the enable in the same state, which its reset alone cannot give.
+
+### The end of the transistor run
+
+The count needs the eleventh divider edge after the enable, which falls at most 153 ns after ENABLE for any placement, so the run could stop at 178 ns instead of 184 ns and save 3 %. transistor_analog_mw is averaged from the enable to the end of the run, though, and on the waveforms of the tt run of c8126f9 it reads 21.801 mW to 178 ns against 21.789 mW to 184 ns. We left the stop where it was.
+
+### Machine load
+
+The settling deck of the tt runs of c8126f9 and 2f0d91c is the same deck and gave the same 106,253 time points and the same figures, but took 513 s and 690 s of CPU, under load averages of about 6 and 8 on the machine's 8 threads. CPU times in this round compare only runs made side by side, and time points are given where they can be.
+
 ## What is left
 
-The settling and transistor runs are about 1,100 s of the 1,314 s at tt, almost all of it in the PSP device load of the detector and pump, and in the transistor run also of the oscillator and dividers. Cutting the bench much further needs one of them to change. The settling run at 50 ps took 282 s against 641 s at 20 ps, and its offset may come from the stand-in's quadrature divider, whose phase the trapezoidal rule does not keep. A stand-in that integrates the divider's phase directly might hold the figures at the larger step, but we have not tried it. The transistor run's first 73 ns only start the oscillator and place the reference, and the oscillator is at full swing and its frequency within 0.1 MHz of its later value by 2 ns. Starting the averaged divider periods at 8 ns instead of 24 ns would save about 9 % of the run, but moves the reference placement, which we did not try.
+The settling and transistor runs are about 1,200 s of the 1,486 s at tt, and neither of the two candidates above brought the bench near 700 s without moving its figures. What remains open:
+
+- The settling run may need its 20 ps only while the detector and pump are active, about a nanosecond around each reference edge. A step held small there and larger in the rest of each period (for example by a pacing element whose truncation error sets the step inside those windows) might keep the figures at a fraction of the time points. We have not tried it.
+- The transistor run could start at 8 ns if the modulator reached the pump's enable in the state it reaches now, or if the figures of the checked cycles were taken afresh with the new start. Either is a change of the bench's reference figures, not of its CPU alone.
+- The accumulator stand-in is the more exact divider (no ratio error, first error 300.3 ps) and is worth taking on its own merits, with the figures it gives.
