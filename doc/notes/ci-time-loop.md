@@ -116,6 +116,20 @@ The count needs the eleventh divider edge after the enable, which falls at most 
 
 The settling deck of the tt runs of c8126f9 and 2f0d91c is the same deck and gave the same 106,253 time points and the same figures, but took 513 s and 690 s of CPU, under load averages of about 6 and 8 on the machine's 8 threads. CPU times in this round compare only runs made side by side, and time points are given where they can be.
 
+### Results of the second round
+
+The bench at the end of this round is that of c8126f9, with its corner runner moved into kakariki/. CPU is that of `signoff sim signoff/kakariki.toml loop --corner C` on the shared machine, schematic netlists. The final tt run was held to one core for its first ten minutes, beside the model bench on another, and to two after that. The other runs were not pinned.
+
+| Corner, run | Total | Transistor | Settling | Oscillator | Pump, preset, coil, filter | Logic and Python |
+|---|---|---|---|---|---|---|
+| tt, c8126f9 | 1,486 | 711 | 513 | 186 | 19 | 57 |
+| tt, 2f0d91c (start at 8 ns, reverted) | 1,896 | 841 | 690 | 267 | 24 | 74 |
+| tt, 8881b69 (final) | 1,897 | 937 | 683 | 187 | 19 | 72 |
+| ss, a45c892 | 1,573 | 732 | 598 | 225 | 18 | 0 |
+| ff, a45c892 | 1,556 | 783 | 563 | 189 | 19 | 0 |
+
+Every row was met at tt, ss and ff. The final tt run printed every figure exactly as the run of c8126f9, with the same time points (47,627 in the transistor run, 106,253 in the settling run), so its CPU differs from that run's only through the load, which had risen to a load average of 9 to 11 by its end. At ss and ff every figure of the table above matches the runs of 5117241, but for step_error_pct (11.91 % at ss and 12.95 % at ff), which c8126f9 moved by taking the model's tank fields from the characterisation, as it moved the tt figure from 16.04 to 15.54 %. The ff run counted 11 periods after the enable (transistor_count_periods), where tt and ss count 10. The model bench, which shares the corner runner, printed the same 97 figures at tt before the move (c8126f9, 753 s of CPU) and after it (8881b69, 512 s, a lighter load).
+
 ## What is left
 
 The settling and transistor runs are about 1,200 s of the 1,486 s at tt, and neither of the two candidates above brought the bench near 700 s without moving its figures. What remains open:
