@@ -9,16 +9,17 @@ vco = load("vco")
 # CASE SETTINGS
 
 def test_band_code_and_vtune_of_a_case():
-    lines = vco.setting(21, 0.3, 0.0, 0.0, 1.2)
+    lines = vco.setting(21, 0.3, 0.0, 0.0, 1.2, 27.0)
     assert lines[:5] == ["alter vband0 dc = 1.2", "alter vband1 dc = 0", "alter vband2 dc = 1.2",
                          "alter vband3 dc = 0", "alter vband4 dc = 1.2"]
     points = [float(word) for word in lines[5].split("= [")[1].rstrip("] ").split()]
     assert points == pytest.approx([0, 0.3, vco.SETTLE, 0.3, vco.STOP, 0.3])
     assert lines[6] == "alter ipush dc = 0"
+    assert lines[7] == "option temp = 27"
 
 
 def test_capacitance_run_keeps_its_own_ramp():
-    lines = vco.setting(17, 0.5, 0.2, 0.0, 1.2)
+    lines = vco.setting(17, 0.5, 0.2, 0.0, 1.2, 27.0)
     points = [float(word) for word in lines[5].split("= [")[1].rstrip("] ").split()]
     assert points == pytest.approx([0, 0.5, vco.RAMP_SETTLE, 0.5, vco.RAMP_STOP, 0.7])
     assert vco.timing(0.2) == (vco.RAMP_SETTLE, vco.RAMP_CYCLES, vco.RAMP_STOP)
