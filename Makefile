@@ -98,12 +98,19 @@ test-rtl:
 # SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, so the prescaler's short one overlaps
-# the synthesizer's long loop bench; each log is printed whole once it ends.
+# The configurations run side by side, so the prescaler's short one, on one
+# job, overlaps the synthesizer's long loop bench; each log is printed whole
+# once it ends. The synthesizer's takes half the cores, because the loop,
+# model, vco, prescaler and swallow benches start up to four ngspice runs of
+# their own, and a machine loaded past its cores spends more CPU time on the
+# same runs.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+
 signoff: all venv
 	@mkdir -p $(BUILD)/logs; pids=; for config in $(CONFIGS); do \
 	  log=$(BUILD)/logs/$$(basename $$config .toml).log; \
-	  signoff run $$config -j $$(nproc) >$$log 2>&1 & pids="$$pids $$!:$$log"; done; \
+	  jobs=$(SIGNOFF_JOBS); case $$config in */prescaler.toml) jobs=1;; esac; \
+	  signoff run $$config -j $$jobs >$$log 2>&1 & pids="$$pids $$!:$$log"; done; \
 	status=0; for entry in $$pids; do wait $${entry%%:*} || status=1; cat $${entry#*:}; done; exit $$status
 
 # TABLES OF RESULTS
