@@ -221,7 +221,7 @@ with its record in `doc/notes/crossings.md`).
 | rtl/, tb/ | SystemVerilog logic and its testbenches |
 | model/ | Verilog-A loop model, block characterisation, jitter budget, d_cosim wrappers, stand-ins of the settling run, bit-exact modulator model |
 | benches/ | ngspice testbenches and their scripts |
-| kakariki/ | measurement code used by the benches |
+| kakariki/ | measurement code and the corner runner (`kakariki/corner.py`) that the benches share |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | datasheet, design review, notes, plots |
 | tests/ | tests of the measurement code, cases/ and fixtures/ |
