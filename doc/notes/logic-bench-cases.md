@@ -146,3 +146,17 @@ in place of 87 s. The build of logic_tb takes about 175 s of it, its run 83 s,
 dsm3_tb 26 s and the reset test 6 s. One build with Verilator's slow-path code
 compiled at -O0 took about as long (183 s, beside another run on the core), so
 the flags stay.
+
+## On the band tables of the regulated bias
+
+The band tables were regenerated from the characterisation at tt, ss and ff
+once the oscillator's tail took the swing-regulated bias (tt and ss read the
+same tables as before, ff moved). On them the logic bench (`signoff sim
+signoff/kakariki.toml logic`, 118 cases, 437 checks) passes both cases that
+had been listed as misses, so their rows left `signoff/pending`:
+
+- `bound_ff_low` passes with its four checks, because the ff table's low end
+  now bends less, and a write at the bound settles above 1/4 of VDD.
+- `write_during_trim_band` passes with its check, because its window now
+  reads a count on the right side of the half step. The case still sits
+  within one count of that half step, so a later table can move it again.
