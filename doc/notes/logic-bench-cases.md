@@ -155,8 +155,8 @@ same tables as before, ff moved). On them the logic bench (`signoff sim
 signoff/kakariki.toml logic`, 118 cases, 437 checks) passes both cases that
 had been listed as misses, so their rows left `signoff/pending`:
 
-- `bound_ff_low` passes with its four checks, because the ff table's low end
-  now bends less, and a write at the bound settles above 1/4 of VDD.
-- `write_during_trim_band` passes with its check, because its window now
-  reads a count on the right side of the half step. The case still sits
-  within one count of that half step, so a later table can move it again.
+- `bound_ff_low` passes with its four checks on the new ff table. We did not
+  trace which of the table's terms moved it, so the bound's margin at ff is
+  not known.
+- `write_during_trim_band` passes with its check. The case sits within one
+  count of the half step, so a later table can move it again.
