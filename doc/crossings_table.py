@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed)(?: on the [\w ]+?)?: (?P<value>.+?) \((?P<limit>[^)]*)\) at (?P<corner>\w+)$")
+ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed)(?: on the [\w ]+?)?: (?P<value>.+?) \((?P<limit>[^)]*)\) at (?P<corner>\w+)(?: sample (?P<sample>\d+);.*)?$")
 CROSSINGS = ["slow_cold", "fast_hot", "ss_passive", "ff_passive"]
 
 
@@ -23,7 +23,8 @@ def read(folder):
         for line in (folder / corner / f"{bench}.txt").read_text().splitlines():
             found = ROW.match(line)
             if found:
-                rows.setdefault((bench, found["name"], found["limit"]), {})[corner] = (found["value"], found["verdict"])
+                value = found["value"] + (f" (sample {found['sample']})" if found["sample"] else "")
+                rows.setdefault((bench, found["name"], found["limit"]), {})[corner] = (value, found["verdict"])
             elif line.startswith("row "):
                 raise SystemExit(f"{corner}/{bench}.txt: unread row line: {line}")
     return status, rows

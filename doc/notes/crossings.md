@@ -18,6 +18,73 @@ Every figure here is from the schematics.
 The heterojunction devices follow the process, as in the locked corners. The coil's Q goes
 with the transistors' side, so the slow crossings keep the oscillator's weakest start-up.
 
+## Rerun on the regulated bias and the split varactor
+
+`make crossings` ran every block bench and the model bench once at each
+crossing, side by side on five of the machine's cores, on the cells of commit
+0690b4e (build/crossings/state.txt): the swing-regulated bias, the resized
+vcobuf and outbuf, the oscillator's tail on the regulated bias and the split
+varactor. The bench code was that of commit 0690b4e, and the runs that started
+after commit f4dd33a landed read its corner runner, which moved into
+`kakariki/corner.py` unchanged in behaviour. Every figure is from the
+schematics, with the prescaler extracted where a bench holds it. The table was
+printed by `doc/crossings_table.py build/crossings` from the row lines that
+each run printed. vco_drift is a row at tt only, judged here at the crossings
+as well.
+
+| Bench | Row | Limit | slow_cold | fast_hot | ss_passive | ff_passive |
+|---|---|---|---|---|---|---|
+| vco | range_low | at most 3.6 | 3.3478 GHz | 3.3597 GHz | 3.4991 GHz | 3.2115 GHz |
+| vco | range_high | at least 3.75 | 4.0908 GHz | 3.923 GHz | 4.1435 GHz | 3.8247 GHz |
+| vco | band_overlap | at least 30 | 142.7 % | 187.4 % | 167.9 % | 143.7 % |
+| vco | vco_drift | at most 8 | 1.58 MHz | **11.33 MHz, missed** | **10.15 MHz, missed** | 1.57 MHz |
+| model | bandwidth | at least 1.5, at most 3 | 2.09 MHz | 2.19 MHz | 2.211 MHz | 2.008 MHz |
+| model | peaking | at most 1.5 | 1.213 dB | 1.055 dB | 0.963 dB | 1.475 dB |
+| model | random_jitter | at most 1.5 | 0.8079 ps | 1.0577 ps | 1.032 ps | 0.905 ps |
+| model | settling | at most 10 | 6.576 us | 4.744 us | **36.045 us, missed** | 6.496 us |
+| model | monitor_detects | at least 2 | 2 | 2 | 2 | 2 |
+| model | monitor_quiet | at most 0 | 0 | 0 | 0 | 0 |
+| model | frac_spur_stretch | at most -45 | -65.24 dBc | -64.07 dBc | -63.31 dBc | -66.52 dBc |
+| model | bandwidth_window_low | at least 1.5 | **1.364 MHz, missed** | 1.743 MHz | 1.596 MHz | **1.484 MHz, missed** |
+| model | bandwidth_window_high | at most 3 | 2.049 MHz | 2.236 MHz | 2.194 MHz | 2 MHz |
+| model | peaking_window | at most 1.5 | 1.163 dB | 1.076 dB | 1.033 dB | 1.463 dB |
+| prescaler | prescaler_ratios | at most 0 | 0 | 0 | 0 | 0 |
+| cp_enable | cp_enable_charge | at most 10 | 7.43798 % | 6.42346 % | 8.90782 % | 8.13911 % |
+| cp_enable | cp_enable_step | at most 3 | 0.0084 mV | 0.0124 mV | 0.0108 mV | 0.0099 mV |
+| pfdcp | ref_spur | at most -40 | -104.4 dBc | -106.53 dBc | -102.97 dBc | -112.27 dBc |
+| pfdcp | static_phase | at least -50, at most 50 | -33.78 ps (sample 4) | 17.81 ps (sample 2) | 17.04 ps (sample 6) | -39.97 ps (sample 4) |
+| pfdcp | ref_spur_stretch | at most -45 | -104.4 dBc | -106.53 dBc | -102.97 dBc | -112.27 dBc |
+| pfd | pfd_linearity | at most 5 | 0.804 ps | 1.81 ps | 1.778 ps | 1.12 ps |
+| cp | cp_mismatch | at most 5 | 0.736644 % | 0.364572 % | 0.679284 % | 0.118486 % |
+| buffers | vcobuf_swing | at least 0.4 | 0.4581 V | 0.4443 V | 0.4042 V | 0.5341 V |
+| buffers | outbuf_swing | at least 0.4 | 0.534 V | 0.4879 V | 0.4011 V | 0.7271 V |
+| swallow | swallow_ratios | at most 0 | 0 | 0 | 0 | 0 |
+| vpreset | vpreset_taps | at most 1 | 7.37554e-05 % | 0.00950871 % | 0.00848338 % | 0.000508996 % |
+| div32 | div32_ratios | at most 0 | 0 | 0 | 0 | 0 |
+| bias | bias_unit_low | at least 8 | **6.30671 uA, missed** | 17.2532 uA | 17.1743 uA | **6.64042 uA, missed** |
+| bias | bias_unit_high | at most 13 | 6.30671 uA | **17.2532 uA, missed** | **17.1743 uA, missed** | 6.64042 uA |
+| bias | bias_swing_product | at most 10 | 6.39483 % | 0.316214 % | 0.29318 % | 4.74564 % |
+
+Every block works at every crossing. The misses, each listed in
+`signoff/pending` with its figure, are:
+
+- The pump's unit ib_cp, the one output left on the constant-gm core, spans
+  6.31 to 17.25 uA, as before.
+- The oscillator's tail leaves saturation at slow_cold (tail_margin_v
+  -0.073 V, 0.99 mA in the tail against 2.32 mA at tt, pushing
+  -245.7 kHz/uA). Range and overlap still hold there. At 125 °C the drift
+  per 30 °C reads 11.33 MHz at fast_hot and 10.15 MHz at ss_passive.
+- The model's bandwidth_window_low reads 1.364 MHz at slow_cold (1.10 MHz
+  before the varactor was split) and 1.484 MHz at ff_passive.
+- The model's settling reads 36.0 us at ss_passive, where the settling case
+  steps vtune from 0.51 to 0.85 V, 0.74 of VDD.
+- div32's 70 % input margin run, which has no row, still miscounts at the two
+  125 °C crossings with res_bcs (7 of 9 and 9 of 9 periods).
+
+pfd_linearity at slow_cold, which had found no operating point, reads
+0.804 ps. The sections below record the earlier runs on the constant-gm bias
+and the single varactor.
+
 ## State of the runs
 
 Every run used the same cell netlists, those of commit c3c8ca7, against which
