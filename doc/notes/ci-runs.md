@@ -3,6 +3,31 @@
 Whole CI runs (`.ci/run` on a clean clone with an empty HOME), newest first.
 The README gives the last one's time by bench.
 
+## Commit f73746f
+
+On 8 cores with nothing else running it took 52 minutes of wall time and 271
+CPU minutes (user 16,076 s, system 187 s, from `/usr/bin/time -v` around
+`.ci/run`). `make signoff` ran the synthesizer's configuration on four jobs
+and the prescaler's on one beside it, and `make test` no longer ran the logic
+bench, which runs once under signoff. The README's table gives the CPU time of
+each bench: the `loop` bench took 1,784, 1,661 and 1,824 CPU s at tt, ss and
+ff, 88 of the 271 minutes.
+
+It ended SIGNOFF PASS for both configurations. Every row was met at every
+corner, vcobuf_swing at ff among them (0.532 V, on the swing-regulated bias).
+All five planted faults were caught:
+
+| Fault | Row that failed | Figure with the patch |
+|---|---|---|
+| cp_dummy_phase | cp_enable_charge | 83.1 to 108.9 % at tt, ss and ff against 10 % |
+| cp_trim_weights | bandwidth_trim | 1.095 MHz at tt against 1.5 to 3 MHz |
+| lock_detect_dn_clock | logic_bench | 5 failures |
+| swallow_p_bits | swallow_ratios | 6 wrong periods at tt, ss and ff |
+| prescaler_q2n_via (layout) | lvs of signoff/prescaler.toml | caught |
+
+The CPU time is still over the 240 minutes that a 2-core machine allows, and
+is listed in `signoff/pending`.
+
 ## Commit 7226080
 
 On 8 cores shared with other bench runs, it took 61 minutes of wall time and
