@@ -130,10 +130,54 @@ The bench at the end of this round is that of c8126f9, with its corner runner mo
 
 Every row was met at tt, ss and ff. The final tt run printed every figure exactly as the run of c8126f9, with the same time points (47,627 in the transistor run, 106,253 in the settling run), so its CPU differs from that run's only through the load, which had risen to a load average of 9 to 11 by its end. At ss and ff every figure of the table above matches the runs of 5117241, but for step_error_pct (11.91 % at ss and 12.95 % at ff), which c8126f9 moved by taking the model's tank fields from the characterisation, as it moved the tt figure from 16.04 to 15.54 %. The ff run counted 11 periods after the enable (transistor_count_periods), where tt and ss count 10. The model bench, which shares the corner runner, printed the same 97 figures at tt before the move (c8126f9, 753 s of CPU) and after it (8881b69, 512 s, a lighter load).
 
+## Third round: a step held small around the edges
+
+The clean-clone CI run of commit f73746f spent 618.6 s of CPU at tt on the settling run (106,243 time points) and 837.1 s on the transistor run. We tried to keep the 20 ps step only where the detector and the pump switch, and to let ngspice take larger steps in the rest of each reference period.
+
+### What ngspice offers
+
+- In the ngspice source, the maximum step of `tran` is copied into the circuit once when the run starts, and no command changes it later. A run stopped with `stop when time > t` and continued with `resume` keeps it, and snapshots (`snsave` and `snload`) do not work with XSPICE devices, which the stand-in and the modulator are. The run therefore cannot be split into slices at different steps.
+- Breakpoints from a pwl source, or from an XSPICE model's breakpoint calls, are no better. At every breakpoint the transient routine (DCtran) drops to first order and cuts the next step to a tenth of the smaller of the last step and the gap to the next breakpoint. A breakpoint every 20 ps would give steps of about 2 ps and backward Euler over the whole window.
+- What is left is the truncation error of an element on its own node. We added a 1 pF capacitor driven by a behavioural voltage, a 7.3 GHz sine under a raised cosine of the reference period, peaked 0.39 ns after the reference source's rising edge and raised to the power 8 (4 in one run). It is connected to nothing else. Its truncation error holds the step near 18 ps from about 0.5 ns before the reference edge to 2.3 ns after it, and lets the step grow to the maximum elsewhere. The sine must not sit at a multiple of half the reciprocal of the maximum step (5 GHz at 100 ps), because the samples then fall on its zeros and the step never shrinks.
+
+### Figures
+
+The trial decks are the settling deck of the CI run of f73746f at tt (schematic netlists) with the pacing element added and the maximum step changed. Their figures come from the bench's own lock judgement and step comparison, against that run's model step. The held vtune figure reads 0.01 mV in every row, because the script takes vlock as the deck rounds it. The bench prints 0.04 mV for the same waveform. Run by hand from a folder of their own, the decks first stopped at the first PSP device, because nothing loaded the kit's OSDI models. A .spiceinit that loads them fixed it.
+
+| Run | Maximum step | Time points | CPU (s) | first error (ps) | mean (ps) | drift (ps) | ratio | ratio error | lock (us) | locked | step_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| unchanged deck, CI run | 20 ps | 106,243 | 618.6 | 296.7 | -0.20 | 7.36 | 29.3443 | 0.0006 | 1.136 | 1 | 14.63 |
+| unchanged deck, rerun beside the accumulator runs | 20 ps | 106,243 | 672 | 296.7 | -0.20 | 7.36 | 29.3443 | 0.0006 | 1.136 | 1 | 14.63 |
+| paced, power 8 | 100 ps | 55,903 | 626 | 271.4 | 12.59 | 1.97 | 29.3513 | 0.0075 | 1.152 | 1 | 49.91 |
+| paced, power 8 | 50 ps | 78,171 | 723 | 304.2 | 1.12 | 6.74 | 29.3457 | 0.0019 | 1.144 | 1 | 20.49 |
+| paced, power 4 | 100 ps | 76,845 | 724 | 300.5 | 6.22 | 3.07 | 29.3483 | 0.0045 | 1.152 | 1 | 32.27 |
+
+The three paced runs ran side by side under a load average of 5 to 7, and the rerun of the unchanged deck ran later beside the two accumulator runs below, under a load average near 5.
+
+- The pacing works as intended. With power 8 and 100 ps, the step stays at 17 to 22 ps from 7.5 ns to 2 ns of each period (counted from the reference source's rising edge) and near 27 ps at the reference's falling edge, and runs at 65 to 100 ps elsewhere. The run has 47 % fewer time points.
+- The CPU does not fall in proportion. The unchanged deck, rerun under a similar load, took 672 s, so the paced runs at 100 ps saved at most 7 % and those at 50 ps cost more. ngspice's counters were kept for the unchanged rerun and for the accumulator runs below. The paced accumulator run at 100 ps rejected 17,383 steps against 1,154 for the same stand-in at 20 ps, as the step grows out of each window and is cut back at the next one, and took 4.5 Newton iterations per accepted point against 2.9. Every run spent 2.2 ms of CPU per iteration, almost all of it loading the devices, so the iterations, not the time points, set the CPU.
+- Every figure moves. The ratio error grows with the time spent at the larger step (0.0075 with 70 % of the time outside the window at 100 ps), as the trapezoidal rule's phase error in the stand-in's quadrature pair does, and the time errors move with the stand-in's phase. Over the 250 cycles the paced runs' time errors differ from the unchanged deck's by 20 ps rms at 100 ps, 10.6 ps with the wider window and 4.0 ps at 50 ps.
+
+### The paced step with the phase-integrating stand-in
+
+To tell the stand-in's share from the transistor cells', we ran the same deck with the phase-integrating stand-in of the second round, at 20 ps and paced at 100 ps (power 8), each after its own short start run at 10 ps (reference start 31.6129 ns against 31.6098 ns with the quadrature pair). The two ran side by side with the unchanged rerun above.
+
+| Stand-in, step | Time points | Rejected | Newton iterations | CPU (s) | first error (ps) | mean (ps) | drift (ps) | ratio error | lock (us) | step_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| quadrature, 20 ps (unchanged) | 106,243 | 1,162 | 310,154 | 672 | 296.7 | -0.20 | 7.36 | 0.0006 | 1.136 | 14.63 |
+| accumulator, 20 ps | 106,263 | 1,154 | 310,273 | 661 | 300.3 | -1.12 | 7.21 | 0.0000 | 1.136 | 11.98 |
+| accumulator, paced at 100 ps | 56,470 | 17,383 | 252,796 | 547 | 300.8 | -3.43 | 7.82 | -0.0008 | 1.136 | 11.52 |
+
+- With the stand-in exact, the paced run still moves the mean by 2.3 ps and the ratio error by 0.0008, and its time errors differ from those of the accumulator at 20 ps by 4.2 ps rms (2.5 ps at most over the first 32 cycles). The first error and the lock time hold. The rest must come from the transistor cells at the larger steps outside the windows, where the filter settles after the pump has switched off and the reference and the divider fall (taken at about 28 ps and 70 to 85 ps). We did not separate it further.
+- The accumulator at 20 ps moves the first error by 3.6 ps, the mean by 0.9 ps and step_error_pct from 14.63 to 11.98 %, as it did on the deck of c8126f9, so it is a change of the bench's figures on its own.
+- The paced run saved 17 % of the CPU against its own stand-in at 20 ps.
+
+None of these was kept. The bench keeps its 20 ps step and its quadrature stand-in.
+
 ## What is left
 
-The settling and transistor runs are about 1,200 s of the 1,486 s at tt, and neither of the two candidates above brought the bench near 700 s without moving its figures. What remains open:
+The settling and transistor runs are about 1,200 s of the 1,486 s at tt, and none of the candidates above brought the bench near 700 s without moving its figures. What remains open:
 
-- The settling run may need its 20 ps only while the detector and pump are active, about a nanosecond around each reference edge. A step held small there and larger in the rest of each period (for example by a pacing element whose truncation error sets the step inside those windows) might keep the figures at a fraction of the time points. We have not tried it.
+- A step held at 20 ps around each reference edge and larger elsewhere, set by a pacing element's truncation error, halves the settling run's time points but not its CPU, and moves its figures even with an exact stand-in (third round). Cutting the settling run's CPU needs fewer Newton iterations, not fewer time points.
 - The transistor run could start at 8 ns if the modulator reached the pump's enable in the state it reaches now, or if the figures of the checked cycles were taken afresh with the new start. Either is a change of the bench's reference figures, not of its CPU alone.
 - The accumulator stand-in is the more exact divider (no ratio error, first error 300.3 ps) and is worth taking on its own merits, with the figures it gives.
