@@ -84,7 +84,7 @@ def testbench(folder, top, sources, arguments, limit_line):
     build = folder / top
     build.mkdir(parents=True, exist_ok=True)
     run(["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-Wno-fatal", "-O2",
-         "--x-initial", "unique", "--top-module", top, "-Mdir", str(build / "obj"), "-o", top,
+         "--x-initial", "unique", f"-I{ROOT / 'tb'}", "--top-module", top, "-Mdir", str(build / "obj"), "-o", top,
          *map(str, sources)], build, "build.log")
     output = run([str(build / "obj" / top), *arguments], build, "run.log")
     if re.search(limit_line, output, re.M):
