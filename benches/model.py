@@ -16,12 +16,13 @@ BENCHES = ROOT / "benches"
 sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
 sys.path.insert(0, str(ROOT))
 
+from kakariki import oscillator  # noqa: E402
 from kakariki.corner import Corner  # noqa: E402
 from kakariki.loop_response import bandwidth, peaking_db  # noqa: E402
 from kakariki.ngspice import children_cpu  # noqa: E402
 from kakariki import provenance  # noqa: E402
 from kakariki.phase_model import code_at, edges, level_at, readback, rises_within, settle_time  # noqa: E402
-from model import budget, noise, runs  # noqa: E402
+from model import budget, icp_trim, noise, runs  # noqa: E402
 from model.characterise import characterise  # noqa: E402
 
 FREF = runs.FREF
@@ -30,6 +31,7 @@ WINDOW = runs.WINDOW
 STEP = 0.25                             # ratio step of the settling row
 WINDOW_VTUNE = (0.35, 0.6, 0.85)        # lock points of the window rows, V (design review, finding 4)
 SETTLE_TOLERANCE = 50e3                 # Hz
+SWEEP_GRID = np.round(np.arange(0.15, 0.851, 0.05), 2)     # shares of VDD read along the kept band
 # Shifts of the steps deck's writes after calibration, in the order tried.
 # Near a write, Newton can fail to close one of phase_vco's implicit unknowns
 # at the short steps after a breakpoint ("Timestep too small"); whether it
@@ -258,6 +260,82 @@ def window_response(figures, pool, params, model, band, icode, folder):
     figures.put("peaking_window_db", max(peaks), 3)
 
 
+# PEAKING ACROSS THE WRITE BOUND
+# The model's tank is a cubic fitted over 0.2 to 1.0 V, which flattens the
+# varactor's peak in Kvco, and it takes one capacitance on vtune. So the
+# sweep reads the transistor oscillator itself along the band, in chords of
+# 0.05 VDD, and each chord's gain and capacitance set the loop there.
+def sweep_runs(pool, corner, band):
+    """Each chord's low-end frequency and capacitance, and the frequency at the grid's top, as jobs in the pool."""
+    vdd = corner.vdd
+    start = oscillator.running_start(corner, band, 0.5 * vdd)
+    chords = [pool.submit(oscillator.chord, corner, band, low * vdd, high * vdd, start)
+              for low, high in zip(SWEEP_GRID[:-1], SWEEP_GRID[1:])]
+    return chords, pool.submit(oscillator.held, corner, band, SWEEP_GRID[-1] * vdd, start)
+
+
+def trim_window(grid, hertz, taps):
+    """The trim's code, its difference and the vtune span of locks that writes inside the bound reach.
+
+    The trim reads the frequencies at the low and high taps, and the bound is
+    taken about the mid tap, where the band search kept its count.
+    """
+    at_taps = np.interp(taps, grid, hertz)
+    difference = icp_trim.tap_difference(at_taps[0], at_taps[2])
+    ratio = at_taps[1] / FREF
+    n = int(math.floor(ratio))
+    code = icp_trim.code(difference, n, int(round((ratio - n) * 2**17)))
+    reach = icp_trim.bound_hz(difference)
+    ends = (at_taps[1] - reach, at_taps[1] + reach)
+    if not (hertz[0] <= ends[0] and ends[1] <= hertz[-1]):
+        raise RuntimeError(f"writes at the bound lock at {ends[0] / 1e9:.4f} and {ends[1] / 1e9:.4f} GHz, "
+                           f"outside the sweep's {hertz[0] / 1e9:.4f} to {hertz[-1] / 1e9:.4f} GHz")
+    return code, difference, tuple(float(value) for value in np.interp(ends, hertz, grid))
+
+
+def sweep_figures(figures, pool, params, model, band, jobs, folder):
+    chords, top = jobs
+    vdd = model["vdd"]
+    found = [job.result() for job in chords]
+    grid = SWEEP_GRID * vdd
+    hertz = np.array([value for value, _ in found] + [top.result()])
+    capacitance = np.array([value for _, value in found])
+    if np.any(np.diff(hertz) <= 0):
+        raise RuntimeError("the oscillator's frequency does not rise along the sweep")
+    code, difference, (low, high) = trim_window(grid, hertz, params["vpreset_tap_v"])
+    figures.put("sweep_band", band)
+    figures.put("sweep_icode", code)
+    figures.put("sweep_tap_difference", difference)
+    figures.put("sweep_lock_low_v", low, 4)
+    figures.put("sweep_lock_high_v", high, 4)
+
+    centres = (grid[:-1] + grid[1:]) / 2
+    gains = np.diff(hertz) / np.diff(grid)
+    responses = {}
+    for index, centre in enumerate(centres):
+        tag = f"s{SWEEP_GRID[index] * 1000 + 25:04.0f}"
+        figures.put(f"sweep_{tag}_kvco_mhz_per_v", gains[index] / 1e6, 2)
+        figures.put(f"sweep_{tag}_cvtune_ff", capacitance[index] * 1e15, 1)
+        if grid[index + 1] <= low or grid[index] >= high:
+            continue
+        current = runs.pump_current(params, code, centre)
+        middle = (hertz[index] + hertz[index + 1]) / 2
+        local = runs.local_blocks(model, band, centre, middle, gains[index], capacitance[index], code, current)
+        figures.put(f"sweep_{tag}_icp_ua", current * 1e6, 2)
+        responses[tag] = pool.submit(runs.ac_response, params, band, code, centre, middle / FREF,
+                                     folder / f"sweep_{tag}", model=local)
+    widths, peaks = [], []
+    for tag, job in responses.items():
+        frequency, response = job.result()
+        widths.append(bandwidth(frequency, response) / 1e6)
+        peaks.append(peaking_db(frequency, response))
+        figures.put(f"sweep_{tag}_bw_mhz", widths[-1], 3)
+        figures.put(f"sweep_{tag}_peaking_db", peaks[-1], 3)
+    figures.put("bw_sweep_min_mhz", min(widths), 3)
+    figures.put("bw_sweep_max_mhz", max(widths), 3)
+    figures.put("peaking_sweep_db", max(peaks), 3)
+
+
 def jitter_budget(params, model, band, icode, vlock, ratio):
     """The budget at the lock point, and again with the pump's curve and Kvco at each end of the window.
 
@@ -347,6 +425,11 @@ def main():
                    else pool.submit(timed, runs.simulate, folder / name, case, model)
                    for name, (case, _) in decks.items()}
         running["readback"] = pool.submit(timed, runs.readback_run, params, folder / "readback", OFFSET)
+        try:
+            sweep = sweep_runs(pool, corner, band_here)
+        except (RuntimeError, ValueError) as error:
+            figures.fail(["peaking_sweep_db"], error)
+            sweep = None
 
         # cold start at N = 29, then the jitter budget at its lock point
         lock_point = None
@@ -429,6 +512,13 @@ def main():
                 window_response(figures, pool, params, model, band, icode, folder)
             except (RuntimeError, ValueError) as error:
                 figures.fail(window, error)
+
+        # peaking across the write bound
+        if sweep is not None:
+            try:
+                sweep_figures(figures, pool, params, model, band_here, sweep, folder)
+            except (RuntimeError, ValueError) as error:
+                figures.fail(["peaking_sweep_db"], error)
 
         # jitter budget and fractional spur
         if budget_job is None:

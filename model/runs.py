@@ -110,6 +110,34 @@ def icp(blocks, code):
     return pump["icp0"] + sum(pump[f"w{bit}"] * ((code >> bit) & 1) for bit in range(5))
 
 
+def local_blocks(blocks_, band, vtune, hertz, gain, capacitance, code, current):
+    """The blocks with a tank linear about vtune at the frequency and gain given, that capacitance on vtune,
+    and the pump scaled so that the code gives that current."""
+    tank = blocks_["tank"]
+    q = 1 / (2 * np.pi * hertz) ** 2
+    local = dict(tank, q0=q - tank["qunit"] * band - tank["qdroop"] * band**2, q1=-2 * q * gain / hertz,
+                 q2=0.0, q3=0.0, vfit=vtune)
+    scale = current / icp(blocks_, code)
+    pump = dict(blocks_["pump"], icp0=blocks_["pump"]["icp0"] * scale,
+                **{f"w{bit}": blocks_["pump"][f"w{bit}"] * scale for bit in range(5)})
+    return dict(blocks_, tank=local, pump=pump, varactor=float(capacitance))
+
+
+def pump_current(params, code, vcp, reach=0.1):
+    """Mean of the held up and down currents of a code at vcp, linear between the characterised points and
+    along the end segments up to reach (V) beyond them."""
+    up, down = np.asarray(params["icp_up_a"], dtype=float), np.asarray(params["icp_dn_a"], dtype=float)
+    points = np.asarray(params["icp_vcp_v"], dtype=float)
+    if points.size < 2 or np.any(np.diff(points) <= 0):
+        raise ValueError("the pump's vcp points must rise")
+    if not points[0] - reach <= vcp <= points[-1] + reach:
+        raise ValueError(f"the pump was characterised from {points[0]} to {points[-1]} V, not near {vcp:.3f} V")
+    mean = (up[code] + down[code]) / 2
+    segment = int(np.clip(np.searchsorted(points, vcp) - 1, 0, points.size - 2))
+    share = (vcp - points[segment]) / (points[segment + 1] - points[segment])
+    return float(mean[segment] + share * (mean[segment + 1] - mean[segment]))
+
+
 def vtune_for(blocks, band, target):
     """vtune at which a band reaches the target, by bisection over 0.05 to vdd - 0.05."""
     low, high = 0.05, blocks["vdd"] - 0.05
@@ -438,10 +466,11 @@ def cycle_counts(waves, vdd, skip=64):
     return counted, loaded.astype(float)
 
 
-def ac_response(params, band, icode, vlock, ratio, folder, start=1e4, stop=1e8):
+def ac_response(params, band, icode, vlock, ratio, folder, start=1e4, stop=1e8, model=None):
     """Closed-loop response, divider phase over reference phase, from a linear .ac of the same blocks
-    about the lock point. vtune is held at vlock through 1 Tohm for the operating point."""
-    model = blocks(params)
+    about the lock point. vtune is held at vlock through 1 Tohm for the operating point. model, if
+    given, replaces the blocks of params."""
+    model = blocks(params) if model is None else model
     vdd = model["vdd"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

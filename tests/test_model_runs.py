@@ -219,3 +219,26 @@ def test_ngspice_log_and_exit_code(tmp_path):
     code, cpu = runs.run_ngspice(tmp_path, "divider")
     assert code == 0 and cpu >= 0
     assert "half = 0.75" in (tmp_path / "divider.log").read_text()
+
+
+# LOCAL BLOCKS OF THE SWEEP
+def test_local_blocks_hold_frequency_gain_capacitance_and_current():
+    model = runs.blocks(nominal())
+    local = runs.local_blocks(model, 16, 0.45, 3.7e9, 130e6, 0.6e-12, 15, 128e-6)
+    assert runs.frequency(local, 16, 0.45) == pytest.approx(3.7e9, rel=1e-9)
+    assert runs.kvco(local, 16, 0.45) == pytest.approx(130e6, rel=1e-3)
+    assert runs.icp(local, 15) == pytest.approx(128e-6, rel=1e-9)
+    assert local["varactor"] == 0.6e-12
+    assert runs.kvco(model, 16, 0.45) != pytest.approx(130e6, rel=0.05)
+
+
+def test_pump_current_follows_vcp_and_refuses_far_points():
+    params = nominal(icp_up_a=[[11e-6, 12e-6, 10e-6]] * 32, icp_dn_a=[[9e-6, 10e-6, 8e-6]] * 32)
+    assert runs.pump_current(params, 4, 0.6) == pytest.approx(11e-6)
+    assert runs.pump_current(params, 4, 0.45) == pytest.approx(10.5e-6)
+    assert runs.pump_current(params, 4, 0.75) == pytest.approx(10e-6)
+    assert runs.pump_current(params, 4, 0.25) == pytest.approx(10e-6 - 1e-6 / 6)
+    with pytest.raises(ValueError):
+        runs.pump_current(params, 4, 0.15)
+    with pytest.raises(ValueError):
+        runs.pump_current(nominal(icp_vcp_v=[0.9, 0.6, 0.3]), 4, 0.6)
