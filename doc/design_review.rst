@@ -704,6 +704,12 @@ this repository does not hold at the time of writing.
      - Not built yet: ``make loop-full CORNER=ff`` run to its end and
        recorded. The note on the whole transistor loop holds no ff lock
        figures.
+   * - W1
+     - Kvco peaks near 0.4 of VDD, above the trim's secant, where no window
+       row reads.
+     - medium
+     - None to the circuit: read from a running start, peaking holds.
+     - Built: ``peaking_sweep``, chords of 0.05 VDD across the bound.
 
 The same review found these sound:
 

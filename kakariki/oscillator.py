@@ -169,12 +169,27 @@ def step_capacitance(time, differential, vtune, current, step, stop, start=READ_
     return capacitance
 
 
+def refined(corner, name, lines, vectors, stop):
+    """A run at the 5 ps step, again at 4 ps and then 3 ps where ngspice loses its step.
+
+    At ff and -40 C some runs near vtune 0.2 V stop on a node of the
+    varactor's coupling capacitor at 5 ps and go through at a finer step.
+    """
+    for step in ("5p", "4p", "3p"):
+        try:
+            waves, _ = corner.simulate(name if step == "5p" else f"{name}_{step}", lines, vectors, tran(stop, step))
+            return waves
+        except RuntimeError as error:
+            if step == "3p" or "Timestep too small" not in str(error):
+                raise
+
+
 def chord(corner, band, low, high, start, dividers=False):
     """Frequency held at low, and capacitance on vtune over the step from low to high, from a running start."""
     source = f"vtune vtune 0 pwl(0 {low:.4f} {HOLD:.4g} {low:.4f} {HOLD + 1e-9:.4g} {high:.4f})"
     lines = oscillator_deck(corner, "oscillator chord", band, source, dividers=dividers, start=start)
-    waves, _ = corner.simulate(f"chord_b{band}_v{low:.3f}", lines, ["v(lp)", "v(ln)", "v(vtune)", "i(vtune)"],
-                               tran(HOLD + SETTLE, "5p"))
+    waves = refined(corner, f"chord_b{band}_v{low:.3f}", lines, ["v(lp)", "v(ln)", "v(vtune)", "i(vtune)"],
+                    HOLD + SETTLE)
     differential = waves["v(lp)"] - waves["v(ln)"]
     capacitance = step_capacitance(waves["time"], differential, waves["v(vtune)"], waves["i(vtune)"], HOLD,
                                    HOLD + SETTLE)
@@ -185,5 +200,5 @@ def held(corner, band, vtune, start, dividers=False):
     """Frequency at a held vtune from a running start, read as a chord reads its low end."""
     lines = oscillator_deck(corner, "oscillator held", band, f"vtune vtune 0 {vtune:.4f}", dividers=dividers,
                             start=start)
-    waves, _ = corner.simulate(f"held_b{band}_v{vtune:.3f}", lines, ["v(lp)", "v(ln)"], tran(HOLD, "5p"))
+    waves = refined(corner, f"held_b{band}_v{vtune:.3f}", lines, ["v(lp)", "v(ln)"], HOLD)
     return frequency(waves, READ_FROM)

@@ -66,3 +66,29 @@ def test_running_start_kicks_each_gate_with_its_side():
                     "v(xvco.gpl)=0.884000 v(xvco.gnl)=0.484000")
     lines = oscillator.deck_lines("vdd 0 0 0 0", "vtune vtune 0 0.6", start={"common": 0.72, "biases": [1.14, 0.684]})
     assert ".ic v(lp)=0.8 v(ln)=0.4" not in lines and line in lines
+
+
+class Stepping:
+    """A corner whose runs lose their step until the step given."""
+
+    def __init__(self, works_at):
+        self.works_at, self.tried = works_at, []
+
+    def simulate(self, name, lines, vectors, control):
+        step = control[0].split()[1]
+        self.tried.append((name, step))
+        if step != self.works_at:
+            raise RuntimeError("ngspice failed in x: ['doAnalyses: TRAN:  Timestep too small; time = 6e-09']")
+        return {"time": np.zeros(1)}, ""
+
+
+@pytest.mark.parametrize("works_at, tries", [("5p", 1), ("4p", 2), ("3p", 3)])
+def test_refined_runs_finer_only_where_the_step_is_lost(works_at, tries):
+    corner = Stepping(works_at)
+    oscillator.refined(corner, "chord", [], [], 54e-9)
+    assert len(corner.tried) == tries and corner.tried[-1][1] == works_at
+
+
+def test_refined_gives_up_below_3_ps():
+    with pytest.raises(RuntimeError):
+        oscillator.refined(Stepping("2p"), "chord", [], [], 54e-9)
