@@ -241,6 +241,11 @@ MODEL_ROWS = [
      lambda p, f: f"{f['bw_v035_mhz']:.2f}, {f['bw_v060_mhz']:.2f}, {f['bw_v085_mhz']:.2f}"),
     ("Peaking with lock at vtune 0.35, 0.6 and 0.85 V (dB)",
      lambda p, f: f"{f['peaking_v035_db']:.2f}, {f['peaking_v060_db']:.2f}, {f['peaking_v085_db']:.2f}"),
+    ("Sweep across the write bound: band and icode from the oscillator's taps, span of locks (V)",
+     lambda p, f: f"{f['sweep_band']:.0f}, {f['sweep_icode']:.0f}, {f['sweep_lock_low_v']:.3f} to "
+                  f"{f['sweep_lock_high_v']:.3f}"),
+    ("Sweep across the write bound: greatest peaking (dB), least and greatest bandwidth (MHz)",
+     lambda p, f: f"{f['peaking_sweep_db']:.2f}, {f['bw_sweep_min_mhz']:.2f}, {f['bw_sweep_max_mhz']:.2f}"),
     ("Random jitter, estimate (ps rms)", lambda p, f: f"{f['rj_ps']:.2f}"),
     ("Oscillator, pump, filter, reference, modulator shares (ps)",
      lambda p, f: ", ".join(f"{f[f'rj_{name}_ps']:.2f}"
