@@ -325,6 +325,12 @@ holds, and resumes as described under the fault codes once both clocks run.
 Registers are written on the rising edge of ref_clk while write is high. rdata
 is the read data of addr, combinational.
 
+The register block leaves reset on the second rising edge of ref_clk after
+rst_n rises. A write on that edge or before it is lost with no refusal and no
+fault, so calibration runs for the reset ratio (N 29, K 0), and the monitor,
+which compares with that ratio, raises no flag. A write counts from the third
+edge on, and the host should read RATIO back after writing it.
+
 | addr | Name | Access | Bits |
 |---|---|---|---|
 | 0 | STATUS | read | [0] lock, [1] fault, [5:2] fault_code, [6] mon_flag, [7] refused, [11:8] sequencer state |
