@@ -290,3 +290,14 @@ Only the pump's output ib_cp stays on the constant-gm core, so the two unit
 rows now read ib_cp alone and miss as before. The pump takes only its
 amplifier and tail bias from it. The 70 % input margin run of div32, which
 has no row, still miscounts at the two 125 °C crossings with res_bcs.
+
+## The model bench again, for peaking across the write bound
+
+The model bench alone was run once more at each crossing for its row
+`peaking_sweep` (`make crossings CROSSING_BENCHES=model` at commit cf7ec51,
+and at ff_passive `signoff sim benches/crossings.toml model --corner
+ff_passive` at commit 178f8f6). The row is met at every crossing: 1.333 dB
+at slow_cold, 1.03 dB at fast_hot, 1.131 dB at ss_passive and 1.423 dB at
+ff_passive, against 1.5. Every other model row read as in the table above.
+The note Peaking after trim where Kvco peaks keeps the sweep's figures.
+

@@ -69,10 +69,11 @@ node of the coupling capacitor, so a chord run that stops there is rerun at
 
 `make crossings CROSSING_BENCHES=model` at commit cf7ec51 (schematics, the
 prescaler from its extraction) read the row at three crossings. At
-ff_passive that run stopped on one such chord, and the sweep's code with the
-finer step was then run alone on the characterisation that the bench had
-written (a scratch run). tt, ss and ff are scratch runs of the sweep's code
-on the same cells.
+ff_passive that run stopped on one such chord, and `signoff sim
+benches/crossings.toml model --corner ff_passive` at commit 178f8f6, with the
+finer step, read it there. tt, ss and ff are scratch runs of the sweep's code
+on the same cells, and the datasheet's CI run gives the bench's own figures
+at those corners.
 
 | Corner | Band, code | Span of locks (V) | Greatest peaking (dB), at (VDD) | Least bandwidth in the span (MHz) | Run |
 |---|---|---|---|---|---|
@@ -82,28 +83,27 @@ on the same cells.
 | slow_cold | 15, 15 | 0.338 to 0.903 | 1.333, 0.375 | 0.766 | crossings |
 | fast_hot | 20, 15 | 0.292 to 0.861 | 1.030, 0.275 | 1.454 | crossings |
 | ss_passive | 9, 16 | 0.325 to 0.871 | 1.131, 0.775 | 1.177 | crossings |
-| ff_passive | 26, 14 | 0.337 to 0.972 | 1.423, 0.425 | 1.390 | scratch, on the crossing run's characterisation |
+| ff_passive | 26, 14 | 0.337 to 0.972 | 1.423, 0.425 | 1.390 | crossings |
 
 The greatest peaking sits where Kvco peaks, and at ss_passive at the top
 of the span, where the loop's crossover falls towards its zero. The least
-bandwidth sits at the top of the span at every corner. The CI figures at
-tt, ss and ff are those of the datasheet's run.
+bandwidth sits at the top of the span at every corner.
 
 ## Why the circuit was left as it is
 
 With a consistent start the peaking after trim holds at every corner and
-crossing, with the least margin at ff_passive (0.08 dB) and slow_cold
-(0.17 dB), so there is no fault in the circuit for a change to mend. Every change open to us costs elsewhere. A
-third pole moved up for phase margin lets more of the modulator's noise
-through, a flatter varactor moves the band set and Kvco at every corner, and
-a lower trim aim lowers the least bandwidth at the window's ends, a listed
-miss at slow_cold and ff_passive.
+crossing, with the least margin at ff_passive (0.08 dB) and slow_cold (0.17
+dB), so there is no fault in the circuit for a change to mend. Every change
+open to us costs elsewhere. A third pole moved up for phase margin lets more
+of the modulator's noise through, a flatter varactor moves the band set and
+Kvco at every corner, and a lower trim aim lowers the least bandwidth at the
+window's ends, a listed miss at slow_cold and ff_passive.
 
 ## What stays as it was
 
 The model's characterisation reads its band table and its one capacitance on
 vtune from the plain kick. At slow_cold, band 16 and 0.425 of VDD its ramp
-reads 0.683 pF against 0.58 to 0.60 pF from the running start. Held
-readings from the plain kick put the chords from 0.225 to 0.575 of VDD at 93
-to 116 MHz/V, with the peak at 0.475 of VDD and flattened. The sweep is the one figure that reads the oscillator from the
-running start.
+reads 0.683 pF against 0.58 to 0.60 pF from the running start. Held readings
+from the plain kick put the chords from 0.225 to 0.575 of VDD at 93 to 116
+MHz/V, with the peak at 0.475 of VDD and flattened. The sweep is the one
+figure that reads the oscillator from the running start.
