@@ -3,6 +3,20 @@
 Whole CI runs (`.ci/run` on a clean clone with an empty HOME), newest first.
 The README gives the last one's time by bench.
 
+## Commit 4e2c817
+
+On 8 cores it took 69 minutes of wall time and 385 CPU minutes (user
+22,868 s, system 230 s, from `/usr/bin/time -v` around `.ci/run`, with an
+empty HOME). A model bench run at ff_passive ended in its second minute, and
+nothing else of ours ran beside it after that. Benches that did not change
+took 30 to 45 % more CPU time than in the run of commit f73746f (the `loop`
+bench 125 minutes against 88, `vco` 28.2 against 18.7, `divider` 41.7
+against 32.9), for no cause that the run shows. The `model` bench took 68
+minutes against 32.1, its new sweep across the write bound included.
+
+It ended SIGNOFF PASS for both configurations, with all five planted faults
+caught. `peaking_sweep` read 1.019, 1.329 and 1.101 dB at tt, ss and ff.
+
 ## Commit f73746f
 
 On 8 cores with nothing else running it took 52 minutes of wall time and 271

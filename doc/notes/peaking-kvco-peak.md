@@ -71,15 +71,15 @@ node of the coupling capacitor, so a chord run that stops there is rerun at
 prescaler from its extraction) read the row at three crossings. At
 ff_passive that run stopped on one such chord, and `signoff sim
 benches/crossings.toml model --corner ff_passive` at commit 178f8f6, with the
-finer step, read it there. tt, ss and ff are scratch runs of the sweep's code
-on the same cells, and the datasheet's CI run gives the bench's own figures
-at those corners.
+finer step, read it there. tt, ss and ff are from the model bench in the
+clean-clone CI run of commit 4e2c817, which read the same figures as
+earlier scratch runs of the sweep's code on the same cells.
 
 | Corner | Band, code | Span of locks (V) | Greatest peaking (dB), at (VDD) | Least bandwidth in the span (MHz) | Run |
 |---|---|---|---|---|---|
-| tt | 17, 15 | 0.336 to 0.916 | 1.019, 0.425 | 1.270 | scratch |
-| ss | 16, 15 | 0.318 to 0.866 | 1.329, 0.425 | 1.171 | scratch |
-| ff | 22, 15 | 0.346 to 0.983 | 1.101, 0.275 | 1.317 | scratch |
+| tt | 17, 15 | 0.336 to 0.916 | 1.019, 0.425 | 1.270 | CI |
+| ss | 16, 15 | 0.318 to 0.866 | 1.329, 0.425 | 1.171 | CI |
+| ff | 22, 15 | 0.346 to 0.983 | 1.101, 0.275 | 1.317 | CI |
 | slow_cold | 15, 15 | 0.338 to 0.903 | 1.333, 0.375 | 0.766 | crossings |
 | fast_hot | 20, 15 | 0.292 to 0.861 | 1.030, 0.275 | 1.454 | crossings |
 | ss_passive | 9, 16 | 0.325 to 0.871 | 1.131, 0.775 | 1.177 | crossings |
