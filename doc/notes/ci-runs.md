@@ -3,6 +3,14 @@
 Whole CI runs (`.ci/run` on a clean clone with an empty HOME), newest first.
 The README gives the last one's time by bench.
 
+## Commit 7513401
+
+A second clean-clone run, with the shared folder copied beside the clone so
+that signoff also compared the lock, took 67 minutes of wall time and
+user 21,448 s, system 220.26 s on 8 cores. It ended SIGNOFF PASS for both
+configurations, the lock comparison among the passed checks. The README's
+tables stay those of commit 4e2c817, whose benches this commit does not change.
+
 ## Commit 4e2c817
 
 On 8 cores it took 69 minutes of wall time and 385 CPU minutes (user
